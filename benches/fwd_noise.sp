@@ -1,0 +1,17 @@
+forward path input-referred noise at maximum gain
+.include include/forward_fixture.sp
+.param vctl_v=1.3
+
+* differential drive from one source; the 50 Ohm source resistors are kept out of the noise
+vdiff drive 0 dc 0 ac 1
+ep src_p cm drive 0 0.5
+en src_n cm drive 0 -0.5
+vcm cm 0 0.9
+.control
+alter rsrcp noisy=0
+alter rsrcn noisy=0
+noise v(outp,outn) vdiff dec 20 1e6 1e7
+setplot noise1
+let nv = inoise_spectrum*1e9
+meas noise noise_in_nv find nv at=5e6
+.endc

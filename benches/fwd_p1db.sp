@@ -1,0 +1,18 @@
+forward path input 1 dB compression at least gain
+.include include/forward_fixture.sp
+.param vctl_v=0.8
+.param amp=0.01
+vsp src_p 0 sin(0.9 {amp/2} 5e6)
+vsn src_n 0 sin(0.9 {-amp/2} 5e6)
+
+.control
+save inp inn outp outn
+set wr_singlescale
+set wr_vecnames
+foreach a 0.01 0.04 0.06 0.07 0.08 0.09 0.1 0.12 0.15 0.2
+  alterparam amp=$a
+  reset
+  tran 1n 3u 0 2n
+  wrdata p1db_$a.wrdata v(inp) v(inn) v(outp) v(outn)
+end
+.endc

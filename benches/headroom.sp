@@ -1,0 +1,26 @@
+operating points of the forward path at both control ends
+.include include/forward_fixture.sp
+.param vctl_v=1.3
+vsp src_p 0 dc 0.9
+vsn src_n 0 dc 0.9
+
+.control
+foreach end 1.3 0.8
+  alterparam vctl_v=$end
+  reset
+  op
+  echo end $end
+  foreach cell x1 x2 x3 x4
+    foreach device xm2 xm5a xm5b
+      print @m.xfwd.xcore.{$cell}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xfwd.xcore.{$cell}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    end
+    foreach device xm4a xm4b xm8a
+      print @m.xfwd.xcore.{$cell}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xfwd.xcore.{$cell}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+      print @m.xfwd.xcore.{$cell}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.xfwd.xcore.{$cell}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vth]
+    end
+  end
+  foreach device xm3 xm4
+    print @m.xfwd.xcore.xgc.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xfwd.xcore.xgc.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  end
+end
+.endc

@@ -1,0 +1,21 @@
+* forward path with its real loads
+
+.include $ROOT/spice/vga_core.spice
+.include $ROOT/spice/forward.spice
+
+vsup vdd 0 {vdd}
+xfwd vdd 0 inp inn outp outn vctl ib_det ib_int forward
+xdet vdd 0 outp outn vdet ib_det peak_det
+
+* integrator's bias input, the receiving diode alone
+xintin ib_int ib_int 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
+
+* sampling input of the next stage
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+
+* source impedance and control drive
+rsrcp src_p inp 50
+rsrcn src_n inn 50
+rctl ctl vctl 10k
+vctl ctl 0 {vctl_v}

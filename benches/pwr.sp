@@ -1,0 +1,34 @@
+supply power of the whole loop at both control ends
+.include $ROOT/spice/vga_core.spice
+.include $ROOT/spice/forward.spice
+.include $ROOT/spice/agc.spice
+.param vctl_v=1.3
+
+vsup vdd 0 {vdd}
+xagc vdd 0 inp inn outp outn vref vctl agc
+vref vref 0 0.4
+rctl ctl vctl 10k
+vctl ctl 0 {vctl_v}
+rsrcp src_p inp 50
+rsrcn src_n inn 50
+vsp src_p 0 sin(0.9 2.5m 5e6)
+vsn src_n 0 sin(0.9 -2.5m 5e6)
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+
+.control
+save vdd vsup#branch
+alterparam vctl_v=1.3
+reset
+tran 2n 3u 0 4n
+let supply = -v(vdd)*vsup#branch
+meas tran power_max avg supply from=2u to=3u
+alterparam vctl_v=0.8
+reset
+tran 2n 3u 0 4n
+let supply = -v(vdd)*vsup#branch
+meas tran power_min avg supply from=2u to=3u
+* the larger of the two
+let power_mw = 1e3*(power_max+power_min+abs(power_max-power_min))/2
+print power_mw
+.endc
