@@ -3,15 +3,18 @@ VGA cell common-mode loop gain at both control ends
 .param vctl_v=1.3 vinj=1 iinj=0
 
 vsup vdd 0 {vdd}
-iref vdd ibias 25u
-xgc vdd 0 vctl ibias va vb gain_ctrl
-xcell vdd 0 inp inn outp outn va vb ibias cmo cmi rep vga_cell
+xbias vdd 0 ibias ib_out ib_det ib_int bias_cgm
+xoutin ib_out ib_out 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
+xdetin ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
+xintin ib_int ib_int 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
+xgc vdd 0 vctl ibias va vb vfix gain_ctrl
+xcell vdd 0 inp inn outp outn va vb vfix cmo cmi rep vga_cell
 vctl vctl 0 {vctl_v}
 vcm inp 0 0.9
 vdn inn inp 0
 
 * next cell's input as load
-xnext vdd 0 outp outn nop non va vb ibias ncmo ncmo nrep vga_cell
+xnext vdd 0 outp outn nop non va vb vfix ncmo ncmo nrep vga_cell
 
 * loop broken between the error amplifier and the bleed gates, injected both ways
 vinj cmi cmo dc 0 ac {vinj}

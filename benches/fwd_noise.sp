@@ -8,10 +8,8 @@ ep src_p cm drive 0 0.5
 en src_n cm drive 0 -0.5
 vcm cm 0 0.9
 .control
-alter rsrcp noisy=0
-alter rsrcn noisy=0
-noise v(outp,outn) vdiff dec 20 1e6 1e7
+noise v(outp,outn) vdiff lin 1 5e6 5e6
 setplot noise1
-let nv = inoise_spectrum*1e9
-meas noise noise_in_nv find nv at=5e6
+let noise_in_nv = inoise_spectrum*1e9
+print noise_in_nv
 .endc

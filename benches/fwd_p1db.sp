@@ -13,6 +13,6 @@ foreach a 0.01 0.04 0.06 0.07 0.08 0.09 0.1 0.12 0.15 0.2
   alterparam amp=$a
   reset
   tran 1n 3u 0 2n
-  wrdata p1db_$a.wrdata v(inp) v(inn) v(outp) v(outn)
+  wrdata p1db_{$a}.wrdata v(inp) v(inn) v(outp) v(outn)
 end
 .endc

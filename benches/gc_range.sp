@@ -1,22 +1,28 @@
-gain control ends: switching residue and bleed share with one cell
+gain control ends: steering share s and bleed share with one cell
 .include $ROOT/spice/vga_core.spice
 .param vctl_v=1.05
 
 vsup vdd 0 {vdd}
-ibias vdd ibias 25u
-xgc vdd 0 vctl ibias va vb gain_ctrl
-xcell vdd 0 inp inn outp outn va vb ibias cmo cmo rep vga_cell
-xnext vdd 0 outp outn nop non va vb ibias ncmo ncmo nrep vga_cell
+xbias vdd 0 ibias ib_out ib_det ib_int bias_cgm
+xoutin ib_out ib_out 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
+xdetin ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
+xintin ib_int ib_int 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
+xgc vdd 0 vctl ibias va vb vfix gain_ctrl
+xcell vdd 0 inp inn outp outn va vb vfix cmo cmo rep vga_cell
+xnext vdd 0 outp outn nop non va vb vfix ncmo ncmo nrep vga_cell
 vctl vctl 0 {vctl_v}
 vcm inp 0 0.9
 vdn inn inp 0
 
 .control
-save @m.xcell.xm2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xcell.xm1a.msky130_fd_pr__nfet_01v8_lvt[id] @m.xcell.xm4a.msky130_fd_pr__pfet_01v8_lvt[id]
-foreach v 0.6 0.8 1.3 1.5
+foreach v 0.8 1.3
   alterparam vctl_v=$v
   reset
   op
-  echo point $v $&@m.xcell.xm2.msky130_fd_pr__nfet_01v8_lvt[id] $&@m.xcell.xm1a.msky130_fd_pr__nfet_01v8_lvt[id] $&@m.xcell.xm4a.msky130_fd_pr__pfet_01v8_lvt[id]
+  let side_a = @m.xgc.xm5.msky130_fd_pr__pfet_01v8_lvt[id]
+  let side_b = @m.xgc.xm6.msky130_fd_pr__pfet_01v8_lvt[id]
+  let input = @m.xcell.xm1a.msky130_fd_pr__nfet_01v8_lvt[id]
+  let bleed = @m.xcell.xm4a.msky130_fd_pr__pfet_01v8_lvt[id]
+  echo point $v $&side_a $&side_b $&input $&bleed
 end
 .endc

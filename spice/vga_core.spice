@@ -1,13 +1,13 @@
 * vga_core: gain control, four cells and two couplings
 
 .subckt vga_core vdd vss inp inn outp outn vctl ibias
-xgc vdd vss vctl ibias va vb gain_ctrl
+xgc vdd vss vctl ibias va vb vfix gain_ctrl
 
-x1 vdd vss inp inn o1p o1n va vb ibias cm1 cm1 rep1 vga_cell
-x2 vdd vss o1p o1n o2p o2n va vb ibias cm2 cm2 rep2 vga_cell
+x1 vdd vss inp inn o1p o1n va vb vfix cm1 cm1 rep1 vga_cell
+x2 vdd vss o1p o1n o2p o2n va vb vfix cm2 cm2 rep2 vga_cell
 xk1 vss o2p o2n i3p i3n rep2 ac_couple
-x3 vdd vss i3p i3n o3p o3n va vb ibias cm3 cm3 rep3 vga_cell
-x4 vdd vss o3p o3n o4p o4n va vb ibias cm4 cm4 rep4 vga_cell
+x3 vdd vss i3p i3n o3p o3n va vb vfix cm3 cm3 rep3 vga_cell
+x4 vdd vss o3p o3n o4p o4n va vb vfix cm4 cm4 rep4 vga_cell
 xk2 vss o4p o4n outp outn rep4 ac_couple
 
 * estimated wire loads
@@ -23,5 +23,6 @@ cw5p o4p vss 10f
 cw5n o4n vss 10f
 cwa va vss 40f
 cwb vb vss 40f
-cwf ibias vss 40f
+cwf vfix vss 40f
+cwi ibias vss 20f
 .ends vga_core

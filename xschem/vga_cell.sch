@@ -17,43 +17,43 @@ C {opin.sym} -600 -420 0 0 {name=p10 lab=cmo}
 C {ipin.sym} -600 -400 0 0 {name=p11 lab=cmi}
 C {opin.sym} -600 -380 0 0 {name=p12 lab=vrep}
 T {vga_cell: gain sqrt(gm1 / gm3), set by the steered ia and ib} -600 -700 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1A L=0.5 W=26 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1A L=0.5 W=17 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l13 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -20 0 0 0 {name=l14 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 30 0 0 {name=l15 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 20 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {input pair, 0.09 to 0.2 V overdrive over the range, 13 um2 for offset} 90 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=M1B L=0.5 W=26 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 0 0 0 {name=l16 sig_type=std_logic lab=tail}
+T {input pair in deep n-well, body on the tail for headroom; least-gain overdrive sets p1db} 90 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=M1B L=0.5 W=17 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l17 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 580 0 0 0 {name=l18 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 620 30 0 0 {name=l19 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 620 0 0 0 {name=l20 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 0 0 0 {name=l20 sig_type=std_logic lab=tail}
 T {input pair, matched to M1A} 690 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 400 0 0 {name=M2 L=1 W=320 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 400 0 0 {name=M2 L=1 W=800 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 370 0 0 {name=l21 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 280 400 0 0 {name=l22 sig_type=std_logic lab=va}
 C {lab_pin.sym} 320 430 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 400 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {tail 10 x ia unit (r = 2 per side), Vdsat near 0.12 V} 390 380 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -500 0 0 {name=M3A L=0.5 W=63 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {tail, 10 ia units (r = 2 per side), Vdsat near 75 mV for cell 1 at 0.9 V input} 390 380 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -500 0 0 {name=M3A L=0.5 W=41.2 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -470 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 -500 0 0 {name=l26 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 20 -530 0 0 {name=l27 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 20 -500 0 0 {name=l28 sig_type=std_logic lab=vdd}
 T {diode load, gm1/gm3 = 1.6 at mid control} 90 -520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -500 0 0 {name=M3B L=0.5 W=63 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -500 0 0 {name=M3B L=0.5 W=41.2 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -470 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 -500 0 0 {name=l30 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 620 -530 0 0 {name=l31 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 620 -500 0 0 {name=l32 sig_type=std_logic lab=vdd}
 T {diode load, matched to M3A} 690 -520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -600 -500 0 0 {name=M4A L=1 W=50 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -600 -500 0 0 {name=M4A L=1 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -580 -470 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -620 -500 0 0 {name=l34 sig_type=std_logic lab=cmi}
 C {lab_pin.sym} -580 -530 0 0 {name=l35 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -580 -500 0 0 {name=l36 sig_type=std_logic lab=vdd}
-T {bleed, up to 260 uA at 0.35 V overdrive to keep its noise low} -510 -520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -500 0 0 {name=M4B L=1 W=50 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {bleed, up to 260 uA at about 0.28 V overdrive, under the load Vsg} -510 -520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -500 0 0 {name=M4B L=1 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -470 0 0 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 -500 0 0 {name=l38 sig_type=std_logic lab=cmi}
 C {lab_pin.sym} 1220 -530 0 0 {name=l39 sig_type=std_logic lab=outp}
@@ -71,29 +71,29 @@ C {lab_pin.sym} 1180 400 0 0 {name=l46 sig_type=std_logic lab=vfix}
 C {lab_pin.sym} 1220 430 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 400 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {fixed sink, matched to M5A} 1290 380 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -500 0 0 {name=M6 L=0.5 W=25.2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -500 0 0 {name=M6 L=0.5 W=16.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1920 -470 0 0 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1880 -500 0 0 {name=l50 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 1920 -530 0 0 {name=l51 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 1920 -500 0 0 {name=l52 sig_type=std_logic lab=vdd}
 T {replica load at 1/2.5 scale, carries ib of the gain_ctrl unit} 1990 -520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 0 0 0 {name=M7 L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 0 0 0 {name=M7 L=1 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1920 -30 0 0 {name=l53 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 1880 0 0 0 {name=l54 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 1920 30 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1920 0 0 0 {name=l56 sig_type=std_logic lab=vss}
 T {ib unit sink for the replica} 1990 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 -500 0 0 {name=M8A L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 -500 0 0 {name=M8A L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2520 -470 0 0 {name=l57 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 2480 -500 0 0 {name=l58 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2520 -530 0 0 {name=l59 sig_type=std_logic lab=vsense}
-C {lab_pin.sym} 2520 -500 0 0 {name=l60 sig_type=std_logic lab=vdd}
-T {triode sense, about 450 kOhm, gate at vss} 2590 -520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 -200 0 0 {name=M8B L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2520 -500 0 0 {name=l60 sig_type=std_logic lab=outp}
+T {triode sense, about 150 kOhm, gate at vss; own well on its source and 1 um wide to keep Vth low} 2590 -520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 -200 0 0 {name=M8B L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2520 -170 0 0 {name=l61 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2480 -200 0 0 {name=l62 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2520 -230 0 0 {name=l63 sig_type=std_logic lab=vsense}
-C {lab_pin.sym} 2520 -200 0 0 {name=l64 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2520 -200 0 0 {name=l64 sig_type=std_logic lab=outn}
 T {triode sense, matched to M8A} 2590 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3100 0 0 0 {name=M9A L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3120 -30 0 0 {name=l65 sig_type=std_logic lab=ea}

@@ -14,8 +14,8 @@ xintin ib_int ib_int 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
-* source impedance and control drive
-rsrcp src_p inp 50
-rsrcn src_n inn 50
-rctl ctl vctl 10k
+* source impedance and control drive, kept out of the noise figure
+rsrcp src_p inp 50 noisy=0
+rsrcn src_n inn 50 noisy=0
+rctl ctl vctl 10k noisy=0
 vctl ctl 0 {vctl_v}

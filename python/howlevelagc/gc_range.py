@@ -1,4 +1,4 @@
-"""Gain-control end figures from the gc_range bench: how fully the pair switches, and the bleed share."""
+"""Gain-control end figures from the gc_range bench: how fully the pair steers ig, and the bleed share."""
 
 import os
 import sys
@@ -6,28 +6,25 @@ from pathlib import Path
 
 
 def read_points(text):
-    """{vctl: (tail, input, bleed currents)} from the bench's 'point' lines."""
+    """{vctl: (side a, side b, input, bleed currents)} from the bench's 'point' lines."""
     points = {}
     for line in text.splitlines():
         if line.startswith("point "):
             words = line.split()
-            if len(words) != 5:
+            if len(words) != 6:
                 raise ValueError(f"unreadable line: {line}")
             points[float(words[1])] = tuple(abs(float(word)) for word in words[2:])
-    if sorted(points) != [0.6, 0.8, 1.3, 1.5]:
-        raise ValueError(f"points at 0.6, 0.8, 1.3 and 1.5 V expected, found {sorted(points)}")
+    if sorted(points) != [0.8, 1.3]:
+        raise ValueError(f"points at 0.8 and 1.3 V expected, found {sorted(points)}")
     return points
 
 
 def figures(points):
-    """Residues at both ends (share of the full tail swing still left past 0.8 and 1.3 V) and the smaller bleed share."""
-    tail = {v: currents[0] for v, currents in points.items()}
-    swing = tail[1.5] - tail[0.6]
-    if swing <= 0:
-        raise ValueError("the tail current does not rise with vctl")
-    low = (tail[0.8] - tail[0.6]) / swing
-    high = (tail[1.5] - tail[1.3]) / swing
-    bleed = min(points[v][2] / points[v][1] for v in (0.8, 1.3))
+    """Distance of s from 0 at 0.8 V and from 1 at 1.3 V, and the smaller bleed share of the two ends."""
+    share = {v: a / (a + b) for v, (a, b, _, _) in points.items()}
+    low = share[0.8]
+    high = 1 - share[1.3]
+    bleed = min(points[v][3] / points[v][2] for v in (0.8, 1.3))
     return low, high, bleed
 
 

@@ -1,0 +1,38 @@
+* peak_det: sensitivity of vdet to a DC offset of the output stage
+
+.param offset_mv=0
+.param vcm={vdd-0.6}
+
+* supply and bias
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 25u
+
+* 200 mV peak differential, offset split between the sides
+Vp sp 0 dc {vcm+offset_mv*0.5e-3} sin({vcm+offset_mv*0.5e-3} 0.1 5meg)
+Vn sn 0 dc {vcm-offset_mv*0.5e-3} sin({vcm-offset_mv*0.5e-3} -0.1 5meg)
+Rp sp inp 50
+Rn sn inn 50
+Cp inp 0 0.5p
+Cn inn 0 0.5p
+
+Xdut vdd 0 inp inn vdet ibias peak_det
+
+.control
+save vdet
+
+alterparam offset_mv=0
+reset
+tran 5n 15u
+meas tran vclean avg v(vdet) from=14u to=15u
+set clean = $&vclean
+
+alterparam offset_mv=30
+reset
+tran 5n 15u
+meas tran voffset avg v(vdet) from=14u to=15u
+
+let det_offset_pct = abs(voffset - $clean)/$clean*100
+print det_offset_pct
+.endc
+
+.end

@@ -1,0 +1,37 @@
+* integrator: open-loop DC transfer and Gm
+
+* supply, bias and reference
+Vdd vdd 0 {vdd}
+Vref vref 0 0.4
+Vdet vdet 0 0.4
+
+* open loop, vctl carries one gate of the VGA control
+Ibias1 vdd ibias1 25u
+Xopen vdd 0 vdet vref vctl_open ibias1 integrator
+Cgate vctl_open 0 10f
+
+* vctl held at mid-range to read the output current
+Ibias2 vdd ibias2 25u
+Xheld vdd 0 vdet vref vctl_held ibias2 integrator
+Vheld vctl_held 0 1.05
+
+.control
+save vctl_open i(vheld)
+dc vdet 0.3 0.5 0.0001
+meas dc int_low_v find v(vctl_open) at=0.45
+meas dc int_high_v find v(vctl_open) at=0.35
+
+* open-loop gain Gm Rout at mid-range
+let gain = -deriv(v(vctl_open))
+meas dc int_gm_rout find gain when v(vctl_open)=1.05
+
+* current out of the cell flows into Vheld
+let iout = i(vheld)
+let gm = deriv(iout)
+meas dc vbalance when iout=0
+meas dc gmbal find gm when iout=0
+let int_gm_us = abs(gmbal)*1e6
+print int_gm_us
+.endc
+
+.end

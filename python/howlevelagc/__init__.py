@@ -1,0 +1,1 @@
+"""Measurement and budget code for the howlevelagc loop."""

@@ -1,0 +1,298 @@
+"""Regulation error and settling budget of the howlevelagc loop."""
+
+import argparse
+import json
+import math
+import sys
+
+import numpy as np
+
+NEPER_DB = 20 / math.log(10)
+
+# Design numbers. Replace each with the simulated value named beside it once that bench runs.
+DESIGN = {
+    # regulation point
+    "target": 0.200,              # specification: output amplitude, V peak differential
+    "vref": 0.40,                 # plan: integrator reference from the bench, V
+    "kdet": 2.0,                  # plan: vdet / A (det_transfer kdet at tt)
+    "vdet_max": 0.8,              # plan: detector output range into the integrator, V
+
+    # detector
+    "kdet_gm_r_spread": 0.05,     # estimate: rectifier gm R over corners, a ratio of like resistors (det_transfer kdet at every corner)
+    "hold_tau": 2e-6,             # plan: hold RC, s
+    "recharge_period": 100e-9,    # full-wave recharges at twice the 5 MHz carrier, s
+    "rectifier_exponent": 2,      # plan: MOS full-wave pair in strong inversion, square law (1 for a linear rectifier)
+    "det_offset_sigma": 3.5e-3,   # estimate: replica mismatch, what 14 mV at 3 sigma leaves after the integrator, V
+    "det_dc_sensitivity": 0.01 / 0.030,  # det_offset limit: 1% of vdet for 30 mV differential DC (det_offset_pct / 30 mV), 1/V
+
+    # integrator
+    "int_gm": 1e-6,               # plan: int_dc int_gm_us, S
+    "int_cap": 64e-12,            # plan: MIM from vctl to vss, F
+    "int_gain": 100,              # plan: Gm Rout at least 100 (int_dc)
+    "int_current_limit": 0.8e-6,  # plan: both 0.4 uA branches steered to one side (int_dc at the rails), A
+    "int_offset_sigma": 3e-3,     # plan: int_offset over 30 samples, V
+
+    # forward path
+    "kappa": 12.4,                # plan: gain law, Np/V (fwd_law at the corner)
+    "out_offset_sigma": 9e-3,     # plan: output-stage offset (offset bench), V
+    "output_noise_rms": 20e-3,    # plan: output noise at 0.5 mV input after the detector's 15 MHz pole (fwd_noise), V
+
+    # kit corners
+    "res_spread": (-0.15, 0.14),  # res_high_po low and high corners
+    "cap_spread": (-0.111, 0.116),  # MIM low and high corners (1.778 and 2.231 fF/um2 against 2.0)
+
+    # verification
+    "carrier": 5e6,               # Hz
+    "start_error_db": 1.0,        # specification: model agreement, so the loop starts no closer than this
+    "measure_tolerance": 1e-3,    # tests/test_measure.py holds the sine fit to 0.1%
+}
+
+SPEC = {
+    "regulation_db": 2.0,
+    "input_span_db": 40.0,
+    "check_time": 30e-6,
+    "measure_cycles": 10,
+    "step_db": 20.0,
+    "settle_band_db": 1.0,
+    "settle_window": (20e-6, 100e-6),
+}
+
+# Plan allowances, printed beside the computed shares for comparison only
+ALLOWANCE_DB = {
+    "detector gain spread": 0.5,
+    "detector and integrator offset": 0.3,
+    "integrator finite gain": 0.1,
+    "detector ripple": 0.1,
+    "output-stage offset": 0.05,
+    "output noise at 0.5 mV": 0.3,
+    "residual settling at 30 us": 0.3,
+    "amplitude measurement": 0.05,
+}
+
+
+def db(ratio):
+    return 20 * math.log10(ratio)
+
+
+def relative_share(error, reference=1.0):
+    """Worse of the two signs of 20 log10(1 +- error / reference)."""
+    ratio = abs(error) / reference
+    if ratio >= 1:
+        return math.inf
+    return max(abs(db(1 + ratio)), abs(db(1 - ratio)))
+
+
+def rc_factors(design=DESIGN):
+    (res_low, res_high), (cap_low, cap_high) = design["res_spread"], design["cap_spread"]
+    return (1 + res_low) * (1 + cap_low), (1 + res_high) * (1 + cap_high)
+
+
+# regulation shares
+
+def mean_hold(tau, period):
+    return tau / period * (1 - math.exp(-period / tau))
+
+
+def kdet_spread_share(gm_r_spread, tau, period, rc_low, rc_high):
+    # The mean droop of a peak hold is part of kdet and moves with RC. We carry it even though a
+    # purely averaging hold would show none.
+    nominal = mean_hold(tau, period)
+    worst = 0.0
+    for rc in (rc_low, rc_high):
+        for gm_r in (1 - gm_r_spread, 1 + gm_r_spread):
+            worst = max(worst, abs(db(gm_r * mean_hold(tau * rc, period) / nominal)))
+    return worst
+
+
+def offset_share(sigma, vref):
+    return relative_share(3 * sigma, vref)
+
+
+def finite_gain_share(span_db, kappa, gain, vref):
+    vctl_span = span_db / NEPER_DB / kappa
+    return relative_share(vctl_span / gain, vref)
+
+
+def ripple_share(vdet, tau, period, gm, cap, kappa):
+    ripple_pp = vdet * (1 - math.exp(-period / tau))
+    fundamental = ripple_pp / math.pi
+    vctl_ripple = gm * fundamental / (2 * math.pi / period * cap)
+    return NEPER_DB * kappa * vctl_ripple
+
+
+def out_offset_share(sigma, sensitivity):
+    return relative_share(3 * sigma * sensitivity)
+
+
+def noise_share(amplitude, noise_rms, exponent, points=801):
+    """Amplitude read by an averaging |v|^p rectifier from a sine plus Gaussian noise."""
+    theta = (np.arange(512) + 0.5) * math.pi / 512
+    noise = np.linspace(-8, 8, points)
+    density = np.exp(-noise**2 / 2)
+    density /= density.sum()
+
+    clean = np.mean(np.abs(np.sin(theta)) ** exponent)
+    signal = amplitude * np.sin(theta)[:, None] + noise_rms * noise[None, :]
+    noisy = np.mean(np.abs(signal) ** exponent @ density)
+    read = (noisy / clean) ** (1 / exponent)
+    return abs(db(read / amplitude))
+
+
+def measurement_share(tolerance):
+    return relative_share(tolerance)
+
+
+# loop dynamics
+
+def loop_tau(design=DESIGN):
+    return design["int_cap"] / (design["int_gm"] * design["vref"] * design["kappa"])
+
+
+def loop_response(start_db, vdet_start, duration, design=DESIGN, step=5e-9):
+    """Output error in dB against time for the log-domain loop.
+
+    x = ln(A / target) moves with kappa dvctl/dt, the OTA follows a tanh between its current
+    limits, and the detector is a first-order lag that clips at vdet_max.
+    """
+    kappa, cap = design["kappa"], design["int_cap"]
+    gm, limit = design["int_gm"], design["int_current_limit"]
+    vref, kdet, vmax = design["vref"], design["kdet"], design["vdet_max"]
+    target, tau_hold = design["target"], design["hold_tau"]
+
+    count = int(round(duration / step))
+    x = start_db / NEPER_DB
+    vdet = vdet_start
+    trace = np.empty(count + 1)
+    trace[0] = x
+    for n in range(count):
+        current = limit * math.tanh(gm * (vdet - vref) / limit)
+        detected = min(kdet * target * math.exp(x), vmax)
+        x -= kappa * current / cap * step
+        vdet += (detected - vdet) / tau_hold * step
+        trace[n + 1] = x
+    return np.arange(count + 1) * step, trace * NEPER_DB
+
+
+def settle_time(step_db, band_db, design=DESIGN, duration=300e-6):
+    time, error = loop_response(step_db, design["vref"], duration, design)
+    outside = np.nonzero(np.abs(error) > band_db)[0]
+    if len(outside) == 0:
+        return 0.0
+    if outside[-1] == len(time) - 1:
+        return math.inf
+    return time[outside[-1] + 1]
+
+
+def residual_share(design=DESIGN, spec=SPEC):
+    # The hold starts empty, so the integrator ramps vctl up for about one hold time constant
+    # before vdet arrives. Together with the start error this sets what is left at 30 us.
+    window = spec["measure_cycles"] / design["carrier"]
+    worst = 0.0
+    for rc in rc_factors(design):
+        duration = spec["check_time"] / rc
+        for sign in (-1, 1):
+            time, error = loop_response(sign * design["start_error_db"], 0.0, duration, design)
+            last = time >= duration - window / rc
+            worst = max(worst, np.abs(error[last]).max())
+    return worst
+
+
+def settling(design=DESIGN, spec=SPEC):
+    """Settling after steps up and down at the nominal and both RC corners.
+
+    Every loop time constant scales with the RC product, since Gm is set by a res_high_po
+    degeneration and both capacitors are MIM.
+    """
+    up = settle_time(spec["step_db"], spec["settle_band_db"], design)
+    down = settle_time(-spec["step_db"], spec["settle_band_db"], design)
+    rows = []
+    for label, rc in zip(("rc low", "nominal", "rc high"), (rc_factors(design)[0], 1.0,
+                                                           rc_factors(design)[1])):
+        rows.append((label, loop_tau(design) * rc, up * rc, down * rc))
+    return rows
+
+
+def shares(design=DESIGN, spec=SPEC):
+    rc_low, rc_high = rc_factors(design)
+    offset_sigma = math.hypot(design["det_offset_sigma"], design["int_offset_sigma"])
+    return {
+        "detector gain spread": kdet_spread_share(
+            design["kdet_gm_r_spread"], design["hold_tau"], design["recharge_period"],
+            rc_low, rc_high),
+        "detector and integrator offset": offset_share(offset_sigma, design["vref"]),
+        "integrator finite gain": finite_gain_share(
+            spec["input_span_db"], design["kappa"], design["int_gain"], design["vref"]),
+        "detector ripple": ripple_share(
+            design["vref"], design["hold_tau"], design["recharge_period"], design["int_gm"],
+            design["int_cap"], design["kappa"]),
+        "output-stage offset": out_offset_share(
+            design["out_offset_sigma"], design["det_dc_sensitivity"]),
+        "output noise at 0.5 mV": noise_share(
+            design["target"], design["output_noise_rms"], design["rectifier_exponent"]),
+        "residual settling at 30 us": residual_share(design, spec),
+        "amplitude measurement": measurement_share(design["measure_tolerance"]),
+    }
+
+
+# headroom
+
+def headroom(op, required=None):
+    """Saturation margin |vds| - |vdsat| of every device in an operating point.
+
+    op holds "nodes" (name to voltage) and "devices" (name to a dict with vds, vdsat and vth).
+    required maps a device to the least margin it needs (0 V where not given). Returns rows of
+    (device, margin, required, ok).
+    """
+    required = required or {}
+    rows = []
+    for name, device in sorted(op.get("devices", {}).items()):
+        try:
+            margin = abs(device["vds"]) - abs(device["vdsat"])
+        except KeyError as missing:
+            raise ValueError(f"device {name} has no {missing.args[0]}") from None
+        need = required.get(name, 0.0)
+        rows.append((name, margin, need, margin >= need))
+    return rows
+
+
+# report
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m howlevelagc.budget",
+                                     description="Print the regulation and settling budget.")
+    parser.add_argument("--op", help="operating point as JSON for the headroom check")
+    args = parser.parse_args(argv)
+    failed = False
+
+    print(f"{'regulation share':34s} {'dB':>7s} {'plan':>7s}")
+    table = shares()
+    for name, value in table.items():
+        print(f"{name:34s} {value:7.3f} {ALLOWANCE_DB[name]:7.2f}")
+    total = sum(table.values())
+    verdict = "ok" if total <= SPEC["regulation_db"] else "OVER"
+    print(f"{'total':34s} {total:7.3f} {SPEC['regulation_db']:7.2f}  {verdict}")
+    failed |= total > SPEC["regulation_db"]
+
+    low, high = SPEC["settle_window"]
+    print()
+    print(f"{'settling':10s} {'tau us':>8s} {'up us':>8s} {'down us':>8s}")
+    for label, tau, up, down in settling():
+        inside = all(low <= value <= high for value in (up, down))
+        failed |= not inside
+        print(f"{label:10s} {tau * 1e6:8.1f} {up * 1e6:8.1f} {down * 1e6:8.1f}  "
+              f"{'ok' if inside else 'OUTSIDE'} {low * 1e6:.0f} to {high * 1e6:.0f} us")
+
+    if args.op:
+        with open(args.op) as source:
+            point = json.load(source)
+        print()
+        print(f"{'device':20s} {'margin mV':>10s} {'need mV':>8s}")
+        for name, margin, need, ok in headroom(point, point.get("required")):
+            failed |= not ok
+            print(f"{name:20s} {margin * 1e3:10.0f} {need * 1e3:8.0f}  {'ok' if ok else 'SHORT'}")
+
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
