@@ -1,11 +1,14 @@
-* peak_det: vdet with wideband noise on the input
+* peak_det with wideband noise on the input
 
 .param noise_mv=0
 .param vcm={vdd-0.6}
 
 * supply and bias
 Vdd vdd 0 {vdd}
-Ibias vdd ibias 25u
+xbias vdd 0 ib_gc ib_out ibias ib_int bias_cgm
+xgcin ib_gc ib_gc 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
+xoutin ib_out ib_out 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
+xintin ib_int ib_int 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
 
 * 200 mV peak differential plus Gaussian noise, 10 ns steps, split between the sides
 Vp sp np dc {vcm} sin({vcm} 0.1 5meg)
@@ -13,8 +16,8 @@ Vn sn nn dc {vcm} sin({vcm} -0.1 5meg)
 Vnoise nz 0 dc 0 trrandom(2 10n 0 1)
 Enp np 0 nz 0 {noise_mv*0.5e-3}
 Enn nn 0 nz 0 {-noise_mv*0.5e-3}
-Rp sp inp 50
-Rn sn inn 50
+Rp sp inp 2k
+Rn sn inn 2k
 Cp inp 0 0.5p
 Cn inn 0 0.5p
 

@@ -1,17 +1,20 @@
-* peak_det transfer: vdet against input amplitude
+* peak_det transfer from input amplitude to vdet
 
 .param amp_mv=200
 .param vcm={vdd-0.6}
 
 * supply and bias
 Vdd vdd 0 {vdd}
-Ibias vdd ibias 25u
+xbias vdd 0 ib_gc ib_out ibias ib_int bias_cgm
+xgcin ib_gc ib_gc 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
+xoutin ib_out ib_out 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
+xintin ib_int ib_int 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
 
-* output stage: 50 Ohm sides at its common mode, 0.5 pF of the next stage on each
+* output stage as its 2 kOhm load resistors at its common mode and 0.5 pF of the next stage
 Vp sp 0 dc {vcm} sin({vcm} {amp_mv*0.5e-3} 5meg)
 Vn sn 0 dc {vcm} sin({vcm} {-amp_mv*0.5e-3} 5meg)
-Rp sp inp 50
-Rn sn inn 50
+Rp sp inp 2k
+Rn sn inn 2k
 Cp inp 0 0.5p
 Cn inn 0 0.5p
 

@@ -1,17 +1,18 @@
-* integrator: open-loop DC transfer and Gm
+* integrator open-loop DC transfer and Gm
 
 * supply, bias and reference
+xbias vdd 0 ib_gc ib_out ibias1 ibias2 bias_cgm
+xgcin ib_gc ib_gc 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
+xoutin ib_out ib_out 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
 Vdd vdd 0 {vdd}
 Vref vref 0 0.4
 Vdet vdet 0 0.4
 
 * open loop, vctl carries one gate of the VGA control
-Ibias1 vdd ibias1 25u
 Xopen vdd 0 vdet vref vctl_open ibias1 integrator
 Cgate vctl_open 0 10f
 
 * vctl held at mid-range to read the output current
-Ibias2 vdd ibias2 25u
 Xheld vdd 0 vdet vref vctl_held ibias2 integrator
 Vheld vctl_held 0 1.05
 

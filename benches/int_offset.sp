@@ -1,8 +1,11 @@
-* integrator: input offset with vctl held at mid-range
+* integrator input offset with vctl held at mid-range
 
 * supply, bias and reference
 Vdd vdd 0 {vdd}
-Ibias vdd ibias 25u
+xbias vdd 0 ib_gc ib_out ib_det ibias bias_cgm
+xgcin ib_gc ib_gc 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
+xoutin ib_out ib_out 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
+xdetin ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
 Vref vref 0 0.4
 Vdet vdet 0 0.4
 
