@@ -22,8 +22,12 @@ build/netlist/%.spice: xschem/%.sch
 test:
 	$(PYTHON) -m pytest -q tests
 
+# the headroom part reads the operating points of the headroom bench at ss_cold
+HEADROOM_LOG := build/signoff/agc.sim.headroom/spec/headroom/ss_cold/run.log
+
 budget: netlists
-	$(PYTHON) -m howlevelagc.budget
+	signoff sim signoff/agc.toml headroom --corner ss_cold
+	$(PYTHON) -m howlevelagc.budget --headroom $(HEADROOM_LOG)
 
 signoff: netlists
 	signoff run signoff/agc.toml

@@ -10,9 +10,11 @@ foreach end 1.3 0.8
   reset
   op
   echo end $end
+  print v(xfwd.xcore.o1p) v(xfwd.xcore.o2p) v(xfwd.xcore.o3p) v(xfwd.xcore.o4p) v(outp)
   foreach cell x1 x2 x3 x4
-    foreach device xm2 xm5a xm5b
+    foreach device xm2 xm5a xm5b xm1a
       print @m.xfwd.xcore.{$cell}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xfwd.xcore.{$cell}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+      print @m.xfwd.xcore.{$cell}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xfwd.xcore.{$cell}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vth]
     end
     foreach device xm4a xm4b xm8a
       print @m.xfwd.xcore.{$cell}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xfwd.xcore.{$cell}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -21,6 +23,9 @@ foreach end 1.3 0.8
   end
   foreach device xm3 xm4
     print @m.xfwd.xcore.xgc.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xfwd.xcore.xgc.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  end
+  foreach device xm1 xm2 xmt
+    print @m.xfwd.xout.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xfwd.xout.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   end
 end
 .endc

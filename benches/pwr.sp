@@ -23,12 +23,13 @@ reset
 tran 2n 3u 0 4n
 let supply = -v(vdd)*vsup#branch
 meas tran power_max avg supply from=2u to=3u
+set first = "$&power_max"
 alterparam vctl_v=0.8
 reset
 tran 2n 3u 0 4n
 let supply = -v(vdd)*vsup#branch
 meas tran power_min avg supply from=2u to=3u
 * the larger of the two
-let power_mw = 1e3*(power_max+power_min+abs(power_max-power_min))/2
+let power_mw = 1e3*({$first}+power_min+abs({$first}-power_min))/2
 print power_mw
 .endc

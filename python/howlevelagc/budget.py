@@ -1,11 +1,13 @@
 """Regulation error and settling budget of the howlevelagc loop."""
 
 import argparse
-import json
 import math
 import sys
+from pathlib import Path
 
 import numpy as np
+
+from .headroom import read_log
 
 NEPER_DB = 20 / math.log(10)
 
@@ -236,23 +238,53 @@ def shares(design=DESIGN, spec=SPEC):
 
 # headroom
 
-def headroom(op, required=None):
-    """Saturation margin |vds| - |vdsat| of every device in an operating point.
+# reliefs of the plan in the order they are applied, and whether the design uses each
+RELIEFS = (
+    ("wider tail sinks", True, "cell tails at 10 ia units drawn W/L 800, Vdsat near 75 mV"),
+    ("r up to 2.5", False, "r stays at 2"),
+    ("input pairs in deep n-well with body tied to source", True, "vga_cell M1A and M1B"),
+)
 
-    op holds "nodes" (name to voltage) and "devices" (name to a dict with vds, vdsat and vth).
-    required maps a device to the least margin it needs (0 V where not given). Returns rows of
-    (device, margin, required, ok).
+
+def _margin(values):
+    return abs(values["vds"]) - abs(values["vdsat"])
+
+
+def headroom_table(points):
+    """Rows (node, least-gain margin, most-gain margin, required) in volts, from the headroom bench.
+
+    points is what headroom.read_log gives: control ends 0.8 (least gain) and 1.3 (most gain).
     """
-    required = required or {}
-    rows = []
-    for name, device in sorted(op.get("devices", {}).items()):
-        try:
-            margin = abs(device["vds"]) - abs(device["vdsat"])
-        except KeyError as missing:
-            raise ValueError(f"device {name} has no {missing.args[0]}") from None
-        need = required.get(name, 0.0)
-        rows.append((name, margin, need, margin >= need))
-    return rows
+    def pick(end, test, measure=_margin):
+        found = [measure(values) for name, values in points[end].items() if "vds" in values and test(name)]
+        if not found:
+            raise ValueError(f"no device for a headroom row at vctl {end} V")
+        return min(found)
+
+    def overdrive(values):
+        return abs(values["vgs"]) - abs(values["vth"])
+
+    rows = (
+        ("sense overdrive at the cell outputs", lambda name: name.endswith(".xm8a"), overdrive, 0.15),
+        ("tail of cell 1 (input at 0.9 V)", lambda name: name.endswith("x1.xm2"), _margin, 0.05),
+        ("tails of cells 2 to 4", lambda name: name.endswith(".xm2") and ".x1." not in name and ".xout." not in name, _margin, 0.05),
+        ("fixed sinks", lambda name: name.endswith((".xm5a", ".xm5b")), _margin, 0.05),
+        ("bleed sources", lambda name: name.endswith((".xm4a", ".xm4b")), _margin, 0.10),
+        ("gain_ctrl tails", lambda name: ".xgc." in name, _margin, 0.05),
+        ("output-stage pair", lambda name: name.endswith((".xout.xm1", ".xout.xm2")), _margin, 0.10),
+        ("output-stage tail", lambda name: name.endswith(".xout.xmt"), _margin, 0.05),
+    )
+    return [(label, pick("0.8", test, measure), pick("1.3", test, measure), need) for label, test, measure, need in rows]
+
+
+def thresholds(points):
+    """Cell 1 input-pair threshold and the cell output common modes at both ends, in volts."""
+    found = {}
+    for end, label in (("0.8", "least"), ("1.3", "most")):
+        pair = points[end]["xfwd.xcore.x1.xm1a"]
+        outputs = [points[end][node]["v"] for node in ("xfwd.xcore.o1p", "xfwd.xcore.o2p", "xfwd.xcore.o3p", "xfwd.xcore.o4p")]
+        found[label] = (pair["vth"], min(outputs), max(outputs))
+    return found
 
 
 # report
@@ -260,7 +292,7 @@ def headroom(op, required=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m howlevelagc.budget",
                                      description="Print the regulation and settling budget.")
-    parser.add_argument("--op", help="operating point as JSON for the headroom check")
+    parser.add_argument("--headroom", help="log of the headroom bench at ss_cold, for the common-mode stacks")
     args = parser.parse_args(argv)
     failed = False
 
@@ -282,14 +314,20 @@ def main(argv=None):
         print(f"{label:10s} {tau * 1e6:8.1f} {up * 1e6:8.1f} {down * 1e6:8.1f}  "
               f"{'ok' if inside else 'OUTSIDE'} {low * 1e6:.0f} to {high * 1e6:.0f} us")
 
-    if args.op:
-        with open(args.op) as source:
-            point = json.load(source)
+    if args.headroom:
+        points = read_log(Path(args.headroom).read_text())
         print()
-        print(f"{'device':20s} {'margin mV':>10s} {'need mV':>8s}")
-        for name, margin, need, ok in headroom(point, point.get("required")):
+        print(f"headroom at ss, -40 C, 1.62 V from {args.headroom}")
+        for label, (vth, low, high) in thresholds(points).items():
+            print(f"  {label} gain: cell 1 input Vth {vth:.3f} V, cell outputs {low:.3f} to {high:.3f} V")
+        print(f"{'stack':40s} {'least mV':>9s} {'most mV':>9s} {'need mV':>8s}")
+        for label, least, most, need in headroom_table(points):
+            ok = min(least, most) >= need
             failed |= not ok
-            print(f"{name:20s} {margin * 1e3:10.0f} {need * 1e3:8.0f}  {'ok' if ok else 'SHORT'}")
+            print(f"{label:40s} {least * 1e3:9.0f} {most * 1e3:9.0f} {need * 1e3:8.0f}  {'ok' if ok else 'SHORT'}")
+        print("reliefs, in the plan's order:")
+        for name, used, where in RELIEFS:
+            print(f"  {name}: {'applied, ' + where if used else 'not needed, ' + where}")
 
     return 1 if failed else 0
 
