@@ -99,11 +99,11 @@ C {lab_pin.sym} 820 600 0 0 {name=l56 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 860 630 0 0 {name=l57 sig_type=std_logic lab=kb}
 C {lab_pin.sym} 860 600 0 0 {name=l58 sig_type=std_logic lab=vss}
 T {cascode for output resistance} 900 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 600 0 0 {name=R2 W=0.35 L=480 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 600 0 0 {name=R2 W=0.35 L=240 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 570 0 0 {name=l59 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1260 630 0 0 {name=l60 sig_type=std_logic lab=pk}
 C {lab_pin.sym} 1240 600 0 0 {name=l61 sig_type=std_logic lab=vss}
-T {0.12 V at 0.25 uA biases the cascodes} 1320 640 0 0 0.2 0.2 {}
+T {about 0.12 V across it keeps M14 and M15 saturated with vctl at 1.3 V and 1.62 V} 1320 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=M12 L=20 W=56 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l62 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 800 0 0 {name=l63 sig_type=std_logic lab=pg}
