@@ -23,3 +23,58 @@ overdrive, so the pole is lowest there.
 Fix: the sense devices were shortened to L = 2 um, which raises that pole about 2.5 times, and a
 1 pF MIM capacitor from the error amplifier's output to vdd sets the dominant pole. The cmfb bench
 then gave at least 53 degrees at every corner.
+
+vcref moved 140 mV at ss_cold
+-----------------------------
+vcref was first made by 12.5 uA into two stacked nfet_01v8_lvt diodes. It read 1.049 V at tt but
+1.189 V at ss_cold, so the control pair was still 10 % short of fully steered at vctl 1.3 V
+(gc_range residue_high 0.10 against 0.02).
+Cause: both diodes carry the threshold's process and temperature shift, and nothing cancels it.
+Fix: vcref is now a Vgs multiplier (M14 with R2 and R3) whose device runs at the overdrive where
+the threshold drift and the overdrive drift of the constant-gm current cancel. vcref then stays
+within 1.024 V to 1.058 V over the four corners, and s is within 0.013 of its ends everywhere.
+
+Triode sense devices at 47 mV overdrive at ss_cold
+--------------------------------------------------
+The headroom bench gave 47 mV of overdrive on the sense pfet_01v8_lvt devices at least gain and
+ss_cold, against the 150 mV that keeps them resistive.
+Cause: the cell output sits near 0.89 V there, and the 0.42 um wide devices with their bodies at
+vdd had a threshold near 0.8 V from the narrow-width effect and the body effect.
+Fix: the sense devices are 1 um wide and sit in their own wells tied to their sources (the cell
+outputs). The overdrive became 205 mV at ss_cold.
+
+Bleed sources at 49 mV past Vdsat at ss_hot
+-------------------------------------------
+The bleed PMOS of 50/1 um needed about 0.4 V of overdrive for 260 uA at most gain, while its
+source-drain voltage is only the load's Vsg (near 0.5 V).
+Fix: the bleeds were widened to 100/1 um. The margin became at least 150 mV at every corner.
+The noise rose from 7.3 to 8.8 nV/rtHz at tt, well inside the 15 nV/rtHz limit.
+
+Integrator output cascode in triode at ss_hot
+---------------------------------------------
+int_headroom gave -20 mV on the output cascode M15 with vctl held at 1.3 V at ss_hot and 1.62 V.
+Cause: the self-bias resistor R2 put 0.235 V between the mirror and cascode gates, so the mirror
+M14 took 0.27 V and left the cascode 47 mV.
+Fix: R2 halved to 240 um. Both devices now keep at least 60 mV past Vdsat at every corner, and
+the offset stays at 13.8 mV at three sigma.
+
+Input compression at ss_cold (open, three attempts)
+---------------------------------------------------
+fwd_p1db, which steps the input amplitude at least gain, first gave 68.5 mV at tt against the
+70 mV limit. At least gain the four cells attenuate, so cell 1 sees the largest signal and its
+input pair runs at its smallest overdrive. The constant-gm bias lowers that overdrive further at
+-40 C, so ss_cold is the worst corner. Cell 1's tail headroom at most gain and 85 C bounds how far
+its overdrive can rise, because its input common mode is fixed at 0.9 V.
+
+1. Input pair narrowed from 26 to 20 um with the load scaled to keep the gain ratio, and the tail
+   unit widened: 73.7 mV at tt, 59.7 mV at ss_cold. With ig later set by the resistor-referred
+   current (the DR3 fix) this became 75.4 mV at tt and 62.5 mV at ss_cold.
+2. The ia floor raised from 0.35 ig to 0.42 ig and ig raised by 20 %: 74.7 mV at tt and 61.8 mV at
+   ss_cold. The extra least-gain gain moved the compression into cell 2, so nothing was won.
+3. Input pairs in deep n-well with their bodies on the tail, pair narrowed to 17 um, tail drawn at
+   W/L 800 and the output stage taken from 16 dB to 15 dB: 80.2 mV at tt, 83.3 mV at ss_hot,
+   75.0 mV at ff_cold and 65.5 mV at ss_cold.
+
+ss_cold stays 4.5 mV short. The next step would be a linearised input cell (for example a
+degenerated or cross-coupled pair in cell 1 only), which changes the gain cell and is left for a
+later revision; the row stays on the pending list with its best figure.
