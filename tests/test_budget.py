@@ -4,7 +4,7 @@ import pytest
 
 from howlevelagc import budget
 from howlevelagc.budget import (DESIGN, db, finite_gain_share, headroom_table, kdet_spread_share,
-                                loop_response, loop_tau, main, noise_share, offset_share,
+                                loop_response, loop_tau, main, noise_share, offset_share, output_noise_rms,
                                 relative_share, ripple_share)
 from howlevelagc.headroom import margins, read_log
 
@@ -63,8 +63,14 @@ def test_kdet_spread_share_any_corner_order():
 # loop dynamics
 
 def test_loop_tau():
-    assert loop_tau() == pytest.approx(64e-12 / (1e-6 * 0.40 * 12.4))
-    assert loop_tau() == pytest.approx(12.9e-6, rel=1e-3)
+    plan = dict(DESIGN, int_cap=64e-12, int_gm=1e-6, vref=0.40, kappa=12.4)
+    assert loop_tau(plan) == pytest.approx(12.9e-6, rel=1e-3)
+    assert loop_tau(dict(plan, int_gm=2e-6)) == pytest.approx(6.45e-6, rel=1e-3)
+
+
+def test_output_noise_through_gain_and_pole():
+    # 10 nV/rtHz at 400 V/V into a 15 MHz pole: 4 uV/rtHz over 23.6 MHz of noise bandwidth
+    assert output_noise_rms(10e-9, 400, 15e6) == pytest.approx(19.4e-3, rel=1e-2)
 
 
 def test_small_step_decays_with_tau(monkeypatch):

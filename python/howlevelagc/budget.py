@@ -11,7 +11,8 @@ from .headroom import read_log
 
 NEPER_DB = 20 / math.log(10)
 
-# Design numbers. Replace each with the simulated value named beside it once that bench runs.
+# Design numbers, each with the run it comes from. "signoff run" is a whole run of
+# signoff/agc.toml on the schematics; the worst corner is taken unless the comment says otherwise.
 DESIGN = {
     # regulation point
     "target": 0.200,              # specification: output amplitude, V peak differential
@@ -28,16 +29,17 @@ DESIGN = {
     "det_dc_sensitivity": 0.01 / 0.030,  # det_offset limit: 1% of vdet for 30 mV differential DC (det_offset_pct / 30 mV), 1/V
 
     # integrator
-    "int_gm": 1e-6,               # plan: int_dc int_gm_us, S
-    "int_cap": 64e-12,            # plan: MIM from vctl to vss, F
-    "int_gain": 100,              # plan: Gm Rout at least 100 (int_dc)
-    "int_current_limit": 0.8e-6,  # plan: both 0.4 uA branches steered to one side (int_dc at the rails), A
-    "int_offset_sigma": 3e-3,     # plan: int_offset over 30 samples, V
+    "int_gm": 1.03e-6,            # signoff run, int_dc int_gm_us at tt (0.87 at ss_cold, 1.23 at ff_cold), S
+    "int_cap": 65e-12,            # integrator schematic: 36 MIM units of 30 x 30 um, F
+    "int_gain": 490,              # signoff run, int_dc int_gm_rout at ss_cold
+    "int_current_limit": 0.36e-6, # signoff run, int_headroom int_source_ua at tt with vdet at 0.04 V, A
+    "int_offset_sigma": 4.51e-3,  # signoff run, int_offset sigma of 30 samples at tt, V
 
     # forward path
-    "kappa": 12.4,                # plan: gain law, Np/V (fwd_law at the corner)
-    "out_offset_sigma": 9e-3,     # plan: output-stage offset (offset bench), V
-    "output_noise_rms": 20e-3,    # plan: output noise at 0.5 mV input after the detector's 15 MHz pole (fwd_noise), V
+    "kappa": 18.0,                # loop bench at tt, gain law 156 dB/V between 0.95 and 1.15 V, Np/V
+    "out_offset_sigma": 12.2e-3,  # signoff run, offset bench out_offset_mv sigma of 30 samples, V
+    "input_noise": 10.8e-9,       # signoff run, fwd_noise noise_in_nv at ss_hot, V/rtHz
+    "detector_pole": 13.5e6,      # detector input network, from its AC run at tt, Hz
 
     # kit corners
     "res_spread": (-0.15, 0.14),  # res_high_po low and high corners
@@ -124,6 +126,11 @@ def ripple_share(vdet, tau, period, gm, cap, kappa):
 
 def out_offset_share(sigma, sensitivity):
     return relative_share(3 * sigma * sensitivity)
+
+
+def output_noise_rms(input_noise, gain, pole):
+    """Output noise that reaches the rectifier: white input noise through the gain and a one-pole filter."""
+    return input_noise * gain * math.sqrt(math.pi / 2 * pole)
 
 
 def noise_share(amplitude, noise_rms, exponent, points=801):
@@ -230,7 +237,9 @@ def shares(design=DESIGN, spec=SPEC):
         "output-stage offset": out_offset_share(
             design["out_offset_sigma"], design["det_dc_sensitivity"]),
         "output noise at 0.5 mV": noise_share(
-            design["target"], design["output_noise_rms"], design["rectifier_exponent"]),
+            design["target"],
+            output_noise_rms(design["input_noise"], design["target"] / 0.5e-3, design["detector_pole"]),
+            design["rectifier_exponent"]),
         "residual settling at 30 us": residual_share(design, spec),
         "amplitude measurement": measurement_share(design["measure_tolerance"]),
     }
