@@ -129,13 +129,10 @@ def main():
     for a, d in zip(amplitudes, vdet):
         print(f"detector {a * 1e3:.0f} mV {d:.4f} V")
 
-    # the law may flatten past the ends of the control range, so only its rising part is inverted
-    rising = np.concatenate([[True], np.diff(gain_db) > 0])
-    start = int(np.argmax(rising[1:])) if not rising.all() else 0
-    keep = slice(start, start + int(np.argmin(rising[start + 1:])) + 1 if not rising[start + 1:].all() else None)
+    law_vctl, law_db = model.rising_part(vctl, gain_db)
     results = {}
     for name, amplitude in INPUTS.items():
-        expected, vctl_start = model.settle(vctl[keep], gain_db[keep], amplitudes, vdet, VREF, amplitude)
+        expected, vctl_start = model.settle(law_vctl, law_db, amplitudes, vdet, VREF, amplitude)
         measured, vctl_end = closed_loop(header, netlist, folder, f"loop_{name}", amplitude, vctl_start)
         print(f"{name}: model {expected * 1e3:.1f} mV at vctl {vctl_start:.4f} V, transistors {measured * 1e3:.1f} mV, vctl at end {vctl_end:.4f} V")
         results[name] = (expected, measured)

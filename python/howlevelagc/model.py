@@ -21,6 +21,18 @@ def _monotonic(x, y, what):
     return x, y
 
 
+def rising_part(x, y):
+    """The longest run of points over which y strictly rises; the law flattens past its ends."""
+    y = np.asarray(y, float)
+    best, start = (0, 1), 0
+    for k in range(1, len(y) + 1):
+        if k == len(y) or not y[k] > y[k - 1]:
+            if k - start > best[1] - best[0]:
+                best = (start, k)
+            start = k
+    return np.asarray(x, float)[best[0]:best[1]], y[best[0]:best[1]]
+
+
 def settled_amplitude(amplitudes, vdet, vref):
     """Output amplitude at which the detector gives vref (linear between simulated points)."""
     amplitudes, vdet = _monotonic(amplitudes, vdet, "detector transfer")
