@@ -6,7 +6,7 @@ CELLS := bias_cgm gain_ctrl vga_cell ac_couple out_stage peak_det integrator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all netlists test budget signoff sweeps clean
+.PHONY: all netlists test budget signoff plots clean
 
 all: netlists
 
@@ -31,6 +31,10 @@ budget: netlists
 
 signoff: netlists
 	signoff run signoff/agc.toml
+
+# doc/plots/*.png are written from the folders of the last whole sign-off run
+plots:
+	$(PYTHON) -m howlevelagc.plots --spec build/signoff/agc/spec --out doc/plots
 
 clean:
 	rm -rf build
