@@ -46,14 +46,17 @@ corner of the lock unless the table says otherwise.
        output to 173 mV.
      - serious
      - The detector has its own coupling onto its own bias node.
-     - det_offset (30 mV of differential DC moves vdet by at most 1 %, row det_dc_rejection).
-       The loop at 5 mV with the worst mismatch sample of the output stage is not run yet.
+     - det_offset (30 mV of differential DC moves vdet by at most 1 %, row det_dc_rejection),
+       and the loop at 5 mV over 30 seeded mismatch samples of the whole circuit, the output
+       stage's offset included (row loop_mismatch).
    * - DR5
      - A mirror-charged hold still follows the output common mode, so vdet sits above vref with
        no signal and the loop goes to least gain.
      - serious
      - The rectifier is compared with a matched no-signal replica on the same bias node, and the
        difference current is mirrored into a hold capacitor and a res_high_po resistor to vss.
+       The signal is turned into current by followers across a res_high_po resistor, so k_det is
+       a ratio of like resistors.
      - det_transfer (det_zero within 20 mV, k_det within 0.5 dB of 2, rows det_zero and
        det_gain) and the loop bench.
    * - DR6

@@ -78,3 +78,16 @@ its overdrive can rise, because its input common mode is fixed at 0.9 V.
 ss_cold stays 4.5 mV short. The next step would be a linearised input cell (for example a
 degenerated or cross-coupled pair in cell 1 only), which changes the gain cell and is left for a
 later revision; the row stays on the pending list with its best figure.
+
+Detector gain followed kT/q
+---------------------------
+The first peak_det rectified with a source-coupled pair near weak inversion. det_transfer gave
+k_det 1.985 at tt but 1.695 at ss_hot and 2.261 at ff_cold, against 0.5 dB around 2, and over 30
+mismatch samples at tt k_det spread from 1.56 to 3.08 with the no-signal output reaching 197 mV.
+Cause: a weak-inversion pair's response scales with 1/(kT/q), and the signal current was only about
+5 % of the pair's standing current, so a 2.7 mV threshold mismatch against the replica appeared
+almost whole at vdet.
+Fix: each input now drives a flipped voltage follower, and a res_high_po resistor between the two
+followers carries a current proportional to the input. That current is rectified against a matched
+no-signal replica and mirrored 1:3 into the hold resistor, so k_det is a ratio of like resistors.
+det_transfer gives 1.927 to 2.073 over the corners, and the mismatch sigma of k_det fell to 3.1 %.

@@ -74,6 +74,7 @@ def test_output_noise_through_gain_and_pole():
 
 
 def test_small_step_decays_with_tau(monkeypatch):
+    monkeypatch.setitem(DESIGN, "kdet", DESIGN["vref"] / DESIGN["target"])
     monkeypatch.setitem(DESIGN, "hold_tau", 10e-9)
     monkeypatch.setitem(DESIGN, "int_current_limit", 1e-3)
     tau = loop_tau()

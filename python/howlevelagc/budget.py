@@ -17,16 +17,16 @@ DESIGN = {
     # regulation point
     "target": 0.200,              # specification: output amplitude, V peak differential
     "vref": 0.40,                 # plan: integrator reference from the bench, V
-    "kdet": 2.0,                  # plan: vdet / A (det_transfer kdet at tt)
+    "kdet": 2.01,                 # signoff run, det_transfer kdet at tt
     "vdet_max": 0.8,              # plan: detector output range into the integrator, V
 
     # detector
-    "kdet_gm_r_spread": 0.05,     # estimate: rectifier gm R over corners, a ratio of like resistors (det_transfer kdet at every corner)
-    "hold_tau": 2e-6,             # plan: hold RC, s
+    "kdet_gm_r_spread": 0.036,    # signoff run, det_transfer kdet 1.927 to 2.073 over the corners against 2.0
+    "hold_tau": 1.9e-6,           # peak_det schematic: ROUT 253 kOhm with CH 7.6 pF, s
     "recharge_period": 100e-9,    # full-wave recharges at twice the 5 MHz carrier, s
-    "rectifier_exponent": 2,      # plan: MOS full-wave pair in strong inversion, square law (1 for a linear rectifier)
-    "det_offset_sigma": 3.5e-3,   # estimate: replica mismatch, what 14 mV at 3 sigma leaves after the integrator, V
-    "det_dc_sensitivity": 0.01 / 0.030,  # det_offset limit: 1% of vdet for 30 mV differential DC (det_offset_pct / 30 mV), 1/V
+    "rectifier_exponent": 1,      # peak_det: resistor-referred full-wave rectifier that averages
+    "det_offset_sigma": 0.031 * 0.40,  # det_transfer with 30 samples at tt: kdet sigma 3.1 %, taken on vref, V
+    "det_dc_sensitivity": 1e-6 / 0.030,  # signoff run, det_offset_pct below 1e-4 % for 30 mV of differential DC, 1/V
 
     # integrator
     "int_gm": 1.03e-6,            # signoff run, int_dc int_gm_us at tt (0.87 at ss_cold, 1.23 at ff_cold), S
