@@ -20,11 +20,40 @@ the reference `vref` (0.40 V) and moves the control voltage `vctl` until they ag
 
 ## Results
 
-Figures from `signoff run signoff/agc.toml` (the run named in each row), every one simulated on
-the schematics with estimated wire loads. The core is not drawn yet, so no figure is extracted.
+Every figure below comes from one whole sign-off run, named under the table, simulated on the
+schematics with estimated wire loads. The core is not drawn yet, so no figure is extracted.
 The limits are the specification's.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Forward gain at 5 MHz, maximum-gain end | at least 55 dB | 60.2 dB | ss_hot | schematic |
+| Forward gain at 5 MHz, minimum-gain end | at most 9 dB | 8.3 dB | tt | schematic |
+| -3 dB bandwidth at maximum gain | at least 30 MHz (stretch 70) | 72.3 MHz | ss_hot | schematic |
+| Input 1 dB compression at minimum gain | at least 70 mV | 65.5 mV, not met | ss_cold | schematic |
+| Input noise at 5 MHz, maximum gain | at most 15 nV/rtHz | 10.8 nV/rtHz | ss_hot | schematic |
+| Closed loop, 0.5 mV input, after 30 us | 158.9 to 251.8 mV | 191.6 to 206.4 mV | every corner | schematic |
+| Closed loop, 5 mV input, after 30 us | 158.9 to 251.8 mV | 197.7 mV | tt | schematic |
+| Closed loop, 50 mV input, after 30 us | 158.9 to 251.8 mV | 191.4 to 205.1 mV | every corner | schematic |
+| Closed loop, 5 mV input, 30 mismatch samples | 158.9 to 251.8 mV | 187.0 to 208.4 mV | tt | schematic |
+| Static model against transistors at 5 mV | at most 1 dB | 0.12 dB | ss_hot | model and schematic |
+| Settling after 20 dB steps | 20 to 100 us | not built | | model |
+| Supply power | at most 8 mW | 7.11 mW | tt | schematic |
+| Output-stage offset, mean and 3 sigma | within 50 mV | -39.7 mV | tt, 30 samples | schematic |
+| Common-mode loop phase margin | at least 45 deg | 51.0 deg | ss_cold | schematic |
+| Bias current 20 us after a 1 us or 100 us ramp | at least 12.5 uA | 15.9 uA | ss_cold | schematic |
+| Gain-law fit to a straight dB line (stretch) | at most 1.5 dB | 9.7 dB, not met | ss_cold | schematic |
+
+The run is `signoff run signoff/agc.toml` at commit 07b6a1b, at the four corners of the lock
+(tt; ss at -40 C and 85 C with 1.62 V; ff at -40 C with 1.98 V) and with 30 seeded mismatch
+samples at tt where a row asks for them. The design-review rows of the project's own are in the
+same run and are all met; `build/signoff/agc/spec/table.md` lists every row after a run.
+
+![gain law](doc/plots/gain_law.png) ![detector](doc/plots/detector.png)
+
+![closed loop](doc/plots/closed_loop.png)
+
+The curves are written by `make plots` from the folders of that run: the gain law from fwd_law,
+the detector transfer and the closed-loop transients at tt from the loop bench.
 
 Rows that are not met, and parts of the specification that are not built yet, are listed in
 `signoff/pending`, which CI prints after every run.
