@@ -16,18 +16,22 @@ from .measure import read_wrdata  # noqa: E402
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 
 
+def _finish(figure, axes, xlabel, ylabel, path):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def gain_law(spec, out):
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     for corner in CORNERS:
         vctl, gain = read_law((spec / "fwd_law" / corner / "run.log").read_text())
         axes.plot(vctl, gain, marker=".", label=corner)
-    axes.set_xlabel("vctl (V)")
-    axes.set_ylabel("forward gain at 5 MHz (dB)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out / "gain_law.png")
-    plt.close(figure)
+    _finish(figure, axes, "vctl (V)", "forward gain at 5 MHz (dB)", out / "gain_law.png")
 
 
 def detector(spec, out):
@@ -38,13 +42,7 @@ def detector(spec, out):
         amplitude, vdet = np.array(rows, float).T
         axes.plot(amplitude * 1e3, vdet, marker=".", label=corner)
     axes.axhline(0.40, color="grey", lw=0.8, ls="--")
-    axes.set_xlabel("output amplitude (mV peak differential)")
-    axes.set_ylabel("vdet (V)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out / "detector.png")
-    plt.close(figure)
+    _finish(figure, axes, "output amplitude (mV peak differential)", "vdet (V)", out / "detector.png")
 
 
 def closed_loop(spec, out):
