@@ -19,11 +19,11 @@ FIT_CYCLES = 5
 
 def head(header, netlist, title):
     fixture = (ROOT / "benches/include/forward_fixture.sp").read_text().replace("$ROOT", str(ROOT))
-    return "\n".join([f"* {title}", f".include {header}", f".include {netlist}", fixture, ""]), fixture
+    return "\n".join([f"* {title}", f".include {header}", f".include {netlist}", fixture, ""])
 
 
 def gain_law(header, netlist, folder):
-    deck, _ = head(header, netlist, "gain law at 5 MHz")
+    deck = head(header, netlist, "gain law at 5 MHz")
     points = " ".join(f"{v:g}" for v in CONTROL)
     deck += f""".param vctl_v=1.05
 vsp src_p 0 dc 0.9 ac 0.5
@@ -103,6 +103,7 @@ vsp src_p 0 sin(0.9 {amplitude / 2:g} {CARRIER:g})
 vsn src_n 0 sin(0.9 {-amplitude / 2:g} {CARRIER:g})
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
+* the integrator starts at the model's vctl, and the hold at vref as it stands once settled
 .ic v(vctl)={vctl_start:.5f} v(xagc.vdet)={VREF}
 .control
 save outp outn vctl xagc.vdet
