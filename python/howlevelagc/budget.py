@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .headroom import read_log
+from .headroom import (BLEED_MARGIN, OUT_PAIR_MARGIN, SENSE_OVERDRIVE, SINK_MARGIN, overdrive, read_log,
+                       saturation)
 
 NEPER_DB = 20 / math.log(10)
 
@@ -255,33 +256,27 @@ RELIEFS = (
 )
 
 
-def _margin(values):
-    return abs(values["vds"]) - abs(values["vdsat"])
-
-
 def headroom_table(points):
     """Rows (node, least-gain margin, most-gain margin, required) in volts, from the headroom bench.
 
     points is what headroom.read_log gives: control ends 0.8 (least gain) and 1.3 (most gain).
     """
-    def pick(end, test, measure=_margin):
+    def pick(end, test, measure):
         found = [measure(values) for name, values in points[end].items() if "vds" in values and test(name)]
         if not found:
             raise ValueError(f"no device for a headroom row at vctl {end} V")
         return min(found)
 
-    def overdrive(values):
-        return abs(values["vgs"]) - abs(values["vth"])
-
     rows = (
-        ("sense overdrive at the cell outputs", lambda name: name.endswith(".xm8a"), overdrive, 0.15),
-        ("tail of cell 1 (input at 0.9 V)", lambda name: name.endswith("x1.xm2"), _margin, 0.05),
-        ("tails of cells 2 to 4", lambda name: name.endswith(".xm2") and ".x1." not in name and ".xout." not in name, _margin, 0.05),
-        ("fixed sinks", lambda name: name.endswith((".xm5a", ".xm5b")), _margin, 0.05),
-        ("bleed sources", lambda name: name.endswith((".xm4a", ".xm4b")), _margin, 0.10),
-        ("gain_ctrl tails", lambda name: ".xgc." in name, _margin, 0.05),
-        ("output-stage pair", lambda name: name.endswith((".xout.xm1", ".xout.xm2")), _margin, 0.10),
-        ("output-stage tail", lambda name: name.endswith(".xout.xmt"), _margin, 0.05),
+        ("sense overdrive at the cell outputs", lambda name: name.endswith(".xm8a"), overdrive, SENSE_OVERDRIVE),
+        ("tail of cell 1 (input at 0.9 V)", lambda name: name.endswith("x1.xm2"), saturation, SINK_MARGIN),
+        ("tails of cells 2 to 4", lambda name: name.endswith(".xm2") and ".x1." not in name and ".xout." not in name,
+         saturation, SINK_MARGIN),
+        ("fixed sinks", lambda name: name.endswith((".xm5a", ".xm5b")), saturation, SINK_MARGIN),
+        ("bleed sources", lambda name: name.endswith((".xm4a", ".xm4b")), saturation, BLEED_MARGIN),
+        ("gain_ctrl tails", lambda name: ".xgc." in name, saturation, SINK_MARGIN),
+        ("output-stage pair", lambda name: name.endswith((".xout.xm1", ".xout.xm2")), saturation, OUT_PAIR_MARGIN),
+        ("output-stage tail", lambda name: name.endswith(".xout.xmt"), saturation, SINK_MARGIN),
     )
     return [(label, pick("0.8", test, measure), pick("1.3", test, measure), need) for label, test, measure, need in rows]
 

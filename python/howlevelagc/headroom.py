@@ -15,6 +15,15 @@ SENSE_OVERDRIVE = 0.15
 OUT_PAIR_MARGIN = 0.10
 
 
+def saturation(values):
+    """Distance past Vdsat, either polarity."""
+    return abs(values["vds"]) - abs(values["vdsat"])
+
+
+def overdrive(values):
+    return abs(values["vgs"]) - abs(values["vth"])
+
+
 def read_log(text):
     """{control end: {device or node: {quantity: volts}}} from the printed operating points."""
     points, end = {}, None
@@ -44,15 +53,14 @@ def margins(points):
                 continue
             where = (end, name)
             kind = name.rsplit(".", 1)[1]
-            saturation = abs(values["vds"]) - abs(values["vdsat"])
             if kind in ("xm2", "xm5a", "xm5b", "xm3", "xm4", "xmt"):
-                groups["sink"].append((saturation, where))
+                groups["sink"].append((saturation(values), where))
             elif kind in ("xm4a", "xm4b"):
-                groups["bleed"].append((saturation, where))
+                groups["bleed"].append((saturation(values), where))
             elif kind == "xm8a":
-                groups["sense"].append((abs(values["vgs"]) - abs(values["vth"]), where))
+                groups["sense"].append((overdrive(values), where))
             elif ".xout." in name and kind in ("xm1", "xm2"):
-                groups["out_pair"].append((saturation, where))
+                groups["out_pair"].append((saturation(values), where))
     if not all(groups.values()):
         raise ValueError(f"no {', '.join(name for name, found in groups.items() if not found)} devices in the operating points")
     return {name: min(found) for name, found in groups.items()}
