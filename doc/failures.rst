@@ -1,7 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while designing, with its cause and the fix that went in.
+Each entry is a failure met while designing, with its cause and the fix that went in. Every
+figure here comes from `signoff sim signoff/agc.toml BENCH` (or a scratch copy of that bench) on
+the schematics, at the corner that the entry names; none is from the model or an extraction.
 
 Gain-control mirrors read 60% high
 ----------------------------------
@@ -57,6 +59,32 @@ Cause: the self-bias resistor R2 put 0.235 V between the mirror and cascode gate
 M14 took 0.27 V and left the cascode 47 mV.
 Fix: R2 halved to 240 um. Both devices now keep at least 60 mV past Vdsat at every corner, and
 the offset stays at 13.8 mV at three sigma.
+
+Output-stage offset near 51 mV at three sigma
+---------------------------------------------
+With the planned 10 um2 input pair, 30 mismatch samples of out_stage at tt gave 17 to 18 mV sigma
+of output offset, so three sigma reached about 51 mV against 50 mV.
+Cause: the kit's mismatch for nfet_01v8_lvt at that area is larger than the planning figure.
+Fix: the pair was doubled to 21 um2 of gate each. The offset bench now gives 12.2 mV sigma and
+-39.7 mV at three sigma, at the cost of about 0.1 pF more input load on the coupling network.
+
+Output-stage tail lost 20 % at ss_cold
+--------------------------------------
+The out_stage tail mirror sat with its drain near 0.09 V at ss_cold, where the input common mode
+is about 0.81 V, and lost about 20 % of its current, so the gain fell to 14.9 dB there.
+Fix: two small devices (MRP and MRN, gates on the inputs) hold the mirror diode's drain at the
+tail voltage, so the copy sees the same drain voltage as its reference.
+
+Integrator offset from drain-voltage mismatch at ss_cold
+--------------------------------------------------------
+Without cascodes on the NMOS mirror copies, the integrator's nominal input offset was -16 mV at
+ss_cold, beyond the 14 mV budget before any mismatch, and 30 mismatch samples at tt with the
+planned 100 um2 devices gave 11.2 mV sigma.
+Cause: the mirror copies and their diodes ran at different drain voltages, and the planned device
+area left too much threshold mismatch for a 0.4 V Ib / Gm.
+Fix: NMOS cascodes M16 and M17 hold the copies at the diodes' drain voltage (nominal offset under
+0.4 mV at every corner), the branch current went to 0.25 uA, and the mirrors and tails were
+enlarged to about 1120 um2. int_offset gives 4.5 mV sigma and 13.8 mV at three sigma.
 
 Input compression at ss_cold (open, three attempts)
 ---------------------------------------------------
