@@ -4,6 +4,8 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bias_cgm gain_ctrl vga_cell ac_couple out_stage peak_det integrator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PACKAGES := build/requirements.stamp
 export PYTHONPATH := $(CURDIR)/python
 
 .PHONY: all netlists test budget signoff plots clean
@@ -19,21 +21,30 @@ build/netlist/%.spice: xschem/%.sch
 	  -o $(CURDIR)/$(@D) -N $(@F) $< >$@.log 2>&1 || (cat $@.log; exit 1)
 	@grep -q '^\.subckt $*' $@ || (echo "no .subckt $* in $@"; exit 1)
 
-test:
+$(PACKAGES): requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install -q --root-user-action=ignore -r requirements.txt
+	@touch $@
+
+test: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
 # the headroom part reads the operating points of the headroom bench at ss_cold
 HEADROOM_LOG := build/signoff/agc.sim.headroom/spec/headroom/ss_cold/run.log
 
-budget: netlists
+budget: netlists $(PACKAGES)
 	signoff sim signoff/agc.toml headroom --corner ss_cold
 	$(PYTHON) -m howlevelagc.budget --headroom $(HEADROOM_LOG)
 
-signoff: netlists
-	signoff run signoff/agc.toml
+# every configuration runs even when one fails, and any failure fails the target
+signoff: netlists $(PACKAGES)
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@status=0; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; signoff run $$config || status=1; \
+	done; exit $$status
 
 # doc/plots/*.png are written from the folders of the last whole sign-off run
-plots:
+plots: $(PACKAGES)
 	$(PYTHON) -m howlevelagc.plots --spec build/signoff/agc/spec --out doc/plots
 
 clean:

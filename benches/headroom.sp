@@ -12,7 +12,7 @@ foreach end 1.3 0.8
   echo end $end
   print v(xfwd.xcore.o1p) v(xfwd.xcore.o2p) v(xfwd.xcore.o3p) v(xfwd.xcore.o4p) v(outp)
   foreach cell x1 x2 x3 x4
-    foreach device xm2 xm5a xm5b xm1a
+    foreach device xm2 xm5a xm5b xm1a xm1b
       print @m.xfwd.xcore.{$cell}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xfwd.xcore.{$cell}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
       print @m.xfwd.xcore.{$cell}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xfwd.xcore.{$cell}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vth]
     end

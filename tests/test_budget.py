@@ -8,6 +8,8 @@ from howlevelagc.budget import (DESIGN, db, finite_gain_share, headroom_table, k
                                 relative_share, ripple_share)
 from howlevelagc.headroom import margins, read_log
 
+from headroom_logs import log_text
+
 
 # shares with known answers
 
@@ -113,52 +115,42 @@ def test_main_fails_when_settling_leaves_window(monkeypatch, capsys):
 
 # headroom
 
-def _device(name, kind, vds, vdsat, vgs=0.6, vth=0.45):
-    base = f"@m.{name}.msky130_fd_pr__{kind}"
-    return [f"{base}[vds] = {vds}", f"{base}[vdsat] = {vdsat}", f"{base}[vgs] = {vgs}", f"{base}[vth] = {vth}"]
-
-
-def _end(end, tail_first=0.20, tail_other=0.30):
-    lines = [f"end {end}"]
-    lines += [f"v(xfwd.xcore.o{n}p) = {0.9 + 0.01 * n}" for n in range(1, 5)]
-    for cell, tail in (("x1", tail_first), ("x2", tail_other), ("x3", tail_other), ("x4", tail_other)):
-        prefix = f"xfwd.xcore.{cell}"
-        lines += _device(f"{prefix}.xm2", "nfet_01v8_lvt", tail, 0.08)
-        lines += _device(f"{prefix}.xm5a", "nfet_01v8_lvt", 0.5, 0.1)
-        lines += _device(f"{prefix}.xm5b", "nfet_01v8_lvt", 0.5, 0.1)
-        lines += _device(f"{prefix}.xm1a", "nfet_01v8_lvt", 0.4, 0.1, 0.55, 0.47)
-        lines += _device(f"{prefix}.xm4a", "pfet_01v8_lvt", -0.6, -0.3)
-        lines += _device(f"{prefix}.xm4b", "pfet_01v8_lvt", -0.6, -0.3)
-        lines += _device(f"{prefix}.xm8a", "pfet_01v8_lvt", 0.0, -0.1, -0.9, -0.6)
-    lines += _device("xfwd.xcore.xgc.xm3", "nfet_01v8_lvt", 0.3, 0.1)
-    lines += _device("xfwd.xcore.xgc.xm4", "nfet_01v8_lvt", 0.3, 0.1)
-    lines += _device("xfwd.xout.xm1", "nfet_01v8_lvt", 0.6, 0.2)
-    lines += _device("xfwd.xout.xm2", "nfet_01v8_lvt", 0.6, 0.2)
-    lines += _device("xfwd.xout.xmt", "nfet_01v8_lvt", 0.3, 0.1)
-    return lines
-
-
 def test_headroom_picks_the_smallest_margin_in_either_order():
-    for first, other in ((0.12, 0.30), (0.30, 0.12)):
-        points = read_log("\n".join(_end("1.3", first, other) + _end("0.8")))
-        least, most = {row[0]: row[1:3] for row in headroom_table(points)}["tail of cell 1 (input at 0.9 V)"]
-        assert most == pytest.approx(first - 0.08)
-        sink = margins(points)["sink"]
-        assert sink[0] == pytest.approx(min(first, other) - 0.08)
+    for first, other in ((0.04, 0.22), (0.22, 0.04)):
+        points = read_log(log_text(most={"xfwd.xcore.x1.xm2": first, "xfwd.xcore.x3.xm2": other}))
+        rows = {row[0]: row[1:] for row in headroom_table(points)}
+        assert rows["tail of cell 1 (input at 0.9 V)"] == pytest.approx((0.20, first, 0.05))
+        assert rows["tails of cells 2 to 4"] == pytest.approx((0.20, min(other, 0.20), 0.05))
+        assert margins(points)["sink"][0] == pytest.approx(min(first, other))
+
+
+def test_headroom_table_holds_each_stack_to_its_group():
+    rows = {row[0]: row[1:] for row in headroom_table(read_log(log_text(least={"xfwd.xout.xm2": 0.07})))}
+    assert rows["output-stage pair"] == pytest.approx((0.07, 0.40, 0.10))
+    assert rows["input pairs"] == pytest.approx((0.30, 0.30, 0.05))
+    assert rows["output-stage tail"] == pytest.approx((0.20, 0.20, 0.05))
 
 
 def test_headroom_short_stack_fails(tmp_path, capsys):
     path = tmp_path / "run.log"
-    path.write_text("\n".join(_end("1.3", tail_first=0.10) + _end("0.8")))
+    path.write_text(log_text(most={"xfwd.xcore.x1.xm2": 0.02}))
     assert main(["--headroom", str(path)]) == 1
     assert "SHORT" in capsys.readouterr().out
 
-    path.write_text("\n".join(_end("1.3") + _end("0.8")))
+    path.write_text(log_text())
     assert main(["--headroom", str(path)]) == 0
+
+
+def test_headroom_unreadable_log_fails(tmp_path, capsys):
+    path = tmp_path / "run.log"
+    path.write_text(log_text(leave_out=("xfwd.xout.xmt",)))
+    assert main(["--headroom", str(path)]) == 1
+    assert "xfwd.xout.xmt" in capsys.readouterr().err
+    assert main(["--headroom", str(tmp_path / "absent.log")]) == 1
 
 
 def test_headroom_needs_both_ends():
     with pytest.raises(ValueError, match="both control ends"):
-        read_log("\n".join(_end("1.3")))
+        read_log("\n".join(log_text().splitlines()[:10]))
     with pytest.raises(ValueError, match="before any control end"):
         read_log("@m.x.msky130_fd_pr__nfet_01v8_lvt[vds] = 0.1")

@@ -7,8 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .headroom import (BLEED_MARGIN, OUT_PAIR_MARGIN, SENSE_OVERDRIVE, SINK_MARGIN, overdrive, read_log,
-                       saturation)
+from .headroom import CONTROL_ENDS, GROUPS, judge, read_log
 
 NEPER_DB = 20 / math.log(10)
 
@@ -257,28 +256,16 @@ RELIEFS = (
 
 
 def headroom_table(points):
-    """Rows (node, least-gain margin, most-gain margin, required) in volts, from the headroom bench.
+    """Rows (stack, least-gain margin, most-gain margin, required) in volts, from the headroom bench.
 
     points is what headroom.read_log gives: control ends 0.8 (least gain) and 1.3 (most gain).
     """
-    def pick(end, test, measure):
-        found = [measure(values) for name, values in points[end].items() if "vds" in values and test(name)]
-        if not found:
-            raise ValueError(f"no device for a headroom row at vctl {end} V")
-        return min(found)
-
-    rows = (
-        ("sense overdrive at the cell outputs", lambda name: name.endswith(".xm8a"), overdrive, SENSE_OVERDRIVE),
-        ("tail of cell 1 (input at 0.9 V)", lambda name: name.endswith("x1.xm2"), saturation, SINK_MARGIN),
-        ("tails of cells 2 to 4", lambda name: name.endswith(".xm2") and ".x1." not in name and ".xout." not in name,
-         saturation, SINK_MARGIN),
-        ("fixed sinks", lambda name: name.endswith((".xm5a", ".xm5b")), saturation, SINK_MARGIN),
-        ("bleed sources", lambda name: name.endswith((".xm4a", ".xm4b")), saturation, BLEED_MARGIN),
-        ("gain_ctrl tails", lambda name: ".xgc." in name, saturation, SINK_MARGIN),
-        ("output-stage pair", lambda name: name.endswith((".xout.xm1", ".xout.xm2")), saturation, OUT_PAIR_MARGIN),
-        ("output-stage tail", lambda name: name.endswith(".xout.xmt"), saturation, SINK_MARGIN),
-    )
-    return [(label, pick("0.8", test, measure), pick("1.3", test, measure), need) for label, test, measure, need in rows]
+    least, need = {}, {}
+    for group, stack, end, _, margin in judge(points):
+        least[stack, end] = min(margin, least.get((stack, end), math.inf))
+        need[stack] = GROUPS[group].least
+    low, high = CONTROL_ENDS
+    return [(stack, least[stack, low], least[stack, high], required) for stack, required in need.items()]
 
 
 def thresholds(points):
@@ -319,13 +306,18 @@ def main(argv=None):
               f"{'ok' if inside else 'OUTSIDE'} {low * 1e6:.0f} to {high * 1e6:.0f} us")
 
     if args.headroom:
-        points = read_log(Path(args.headroom).read_text())
+        try:
+            points = read_log(Path(args.headroom).read_text())
+            stacks = headroom_table(points)
+        except (OSError, ValueError) as error:
+            print(f"budget: {args.headroom}: {error}", file=sys.stderr)
+            return 1
         print()
         print(f"headroom at ss, -40 C, 1.62 V from {args.headroom}")
         for label, (vth, low, high) in thresholds(points).items():
             print(f"  {label} gain: cell 1 input Vth {vth:.3f} V, cell outputs {low:.3f} to {high:.3f} V")
         print(f"{'stack':40s} {'least mV':>9s} {'most mV':>9s} {'need mV':>8s}")
-        for label, least, most, need in headroom_table(points):
+        for label, least, most, need in stacks:
             ok = min(least, most) >= need
             failed |= not ok
             print(f"{label:40s} {least * 1e3:9.0f} {most * 1e3:9.0f} {need * 1e3:8.0f}  {'ok' if ok else 'SHORT'}")

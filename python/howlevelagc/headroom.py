@@ -1,18 +1,16 @@
 """Saturation margins of the forward path from the headroom bench's operating points."""
 
+import math
 import os
 import re
 import sys
+from collections import namedtuple
 from pathlib import Path
 
-LINE = re.compile(r"^@m\.(\S+?)\.msky130_fd_pr__(\w+)\[(vds|vdsat|vgs|vth)\]\s*=\s*(\S+)")
-NODE = re.compile(r"^v\((\S+)\)\s*=\s*(\S+)")
-
-# least margins, in volts, of the plan's headroom table
-SINK_MARGIN = 0.05
-BLEED_MARGIN = 0.10
-SENSE_OVERDRIVE = 0.15
-OUT_PAIR_MARGIN = 0.10
+DEVICE_LINE = re.compile(r"@m\.(\S+?)\.msky130_fd_pr__\w+\[(vds|vdsat|vgs|vth)\]\s*=\s*(\S+)")
+NODE_LINE = re.compile(r"v\((\S+)\)\s*=\s*(\S+)")
+CONTROL_ENDS = ("0.8", "1.3")
+CELLS = ("x1", "x2", "x3", "x4")
 
 
 def saturation(values):
@@ -24,61 +22,136 @@ def overdrive(values):
     return abs(values["vgs"]) - abs(values["vth"])
 
 
+# least margins, in volts
+Group = namedtuple("Group", "measure least figure")
+SINK_MARGIN = 0.05
+BLEED_MARGIN = 0.10
+SENSE_OVERDRIVE = 0.15
+IN_PAIR_MARGIN = 0.05
+OUT_PAIR_MARGIN = 0.10
+GROUPS = {
+    "sink": Group(saturation, SINK_MARGIN, "sink_margin_mv"),
+    "bleed": Group(saturation, BLEED_MARGIN, "bleed_margin_mv"),
+    "sense": Group(overdrive, SENSE_OVERDRIVE, "sense_overdrive_mv"),
+    "in_pair": Group(saturation, IN_PAIR_MARGIN, "in_pair_margin_mv"),
+    "out_pair": Group(saturation, OUT_PAIR_MARGIN, "out_pair_margin_mv"),
+}
+
+
+# device path ({cell} for each of CELLS), group, and row of the budget's headroom table
+DEVICE_PATTERNS = (
+    ("xfwd.xcore.x1.xm2", "sink", "tail of cell 1 (input at 0.9 V)"),
+    ("xfwd.xcore.x2.xm2", "sink", "tails of cells 2 to 4"),
+    ("xfwd.xcore.x3.xm2", "sink", "tails of cells 2 to 4"),
+    ("xfwd.xcore.x4.xm2", "sink", "tails of cells 2 to 4"),
+    ("xfwd.xcore.{cell}.xm5a", "sink", "fixed sinks"),
+    ("xfwd.xcore.{cell}.xm5b", "sink", "fixed sinks"),
+    ("xfwd.xcore.{cell}.xm1a", "in_pair", "input pairs"),
+    ("xfwd.xcore.{cell}.xm1b", "in_pair", "input pairs"),
+    ("xfwd.xcore.{cell}.xm4a", "bleed", "bleed sources"),
+    ("xfwd.xcore.{cell}.xm4b", "bleed", "bleed sources"),
+    ("xfwd.xcore.{cell}.xm8a", "sense", "sense overdrive at the cell outputs"),
+    ("xfwd.xcore.xgc.xm3", "sink", "gain_ctrl tails"),
+    ("xfwd.xcore.xgc.xm4", "sink", "gain_ctrl tails"),
+    ("xfwd.xout.xm1", "out_pair", "output-stage pair"),
+    ("xfwd.xout.xm2", "out_pair", "output-stage pair"),
+    ("xfwd.xout.xmt", "sink", "output-stage tail"),
+)
+
+
+def device_table(patterns=DEVICE_PATTERNS):
+    """{device path: (group, stack)} with every pattern expanded."""
+    table = {}
+    for pattern, group, stack in patterns:
+        for path in dict.fromkeys(pattern.format(cell=cell) for cell in CELLS):
+            if path in table:
+                raise ValueError(f"{path} is in the device table twice")
+            table[path] = (group, stack)
+    return table
+
+
+DEVICES = device_table()
+
+
 def read_log(text):
     """{control end: {device or node: {quantity: volts}}} from the printed operating points."""
     points, end = {}, None
     for line in text.splitlines():
         line = line.strip()
         if line.startswith("end "):
-            end = line.split()[1]
+            end = line[4:].strip()
+            if end not in CONTROL_ENDS or end in points:
+                raise ValueError(f"unexpected control end: {line}")
             points[end] = {}
-        elif (match := LINE.match(line)) or (node := NODE.match(line)):
-            if end is None:
-                raise ValueError(f"operating point printed before any control end: {line}")
-            if match:
-                points[end].setdefault(match[1], {})[match[3]] = float(match[4])
-            else:
-                points[end].setdefault(node[1], {})["v"] = float(node[2])
-    if len(points) != 2 or not all(points.values()):
-        raise ValueError(f"operating points of both control ends expected, found {sorted(points)}")
+            continue
+        if not line.startswith(("@", "v(")):
+            continue
+
+        device, node = DEVICE_LINE.fullmatch(line), NODE_LINE.fullmatch(line)
+        if not (device or node):
+            raise ValueError(f"unreadable operating point: {line}")
+        if end is None:
+            raise ValueError(f"operating point printed before any control end: {line}")
+        name, quantity, text_value = (device[1], device[2], device[3]) if device else (node[1], "v", node[2])
+        try:
+            value = float(text_value)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise ValueError(f"unreadable operating point: {line}")
+        values = points[end].setdefault(name, {})
+        if quantity in values:
+            raise ValueError(f"{name} {quantity} printed twice at vctl {end} V")
+        values[quantity] = value
+
+    missing = [end for end in CONTROL_ENDS if not points.get(end)]
+    if missing:
+        raise ValueError(f"operating points of both control ends expected, none at {', '.join(missing)}")
     return points
+
+
+def judge(points):
+    """(group, stack, control end, device, margin in volts) for every device of the table at both ends."""
+    found = []
+    for end in CONTROL_ENDS:
+        devices = {name: values for name, values in points[end].items() if "v" not in values}
+        unknown = sorted(set(devices) - set(DEVICES))
+        if unknown:
+            raise ValueError(f"devices with no headroom group at vctl {end} V: {', '.join(unknown)}")
+        absent = [name for name in DEVICES if name not in devices]
+        if absent:
+            raise ValueError(f"devices not printed at vctl {end} V: {', '.join(absent)}")
+
+        for name, (group, stack) in DEVICES.items():
+            try:
+                margin = GROUPS[group].measure(devices[name])
+            except KeyError as quantity:
+                raise ValueError(f"{name} has no {quantity.args[0]} at vctl {end} V") from None
+            found.append((group, stack, end, name, margin))
+    return found
 
 
 def margins(points):
     """Smallest margin of each group in volts, each with its control end and device."""
-    groups = {"sink": [], "bleed": [], "sense": [], "out_pair": []}
-    for end, devices in points.items():
-        for name, values in devices.items():
-            if "vds" not in values:
-                continue
-            where = (end, name)
-            kind = name.rsplit(".", 1)[1]
-            if kind in ("xm2", "xm5a", "xm5b", "xm3", "xm4", "xmt"):
-                groups["sink"].append((saturation(values), where))
-            elif kind in ("xm4a", "xm4b"):
-                groups["bleed"].append((saturation(values), where))
-            elif kind == "xm8a":
-                groups["sense"].append((overdrive(values), where))
-            elif ".xout." in name and kind in ("xm1", "xm2"):
-                groups["out_pair"].append((saturation(values), where))
-    if not all(groups.values()):
-        raise ValueError(f"no {', '.join(name for name, found in groups.items() if not found)} devices in the operating points")
-    return {name: min(found) for name, found in groups.items()}
+    worst = {}
+    for group, _, end, name, margin in judge(points):
+        if group not in worst or margin < worst[group][0]:
+            worst[group] = (margin, (end, name))
+    return {group: worst[group] for group in GROUPS}
 
 
 def main():
     log = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
     try:
         found = margins(read_log(log.read_text()))
-    except (OSError, ValueError, KeyError) as error:
+    except (OSError, ValueError) as error:
         print(f"headroom: {log}: {error}", file=sys.stderr)
         return 1
-    for label, (value, (end, device)) in found.items():
-        print(f"{label}: {value * 1e3:.0f} mV at vctl {end} V in {device}")
-    print(f"sink_margin_mv = {found['sink'][0] * 1e3:.1f}")
-    print(f"bleed_margin_mv = {found['bleed'][0] * 1e3:.1f}")
-    print(f"sense_overdrive_mv = {found['sense'][0] * 1e3:.1f}")
-    print(f"out_pair_margin_mv = {found['out_pair'][0] * 1e3:.1f}")
+
+    for group, (margin, (end, device)) in found.items():
+        print(f"{group}: {margin * 1e3:.0f} mV at vctl {end} V in {device}")
+    for group, (margin, _) in found.items():
+        print(f"{GROUPS[group].figure} = {margin * 1e3:.1f}")
     return 0
 
 

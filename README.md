@@ -70,18 +70,21 @@ Rows that are not met, and parts of the specification that are not built yet, ar
 
 ## Using it
 
-Two commands set everything up and run it, from a clone with `PDK_ROOT` pointing at the kits:
+Two commands set everything up and run it, from a clone with `PDK_ROOT` pointing at the PDK:
 
 ```
-make signoff      # builds the netlists and runs the whole sign-off
+make signoff      # builds the netlists and runs signoff on every configuration in signoff/
 make test         # the tests of the measurement, budget and model code
 ```
 
-`signoff` is the project's sign-off tool and must be installed on the machine (it is not part of
-this repository). Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
-means that every failure is on the pending list. `make budget` prints the error budget and the
-common-mode headroom at ss, -40 C, 1.62 V. xschem, ngspice and Python 3 with numpy, scipy and
-pytest are needed as well; `.ci/run` installs the Python packages.
+Both install the Python packages of `requirements.txt` with `python3 -m pip` the first time they
+run. `make signoff` runs `signoff run` on `agc.toml` (the lock's corners) and on
+`agc_crossings.toml` (the crossings), carries on when one of them fails, and fails if any did.
+Only a run whose last line is `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every
+failure is on the pending list. xschem, ngspice and `signoff`, the sign-off tool, come with the
+machine and are not part of this repository. CI (`.ci/run`) installs make, runs these two
+commands and prints `signoff/pending`. `make budget` prints the error budget and the common-mode
+headroom at ss, -40 C, 1.62 V.
 
 ## Layout of the repository
 
