@@ -22,9 +22,11 @@ The cmfb bench gave 60 degrees at tt but 26 degrees at ss_cold with the first se
 Cause: the sense node's pole, from the divider's resistance and the error amplifier's gate, fell
 near 30 MHz and close to the loop's crossing. At -40 C and 1.62 V the triode devices have the least
 overdrive, so the pole is lowest there.
-Fix: the sense devices were shortened to L = 2 um, which raises that pole about 2.5 times, and a
-1 pF MIM capacitor from the error amplifier's output to vdd sets the dominant pole. The cmfb bench
-then gave at least 53 degrees at every corner.
+Fix: the sense devices were shortened to 0.42/2 um, which raised that pole about 2.5 times, and a
+1 pF MIM capacitor from the error amplifier's output to vdd set the dominant pole. The cmfb bench
+then gave at least 53 degrees at every corner. The sense devices are now drawn 1/4 um (about
+150 kOhm each), after the sense-overdrive failure below, and that width and length are in the
+netlist.
 
 vcref moved 140 mV at ss_cold
 -----------------------------
