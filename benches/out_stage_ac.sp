@@ -1,21 +1,17 @@
 * out_stage gain, bandwidth and offset
 
-* input common mode from the coupling network, taken as vdd/2
-.param vcm = {vdd/2}
-
 Vsup vdd 0 {vdd}
 Xbias vdd 0 gc ib det int bias_cgm
-Xdut vdd 0 inp inn outp outn ib out_stage
+Xdut vdd 0 inp inn outp outn ib vcm out_stage
 
 * unused bias outputs into receiver diodes
 XLGC gc gc 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029
 XLDET det det 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029
 XLINT int int 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029
 
-* drive through an estimated 2 kOhm VGA output per side
-Vcm cm 0 {vcm}
-Vip sp cm dc 0 ac 0.5
-Vin sn cm dc 0 ac -0.5
+* drive through an estimated 2 kOhm VGA output per side, biased from the stage's own vcm
+Vip sp vcm dc 0 ac 0.5
+Vin sn vcm dc 0 ac -0.5
 Rsp sp inp 2k
 Rsn sn inn 2k
 

@@ -2,12 +2,13 @@
 
 .subckt forward vdd vss inp inn outp outn vctl ib_det ib_int
 xbias vdd vss ib_gc ib_out ib_det ib_int bias_cgm
-xcore vdd vss inp inn corep coren vctl ib_gc vga_core
-xout vdd vss corep coren outp outn ib_out out_stage
+xcore vdd vss inp inn corep coren vctl ib_gc out_cm vga_core
+xout vdd vss corep coren outp outn ib_out out_cm out_stage
 
 * estimated wire loads
 cwcp corep vss 20f
 cwcn coren vss 20f
+cwcm out_cm vss 20f
 cwop outp vss 30f
 cwon outn vss 30f
 cwgc ib_gc vss 30f

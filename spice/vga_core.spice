@@ -1,6 +1,6 @@
 * vga_core: gain control, four cells and two couplings
 
-.subckt vga_core vdd vss inp inn outp outn vctl ibias
+.subckt vga_core vdd vss inp inn outp outn vctl ibias vcm
 xgc vdd vss vctl ibias va vb vfix gain_ctrl
 
 x1 vdd vss inp inn o1p o1n va vb vfix cm1 cm1 rep1 vga_cell
@@ -8,7 +8,7 @@ x2 vdd vss o1p o1n o2p o2n va vb vfix cm2 cm2 rep2 vga_cell
 xk1 vss o2p o2n i3p i3n rep2 ac_couple
 x3 vdd vss i3p i3n o3p o3n va vb vfix cm3 cm3 rep3 vga_cell
 x4 vdd vss o3p o3n o4p o4n va vb vfix cm4 cm4 rep4 vga_cell
-xk2 vss o4p o4n outp outn rep4 ac_couple
+xk2 vss o4p o4n outp outn vcm ac_couple
 
 * estimated wire loads
 cw1p o1p vss 10f

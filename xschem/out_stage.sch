@@ -11,7 +11,8 @@ C {ipin.sym} -400 -280 0 0 {name=p4 lab=inn}
 C {opin.sym} -400 -240 0 0 {name=p5 lab=outp}
 C {opin.sym} -400 -200 0 0 {name=p6 lab=outn}
 C {ipin.sym} -400 -160 0 0 {name=p7 lab=ibias}
-T {Fixed 15 dB output stage} -400 -500 0 0 0.2 0.2 {}
+C {opin.sym} -400 -120 0 0 {name=p8 lab=vcm}
+T {Fixed 15 dB output stage, with the bias of its own inputs on vcm} -400 -500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=R1 W=2.85 L=16.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -230 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 -170 0 0 {name=l2 sig_type=std_logic lab=outn}
@@ -39,7 +40,7 @@ C {lab_pin.sym} 400 270 0 0 {name=l15 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 360 300 0 0 {name=l16 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 400 330 0 0 {name=l17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 400 300 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {MT: 20 times MB for 0.5 mA, wide for a 0.1 V drain at ss and 1.62 V} 420 250 0 0 0.2 0.2 {}
+T {MT: 20 times MB for 0.5 mA, wide so its Vdsat stays near 70 mV at ss and -40 C} 420 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MB L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l19 sig_type=std_logic lab=rep}
 C {lab_pin.sym} -20 300 0 0 {name=l20 sig_type=std_logic lab=ibias}
@@ -58,3 +59,32 @@ C {lab_pin.sym} -220 150 0 0 {name=l28 sig_type=std_logic lab=inn}
 C {lab_pin.sym} -180 180 0 0 {name=l29 sig_type=std_logic lab=rep}
 C {lab_pin.sym} -180 150 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {MRN: matches MRP, so rep follows the input common mode} -160 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 300 0 0 {name=MC L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 270 0 0 {name=l31 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 780 300 0 0 {name=l32 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 820 330 0 0 {name=l33 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 300 0 0 {name=l34 sig_type=std_logic lab=vss}
+T {MC: copy of MB, 25 uA for the common-mode stack} 840 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -200 0 0 {name=MP L=1 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 -170 0 0 {name=l35 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 780 -200 0 0 {name=l36 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 820 -230 0 0 {name=l37 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 -200 0 0 {name=l38 sig_type=std_logic lab=vdd}
+T {MP: diode for MC, 8 fingers keep the Vdsat of MS near 0.25 V at 40 uA, slow PMOS and 85 C} 840 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -200 0 0 {name=MS L=1 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 -170 0 0 {name=l39 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1180 -200 0 0 {name=l40 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1220 -230 0 0 {name=l41 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 -200 0 0 {name=l42 sig_type=std_logic lab=vdd}
+T {MS: matches MP, feeds MD and RB} 1240 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 100 0 0 {name=MD L=0.5 W=3.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 70 0 0 {name=l43 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1180 100 0 0 {name=l44 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1220 130 0 0 {name=l45 sig_type=std_logic lab=cms}
+C {lab_pin.sym} 1220 100 0 0 {name=l46 sig_type=std_logic lab=vss}
+T {MD: two pair fingers, so vcm is one pair Vgs above the drop on RB} 1240 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1220 300 0 0 {name=RB W=2.85 L=70 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1220 270 0 0 {name=l47 sig_type=std_logic lab=cms}
+C {lab_pin.sym} 1220 330 0 0 {name=l48 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1200 300 0 0 {name=l49 sig_type=std_logic lab=vss}
+T {RB: about 9 kOhm at the load width, so the tail sits near 0.2 V at ss and -40 C and follows the Vdsat of MT} 1250 250 0 0 0.2 0.2 {}
