@@ -167,7 +167,7 @@ C {lab_pin.sym} 1240 1200 0 0 {name=l98 sig_type=std_logic lab=vcg}
 C {lab_pin.sym} 1280 1230 0 0 {name=l99 sig_type=std_logic lab=yn}
 C {lab_pin.sym} 1280 1200 0 0 {name=l100 sig_type=std_logic lab=vss}
 T {small, keeps node y light} 1320 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1400 0 0 {name=RDEG W=1 L=57 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1400 0 0 {name=RDEG W=1.41 L=80.83 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1370 0 0 {name=l101 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 0 1430 0 0 {name=l102 sig_type=std_logic lab=xn}
 C {lab_pin.sym} -20 1400 0 0 {name=l103 sig_type=std_logic lab=vss}
@@ -184,7 +184,7 @@ C {lab_pin.sym} 820 1400 0 0 {name=l109 sig_type=std_logic lab=d}
 C {lab_pin.sym} 860 1430 0 0 {name=l110 sig_type=std_logic lab=vdet}
 C {lab_pin.sym} 860 1400 0 0 {name=l111 sig_type=std_logic lab=vdd}
 T {one unit, output at a third} 900 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 1400 0 0 {name=ROUT W=1 L=778 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 1400 0 0 {name=ROUT W=1.41 L=1097.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 1370 0 0 {name=l112 sig_type=std_logic lab=vdet}
 C {lab_pin.sym} 1260 1430 0 0 {name=l113 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1240 1400 0 0 {name=l114 sig_type=std_logic lab=vss}
