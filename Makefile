@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := bias_cgm gain_ctrl vga_cell ac_couple out_stage peak_det integrator
+CELLS := bias_cgm gain_ctrl vga_input vga_cell ac_couple out_stage peak_det integrator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PACKAGES := build/requirements.stamp

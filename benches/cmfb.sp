@@ -1,27 +1,40 @@
-VGA cell common-mode loop gain at both control ends
+VGA cell common-mode loop gain at both control ends, for the input cell and for a later cell
 .include $ROOT/spice/vga_core.spice
 .param vctl_v=1.3 vinj=1 iinj=0
 
 vsup vdd 0 {vdd}
-xbias vdd 0 ibias ib_out ib_det ib_int bias_cgm
-xoutin ib_out ib_out 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
-xdetin ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
-xintin ib_int ib_int 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
-xgc vdd 0 vctl ibias va vb vfix gain_ctrl
-xcell vdd 0 inp inn outp outn va vb vfix cmo cmi rep vga_cell
 vctl vctl 0 {vctl_v}
-vcm inp 0 0.9
-vdn inn inp 0
 
-* next cell's input as load
-xnext vdd 0 outp outn nop non va vb vfix ncmo ncmo nrep vga_cell
+* input cell with its own bias and gain control, input at 0.9 V, next cell as load
+xbias1 vdd 0 ibias1 ib_out1 ib_det1 ib_int1 bias_cgm
+xoutin1 ib_out1 ib_out1 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
+xdetin1 ib_det1 ib_det1 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
+xintin1 ib_int1 ib_int1 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
+xgc1 vdd 0 vctl ibias1 va1 vb1 vfix1 gain_ctrl
+xcell1 vdd 0 inp1 inn1 outp1 outn1 va1 vb1 vfix1 cmo1 cmi1 rep1 vctl vga_input
+xnext1 vdd 0 outp1 outn1 nop1 non1 va1 vb1 vfix1 ncmo1 ncmo1 nrep1 vga_cell
+vcm1 inp1 0 0.9
+vdn1 inn1 inp1 0
 
-* loop broken between the error amplifier and the bleed gates, injected both ways
-vinj cmi cmo dc 0 ac {vinj}
-iinj 0 cmi dc 0 ac {iinj}
+* later cell, the same way
+xbias2 vdd 0 ibias2 ib_out2 ib_det2 ib_int2 bias_cgm
+xoutin2 ib_out2 ib_out2 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
+xdetin2 ib_det2 ib_det2 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
+xintin2 ib_int2 ib_int2 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
+xgc2 vdd 0 vctl ibias2 va2 vb2 vfix2 gain_ctrl
+xcell2 vdd 0 inp2 inn2 outp2 outn2 va2 vb2 vfix2 cmo2 cmi2 rep2 vga_cell
+xnext2 vdd 0 outp2 outn2 nop2 non2 va2 vb2 vfix2 ncmo2 ncmo2 nrep2 vga_cell
+vcm2 inp2 0 0.9
+vdn2 inn2 inp2 0
+
+* each loop broken between its error amplifier and the bleed gates, injected both ways
+vinj1 cmi1 cmo1 dc 0 ac {vinj}
+iinj1 0 cmi1 dc 0 ac {iinj}
+vinj2 cmi2 cmo2 dc 0 ac {vinj}
+iinj2 0 cmi2 dc 0 ac {iinj}
 
 .control
-save cmo cmi vinj#branch
+save cmo1 cmi1 vinj1#branch cmo2 cmi2 vinj2#branch
 set worst = 360
 foreach end 1.3 0.8
   alterparam vctl_v=$end
@@ -29,24 +42,27 @@ foreach end 1.3 0.8
   alterparam iinj=0
   reset
   ac dec 40 1e4 1e10
-  let tv = -v(cmo)/v(cmi)
+  let tv1 = -v(cmo1)/v(cmi1)
+  let tv2 = -v(cmo2)/v(cmi2)
   set voltage_run = $curplot
   alterparam vinj=0
   alterparam iinj=1
   reset
   ac dec 40 1e4 1e10
-  let source = -vinj#branch
-  let ti = -source/(source+1)
-  let tv = {$voltage_run}.tv
-  let loop = (tv*ti-1)/(tv+ti+2)
-  let loop_db = db(loop)
-  let loop_deg = 180/pi*cph(loop)
-  meas ac unity when loop_db=0 fall=1
-  meas ac phase find loop_deg at=unity
-  let margin = 180+phase
-  echo cmfb $end unity $&unity margin $&margin
-  if margin < $worst
-    set worst = "$&margin"
+  foreach k 1 2
+    let source = -vinj{$k}#branch
+    let ti = -source/(source+1)
+    let tv = {$voltage_run}.tv{$k}
+    let loop = (tv*ti-1)/(tv+ti+2)
+    let loop_db = db(loop)
+    let loop_deg = 180/pi*cph(loop)
+    meas ac unity when loop_db=0 fall=1
+    meas ac phase find loop_deg at=unity
+    let margin = 180+phase
+    echo cmfb cell $k end $end unity $&unity margin $&margin
+    if margin < $worst
+      set worst = "$&margin"
+    end
   end
 end
 echo pm_deg = $worst

@@ -11,8 +11,11 @@ foreach end 1.3 0.8
   op
   echo end $end
   print v(xfwd.xcore.o1p) v(xfwd.xcore.o2p) v(xfwd.xcore.o3p) v(xfwd.xcore.o4p) v(outp)
+  foreach tail x1.xm2a x1.xm2b x2.xm2 x3.xm2 x4.xm2
+    print @m.xfwd.xcore.{$tail}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xfwd.xcore.{$tail}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  end
   foreach cell x1 x2 x3 x4
-    foreach device xm2 xm5a xm5b xm1a xm1b
+    foreach device xm5a xm5b xm1a xm1b
       print @m.xfwd.xcore.{$cell}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xfwd.xcore.{$cell}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
       print @m.xfwd.xcore.{$cell}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xfwd.xcore.{$cell}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vth]
     end
@@ -27,5 +30,6 @@ foreach end 1.3 0.8
   foreach device xm1 xm2 xmt
     print @m.xfwd.xout.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xfwd.xout.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   end
+  print @m.xfwd.xout.xms.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xfwd.xout.xms.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 end
 .endc

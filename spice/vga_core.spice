@@ -1,9 +1,9 @@
-* vga_core: gain control, four cells and two couplings
+* vga_core: gain control, the input cell, three cells and two couplings
 
 .subckt vga_core vdd vss inp inn outp outn vctl ibias vcm
 xgc vdd vss vctl ibias va vb vfix gain_ctrl
 
-x1 vdd vss inp inn o1p o1n va vb vfix cm1 cm1 rep1 vga_cell
+x1 vdd vss inp inn o1p o1n va vb vfix cm1 cm1 rep1 vctl vga_input
 x2 vdd vss o1p o1n o2p o2n va vb vfix cm2 cm2 rep2 vga_cell
 xk1 vss o2p o2n i3p i3n rep2 ac_couple
 x3 vdd vss i3p i3n o3p o3n va vb vfix cm3 cm3 rep3 vga_cell

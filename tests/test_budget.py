@@ -117,9 +117,9 @@ def test_main_fails_when_settling_leaves_window(monkeypatch, capsys):
 
 def test_headroom_picks_the_smallest_margin_in_either_order():
     for first, other in ((0.04, 0.22), (0.22, 0.04)):
-        points = read_log(log_text(most={"xfwd.xcore.x1.xm2": first, "xfwd.xcore.x3.xm2": other}))
+        points = read_log(log_text(most={"xfwd.xcore.x1.xm2a": first, "xfwd.xcore.x3.xm2": other}))
         rows = {row[0]: row[1:] for row in headroom_table(points)}
-        assert rows["tail of cell 1 (input at 0.9 V)"] == pytest.approx((0.20, first, 0.05))
+        assert rows["tails of the input cell (input at 0.9 V)"] == pytest.approx((0.20, min(first, 0.20), 0.05))
         assert rows["tails of cells 2 to 4"] == pytest.approx((0.20, min(other, 0.20), 0.05))
         assert margins(points)["sink"][0] == pytest.approx(min(first, other))
 
@@ -133,7 +133,7 @@ def test_headroom_table_holds_each_stack_to_its_group():
 
 def test_headroom_short_stack_fails(tmp_path, capsys):
     path = tmp_path / "run.log"
-    path.write_text(log_text(most={"xfwd.xcore.x1.xm2": 0.02}))
+    path.write_text(log_text(most={"xfwd.xcore.x1.xm2a": 0.02}))
     assert main(["--headroom", str(path)]) == 1
     assert "SHORT" in capsys.readouterr().out
 

@@ -24,7 +24,7 @@ def figures(output):
 # device table
 
 def test_every_device_is_filed_by_its_full_path():
-    assert DEVICES["xfwd.xcore.x1.xm2"] == ("sink", "tail of cell 1 (input at 0.9 V)")
+    assert DEVICES["xfwd.xcore.x1.xm2a"] == ("sink", "tails of the input cell (input at 0.9 V)")
     assert DEVICES["xfwd.xcore.x3.xm2"] == ("sink", "tails of cells 2 to 4")
     assert DEVICES["xfwd.xcore.xgc.xm3"] == ("sink", "gain_ctrl tails")
     assert DEVICES["xfwd.xcore.xgc.xm4"] == ("sink", "gain_ctrl tails")
@@ -34,7 +34,7 @@ def test_every_device_is_filed_by_its_full_path():
     assert DEVICES["xfwd.xcore.x4.xm1b"] == ("in_pair", "input pairs")
     assert DEVICES["xfwd.xcore.x2.xm4a"][0] == "bleed"
     assert DEVICES["xfwd.xcore.x2.xm8a"][0] == "sense"
-    assert len(DEVICES) == 4 * 8 + 5
+    assert len(DEVICES) == 4 * 8 + 1 + 6
     assert {group for group, _ in DEVICES.values()} == set(GROUPS)
 
 
@@ -52,11 +52,11 @@ def test_group_margins():
 
 @pytest.mark.parametrize("first, last", [(0.061, 0.062), (0.062, 0.061)])
 def test_worst_of_a_group_in_either_order_within_an_end(first, last):
-    points = read_log(log_text(most={"xfwd.xcore.x1.xm2": first, "xfwd.xout.xmt": last}))
+    points = read_log(log_text(most={"xfwd.xcore.x1.xm2a": first, "xfwd.xout.xmt": last}))
     margin, (end, device) = margins(points)["sink"]
     assert margin == pytest.approx(min(first, last))
     assert end == "1.3"
-    assert device == ("xfwd.xcore.x1.xm2" if first < last else "xfwd.xout.xmt")
+    assert device == ("xfwd.xcore.x1.xm2a" if first < last else "xfwd.xout.xmt")
 
 
 @pytest.mark.parametrize("most, least", [(0.121, 0.122), (0.122, 0.121)])
@@ -108,10 +108,10 @@ def test_every_device_is_judged_at_both_ends():
 
 def test_log_of_the_bench_at_tt():
     found = margins(read_log((CASES / "headroom_tt.log").read_text()))
-    assert found["sink"][0] == pytest.approx(1.6431335479e-01 - 7.6902974304e-02)
-    assert found["sink"][1] == ("1.3", "xfwd.xcore.x1.xm2")
-    assert found["in_pair"][0] == pytest.approx(6.1819218975e-01 - 1.1628009418e-01)
-    assert found["in_pair"][1] == ("0.8", "xfwd.xcore.x2.xm1a")
+    assert found["sink"][0] == pytest.approx(2.0283419892e-01 - 7.6722417488e-02)
+    assert found["sink"][1] == ("1.3", "xfwd.xcore.x1.xm2a")
+    assert found["in_pair"][0] == pytest.approx(5.1519413976e-01 - 6.4728199636e-02)
+    assert found["in_pair"][1] == ("0.8", "xfwd.xcore.x2.xm1b")
 
 
 # inputs that must fail

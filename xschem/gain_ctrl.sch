@@ -122,30 +122,30 @@ C {lab_pin.sym} 2180 -400 0 0 {name=l77 sig_type=std_logic lab=db}
 C {lab_pin.sym} 2220 -430 0 0 {name=l78 sig_type=std_logic lab=db}
 C {lab_pin.sym} 2220 -400 0 0 {name=l79 sig_type=std_logic lab=vdd}
 T {steered current diode, side b} 2290 -420 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 -400 0 0 {name=M7 L=1 W=26 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 -400 0 0 {name=M7 L=1 W=30 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2720 -370 0 0 {name=l80 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2680 -400 0 0 {name=l81 sig_type=std_logic lab=da}
 C {lab_pin.sym} 2720 -430 0 0 {name=l82 sig_type=std_logic lab=va}
 C {lab_pin.sym} 2720 -400 0 0 {name=l83 sig_type=std_logic lab=vdd}
-T {1.3 times side a into ia} 2790 -420 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 -400 0 0 {name=M8 L=1 W=26 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {1.5 times side a into ia, so ia spans 7 to 1 and the span comes mostly from the pairs} 2790 -420 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 -400 0 0 {name=M8 L=1 W=18 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3220 -370 0 0 {name=l84 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3180 -400 0 0 {name=l85 sig_type=std_logic lab=db}
 C {lab_pin.sym} 3220 -430 0 0 {name=l86 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 3220 -400 0 0 {name=l87 sig_type=std_logic lab=vdd}
-T {1.3 times side b into ib} 3290 -420 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 -800 0 0 {name=M9 L=1 W=13.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {0.9 times side b into ib, so ib spans 2.6 to 1 and the load Vsg moves little} 3290 -420 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 -800 0 0 {name=M9 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2720 -770 0 0 {name=l88 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2680 -800 0 0 {name=l89 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 2720 -830 0 0 {name=l90 sig_type=std_logic lab=va}
 C {lab_pin.sym} 2720 -800 0 0 {name=l91 sig_type=std_logic lab=vdd}
-T {floor 0.42 ig on ia, raised from 0.35 for p1db at ss_cold} 2790 -820 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 -800 0 0 {name=M10 L=1 W=11.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {floor 0.25 ig on ia; the cells attenuate at least gain, which suits compression} 2790 -820 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 -800 0 0 {name=M10 L=1 W=17.6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3220 -770 0 0 {name=l92 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3180 -800 0 0 {name=l93 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 3220 -830 0 0 {name=l94 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 3220 -800 0 0 {name=l95 sig_type=std_logic lab=vdd}
-T {floor 0.35 ig on ib} 3290 -820 0 0 0.25 0.25 {}
+T {floor 0.55 ig on ib keeps the loads out of weak inversion and the bleed share up at most gain} 3290 -820 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 0 0 0 {name=M16 L=1 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2720 -30 0 0 {name=l96 sig_type=std_logic lab=va}
 C {lab_pin.sym} 2680 0 0 0 {name=l97 sig_type=std_logic lab=va}

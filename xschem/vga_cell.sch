@@ -17,61 +17,61 @@ C {opin.sym} -600 -420 0 0 {name=p10 lab=cmo}
 C {ipin.sym} -600 -400 0 0 {name=p11 lab=cmi}
 C {opin.sym} -600 -380 0 0 {name=p12 lab=vrep}
 T {vga_cell: gain sqrt(gm1 / gm3), set by the steered ia and ib} -600 -700 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1A L=0.5 W=17 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1A L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l13 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -20 0 0 0 {name=l14 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 30 0 0 {name=l15 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=l16 sig_type=std_logic lab=tail}
-T {input pair in deep n-well, body on the tail for headroom; least-gain overdrive sets p1db} 90 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=M1B L=0.5 W=17 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {input pair in deep n-well, body on the tail; wide, since the input cell sets compression and these cells set the gain} 90 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=M1B L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l17 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 580 0 0 0 {name=l18 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 620 30 0 0 {name=l19 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 620 0 0 0 {name=l20 sig_type=std_logic lab=tail}
 T {input pair, matched to M1A} 690 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 400 0 0 {name=M2 L=1 W=800 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 400 0 0 {name=M2 L=1 W=560 nf=56 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 370 0 0 {name=l21 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 280 400 0 0 {name=l22 sig_type=std_logic lab=va}
 C {lab_pin.sym} 320 430 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 400 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {tail, 10 ia units (r = 2 per side), Vdsat near 75 mV for cell 1 at 0.9 V input} 390 380 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -500 0 0 {name=M3A L=0.5 W=41.2 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {tail, 7 ia units (r = 1.4 per side) to keep the bleed current down at most gain} 390 380 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -500 0 0 {name=M3A L=0.5 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -470 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 -500 0 0 {name=l26 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 20 -530 0 0 {name=l27 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 20 -500 0 0 {name=l28 sig_type=std_logic lab=vdd}
 T {diode load, gm1/gm3 = 1.6 at mid control} 90 -520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -500 0 0 {name=M3B L=0.5 W=41.2 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -500 0 0 {name=M3B L=0.5 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -470 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 -500 0 0 {name=l30 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 620 -530 0 0 {name=l31 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 620 -500 0 0 {name=l32 sig_type=std_logic lab=vdd}
 T {diode load, matched to M3A} 690 -520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -600 -500 0 0 {name=M4A L=1 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -600 -500 0 0 {name=M4A L=2 W=600 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -580 -470 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -620 -500 0 0 {name=l34 sig_type=std_logic lab=cmi}
 C {lab_pin.sym} -580 -530 0 0 {name=l35 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -580 -500 0 0 {name=l36 sig_type=std_logic lab=vdd}
-T {bleed, up to 260 uA at about 0.28 V overdrive, under the load Vsg} -510 -520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -500 0 0 {name=M4B L=1 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {bleed, Vdsat near 0.2 V at its most current (about 0.2 mA), under the least load Vsg with fast PMOS hot; L 2 um for low gds at most gain} -510 -520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -500 0 0 {name=M4B L=2 W=600 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -470 0 0 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 -500 0 0 {name=l38 sig_type=std_logic lab=cmi}
 C {lab_pin.sym} 1220 -530 0 0 {name=l39 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1220 -500 0 0 {name=l40 sig_type=std_logic lab=vdd}
 T {bleed, matched to M4A} 1290 -520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 400 0 0 {name=M5A L=1 W=96 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 400 0 0 {name=M5A L=1 W=176 nf=22 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -580 370 0 0 {name=l41 sig_type=std_logic lab=outn}
-C {lab_pin.sym} -620 400 0 0 {name=l42 sig_type=std_logic lab=vfix}
+C {lab_pin.sym} -620 400 0 0 {name=l42 sig_type=std_logic lab=vb}
 C {lab_pin.sym} -580 430 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -580 400 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {fixed sink 3 ig units (1.2 ig of the cell) covers the least-gain deficit} -510 380 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 400 0 0 {name=M5B L=1 W=96 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {sink of 2.2 ib covers the least-gain deficit and shrinks with ib, so the bleed carries less at most gain} -510 380 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 400 0 0 {name=M5B L=1 W=176 nf=22 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 0 {name=l45 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1180 400 0 0 {name=l46 sig_type=std_logic lab=vfix}
+C {lab_pin.sym} 1180 400 0 0 {name=l46 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 1220 430 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 400 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {fixed sink, matched to M5A} 1290 380 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -500 0 0 {name=M6 L=0.5 W=16.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {sink, matched to M5A} 1290 380 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -500 0 0 {name=M6 L=0.5 W=12.8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1920 -470 0 0 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1880 -500 0 0 {name=l50 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 1920 -530 0 0 {name=l51 sig_type=std_logic lab=vrep}
@@ -125,7 +125,11 @@ C {lab_pin.sym} 3330 400 0 0 {name=l82 sig_type=std_logic lab=vfix}
 C {lab_pin.sym} 3370 430 0 0 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3370 400 0 0 {name=l84 sig_type=std_logic lab=vss}
 T {error amplifier tail, 10 uA} 3440 380 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 -500 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 -500 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4200 -530 0 0 {name=l85 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4200 -470 0 0 {name=l86 sig_type=std_logic lab=cmo}
-T {common-mode compensation, 1 pF for 45 degrees at ss cold} 4290 -520 0 0 0.25 0.25 {}
+T {common-mode compensation, with C2 3.6 pF in all, for 45 degrees at most gain and slow PMOS cold} 4290 -520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 -200 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4200 -230 0 0 {name=l87 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4200 -170 0 0 {name=l88 sig_type=std_logic lab=cmo}
+T {second compensation plate, matched to C1} 4290 -220 0 0 0.25 0.25 {}

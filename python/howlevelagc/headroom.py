@@ -40,12 +40,13 @@ GROUPS = {
 
 # device path ({cell} for each of CELLS), group, and row of the budget's headroom table
 DEVICE_PATTERNS = (
-    ("xfwd.xcore.x1.xm2", "sink", "tail of cell 1 (input at 0.9 V)"),
+    ("xfwd.xcore.x1.xm2a", "sink", "tails of the input cell (input at 0.9 V)"),
+    ("xfwd.xcore.x1.xm2b", "sink", "tails of the input cell (input at 0.9 V)"),
     ("xfwd.xcore.x2.xm2", "sink", "tails of cells 2 to 4"),
     ("xfwd.xcore.x3.xm2", "sink", "tails of cells 2 to 4"),
     ("xfwd.xcore.x4.xm2", "sink", "tails of cells 2 to 4"),
-    ("xfwd.xcore.{cell}.xm5a", "sink", "fixed sinks"),
-    ("xfwd.xcore.{cell}.xm5b", "sink", "fixed sinks"),
+    ("xfwd.xcore.{cell}.xm5a", "sink", "load-side sinks"),
+    ("xfwd.xcore.{cell}.xm5b", "sink", "load-side sinks"),
     ("xfwd.xcore.{cell}.xm1a", "in_pair", "input pairs"),
     ("xfwd.xcore.{cell}.xm1b", "in_pair", "input pairs"),
     ("xfwd.xcore.{cell}.xm4a", "bleed", "bleed sources"),
@@ -56,6 +57,7 @@ DEVICE_PATTERNS = (
     ("xfwd.xout.xm1", "out_pair", "output-stage pair"),
     ("xfwd.xout.xm2", "out_pair", "output-stage pair"),
     ("xfwd.xout.xmt", "sink", "output-stage tail"),
+    ("xfwd.xout.xms", "sink", "output-stage input bias source"),
 )
 
 
