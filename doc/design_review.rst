@@ -106,3 +106,84 @@ Second review
      - Mirrors near weak inversion with large area for offset, and the cascode bias resistor set
        so that both output devices stay saturated with vctl at 1.3 V.
      - int_headroom at every corner (rows int_pair_headroom and int_output_headroom).
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed as netlists, benches and waveforms, and its short benches were run at
+points of the specification's ranges outside the lock's first four corners. The lock gained the
+fs_hot corner (fs, 85 C, 1.62 V, low passives), and the other crossings of the ranges form the
+configuration ``signoff/agc_crossings.toml``, which CI runs whole like ``signoff/agc.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - fwd_ac at fs, 85 C, 1.62 V with low passives gave 34.2 dB at most gain and 11.2 dB at least
+       gain. The bleeds sat 86 mV inside triode, vcref rose to 1.167 V and ig followed 1/R.
+     - serious
+     - Load-side sinks from the ib family, 600/2 um bleeds and a tail of 7 ia units; ia spans 0.25
+       to 1.75 and ib 0.55 to 1.45, so the load Vsg moves little; gain_ctrl's reference fed from
+       ig and an injected dead zone on the steering diodes, so the pair steers fully.
+     - fwd_ac, gc_range and headroom at the five lock corners and the twelve crossings (rows
+       gain_max, gain_min, gc_residue_low, gc_residue_high, headroom_bleed in both
+       configurations).
+   * - R2
+     - At ss, -40 C, 1.62 V with low passives the output stage's tail sat 11 mV short of its Vdsat,
+       biased from the last cell's replica.
+     - serious
+     - The output stage makes its own input bias vcm for the second coupling network.
+     - headroom at every corner and crossing (row headroom_sink, the output-stage tail and its bias
+       source are judged).
+   * - R3
+     - gain_ctrl's R1 and R4 and peak_det's RDEG and ROUT were 1 um wide, a width the kit does not
+       draw.
+     - serious
+     - All four at 1.41 um with their resistance kept (checked by simulation at tt).
+     - gc_range and det_transfer at every corner and crossing. LVS of the drawn core is not run
+       yet, because the core is not drawn.
+   * - R4
+     - The headroom post-processing filed the output stage's M2 as a tail sink and never judged the
+       cells' input pairs.
+     - moderate
+     - Every device is filed by its full path in one table; a device the table does not know, or one
+       not printed, fails; the input pairs have their own row.
+     - ``make test`` (tests/test_headroom.py, unequal values in both orders, a real log in
+       tests/cases), row headroom_in_pair.
+   * - R5
+     - fwd_p1db gave 65.5 mV at ss_cold after three resizings.
+     - serious
+     - The first cell is vga_input: split tails with RS between the sources, and MSH across RS gated
+       by vctl, so the pair is degenerated at least gain and not at most gain.
+     - fwd_p1db and fwd_noise at every corner and crossing (rows p1db and noise); the planted fault
+       tests/faults/degeneration_length_typo.patch is caught by p1db.
+   * - R6
+     - ``make test`` on a fresh machine stopped at the missing Python packages.
+     - moderate
+     - requirements.txt, installed by a make prerequisite of ``make test`` and ``make signoff``.
+     - ``.ci/run`` calls exactly those two commands.
+   * - R7
+     - A failure note gave the sense devices as L = 2 um; the netlist has 1/4 um.
+     - minor
+     - The note states what is drawn.
+     - doc/failures.rst, "Common-mode loop at 26 degrees at ss_cold".
+   * - R8
+     - The mismatch margins were sized below the plan, and the least load current under mismatch was
+       not known after the redesign.
+     - risk
+     - Measured: the redesign keeps the least load current far from its row; no area was raised.
+     - offset, 30 seeded samples at tt (rows output_offset, mismatch_gain, mismatch_load), and the
+       loop at 5 mV over 30 samples (row loop_mismatch).
+   * - V1
+     - The first crossing list held neither the worst most-gain point (ff, 85 C, 1.98 V, low
+       passives) nor the worst least-gain point (ff, 85 C, 1.62 V, high passives).
+     - serious
+     - The hot crossings split into ff, fs and sf at 85 C with 1.98 V and low passives and with
+       1.62 V and high passives.
+     - ``signoff/agc_crossings.toml``, whose fwd_ac, gc_range and headroom rows run there.

@@ -88,8 +88,8 @@ Fix: NMOS cascodes M16 and M17 hold the copies at the diodes' drain voltage (nom
 0.4 mV at every corner), the branch current went to 0.25 uA, and the mirrors and tails were
 enlarged to about 1120 um2. int_offset gives 4.5 mV sigma and 13.8 mV at three sigma.
 
-Input compression at ss_cold (open, three attempts)
----------------------------------------------------
+Input compression at ss_cold (three resizings)
+----------------------------------------------
 fwd_p1db, which steps the input amplitude at least gain, first gave 68.5 mV at tt against the
 70 mV limit. At least gain the four cells attenuate, so cell 1 sees the largest signal and its
 input pair runs at its smallest overdrive. The constant-gm bias lowers that overdrive further at
@@ -105,9 +105,8 @@ its overdrive can rise, because its input common mode is fixed at 0.9 V.
    W/L 800 and the output stage taken from 16 dB to 15 dB: 80.2 mV at tt, 83.3 mV at ss_hot,
    75.0 mV at ff_cold and 65.5 mV at ss_cold.
 
-ss_cold stays 4.5 mV short. The next step would be a linearised input cell (for example a
-degenerated or cross-coupled pair in cell 1 only), which changes the gain cell and is left for a
-later revision; the row stays on the pending list with its best figure.
+ss_cold stayed 4.5 mV short after these three resizings. The row was closed by a change of the
+design, the degenerated input cell described in "Compression at least gain, the input cell" below.
 
 Detector gain followed kT/q
 ---------------------------
@@ -121,3 +120,97 @@ Fix: each input now drives a flipped voltage follower, and a res_high_po resisto
 followers carries a current proportional to the input. That current is rectified against a matched
 no-signal replica and mirrored 1:3 into the hold resistor, so k_det is a ratio of like resistors.
 det_transfer gives 1.927 to 2.073 over the corners, and the mismatch sigma of k_det fell to 3.1 %.
+
+Gain span lost with fast PMOS and heat
+--------------------------------------
+At the crossings of the specification's ranges fwd_ac gave 34.2 dB at most gain and 11.2 dB at least
+gain at fs, 85 C, 1.62 V with low passives, and 52.3 dB with 9.4 dB at tt, 85 C. In this kit's fs
+corner the NMOS is slow and the PMOS fast, with pfet_01v8_lvt vth0 moved 0.155 V towards zero, so the
+load Vsg at most gain fell to about 0.30 V while the bleeds carried about 340 uA.
+Cause: the bleed's source-drain voltage is the load's Vsg at its least current. The bleeds sat 86 mV
+inside triode, their output conductance near the saturation edge was up to half of gm3, and the
+steering pair was 13 % short of full steering (see the next entry).
+Attempts, each from fwd_ac and headroom at the lock's corners and the crossings:
+
+1. Load-side sinks taken from the ib family (2.2 ib, so they shrink at most gain) and bleeds widened
+   to 300/1 um: the bleeds came out of triode (92 mV past Vdsat at fs_hot), but gain_max was still
+   55.4 dB at ff, 85 C, 1.62 V, because the bleed's gds at 110 mV past Vdsat was 119 uS against a
+   gm3 of 368 uS.
+2. Tail at 7 ia units (r = 1.4) and an ib floor of 0.2: more span and less bleed current, but the
+   30-sample offset run at tt gave a least load current of 4.9 uA against the 5 uA row (mismatch_load),
+   because the bleed mismatch falls on a load carrying a tenth of its current. The ib floor went
+   back up.
+3. ia spanning 0.25 to 1.75 and ib 0.55 to 1.45 (the span now comes mostly from the pairs, so the
+   load Vsg moves little between the gain ends), bleeds at 600/2 um for a low gds, and the pairs of
+   cells 2 to 4 widened to 40 um to bring the gain back up. gain_max and gain_min are then met with
+   margin at every corner and crossing; the figures are in the README.
+
+Steering pair short of full steering
+------------------------------------
+gc_range gave residue_high 0.128 at fs_hot, 0.244 at fs, 85 C, 1.98 V and residue_low 0.085 at sf,
+85 C, 1.62 V with high passives, where vcref read 1.167 V, 1.214 V and 0.946 V against 1.052 V at tt.
+Cause: M14's overdrive followed the constant-gm current (1/(mu R^2)) and the NMOS threshold's corner
+was multiplied by 1 + R2/R3. Also, a probe of the pair showed that even with a perfect vcref the 1 %
+half-window was 0.26 to 0.27 V at 85 C against the 0.25 V half-range, because the losing side of a
+pair near moderate inversion falls off only as exp(-dV/nVt).
+Fix: the multiplier is fed mostly from ig (0.375 ig by M21), so its overdrive follows 1/R, with about
+3 uA from bias_cgm left so that it cannot rest at zero current (a first cut without it settled at
+vcref 0.31 V with ig = 0 at ss_cold). M22 and M23 inject ig/4 into each steering diode, so a side
+turns off once the pair leaves less than ig/4 there, and the pair is three times wider. R1 is the
+widest (1.78 kOhm) that still leaves margin at fs, 85 C, 1.98 V. gc_range then gives at most 0.0057
+at every corner and crossing. vcref still spans 0.924 to 1.158 V and the law is steeper in the
+middle (fwd_law fit error 13 to 18 dB, a stretch row); a reference whose temperature term does not
+come from R (a PNP delta-Vbe term) would let the window widen again.
+
+Common-mode loop at 42 degrees with the larger bleeds
+-----------------------------------------------------
+With 300/1 um bleeds and the ib floor at 0.2, cmfb gave 42.5 degrees at ss_cold and 40.2 at sf,
+-40 C, 1.62 V with high passives, worst at most gain.
+Cause: the loop's gain at most gain rose with gm_bleed over gm3, and the 1 pF capacitor no longer set
+a low enough dominant pole.
+Fix: first a second 1.8 pF capacitor. When the bleeds went to 600/2 um their gate capacitance (about
+10 pF a side) alone set the dominant pole at cmo: with the capacitors drawn 2 um square, cmfb gave at
+least 70 degrees at eight corners and crossings, so both capacitors were removed.
+
+Compression at least gain, the input cell
+-----------------------------------------
+The three resizings above left fwd_p1db at 65.5 mV at ss_cold, and the crossings gave 57.7 mV at sf,
+-40 C, 1.62 V with high passives. Stage-by-stage transients at 70 mV showed cell 1 losing 0.58 dB and
+cell 2 0.30 dB at ss_cold, in line with a square-law pair at 93 mV of overdrive.
+Attempts (fwd_p1db, fwd_noise and headroom at the lock's corners and the crossings):
+
+1. Load current cut to 1.5 ib with the load width kept, so that I1 / I3 at least gain nears the 0.7
+   where the load's expansion cancels the pair's compression: 70.9 mV at ss_cold, but the span fell to
+   49 dB and cell 1's tail kept only 22 mV past Vdsat at tt.
+2. A first cell of its own, vga_input, with split tails and a res_high_po RS between the sources:
+   86.4 mV at ss_cold, but fwd_noise gave 15.3 nV/rtHz at tt, 85 C, against 15. A shorter RS gave
+   79.6 mV and 13.5 nV/rtHz; with the split tails the tail devices' noise is differential.
+3. RS in two halves to a shared tail, so the tail noise is common mode: 14.3 nV/rtHz and 72 mV, but
+   the drop in the halves left the input cell's tail 7.8 mV past Vdsat at fs_hot.
+4. Split tails again, with an nfet_01v8_lvt MSH across RS gated by vctl: it is off at 0.8 V, so RS
+   degenerates the pair at least gain, and about 0.2 kOhm at 1.3 V, so at most gain the pair is
+   undegenerated and the tails' noise is common mode. With RS at 1.41 x 2.8 um (about 0.9 kOhm),
+   fwd_p1db gives at least 76 mV and fwd_noise at most 12 nV/rtHz at every corner and crossing.
+
+Output-stage tail short of Vdsat at ss, -40 C with low passives
+---------------------------------------------------------------
+headroom at that crossing gave -11 mV on the output stage's tail at least gain.
+Cause: the second coupling network biased the output stage from rep4, which reads 0.805 V there.
+Fix: out_stage makes its own input bias vcm from a pair replica MD on a res_high_po RB fed 25 uA, so
+the tail sits at about I RB, which follows MT's Vdsat. The first cut's 8/1 um PMOS feed was only
+16 mV past Vdsat at fs_hot (now 32/1 um), and RB at about 10 kOhm pushed the replica followers MRP
+and MRN to the edge of saturation when hot (now about 9 kOhm). The tail now keeps at least 110 mV at
+every corner and crossing. The old out_stage_ac bench, with an ideal vdd/2 input, had MT in deep
+triode at fs_hot and read 15.6 dB; it now biases from vcm and reads 14.9 dB.
+
+Sense devices short of overdrive with slow PMOS cold (open)
+-----------------------------------------------------------
+headroom gives 94 mV of overdrive on the triode sense devices at sf, -40 C, 1.62 V with high
+passives, against 150 mV, at least gain.
+Cause: two pfet_01v8_lvt thresholds stack from the supply. In this kit's sf corner the PMOS is slow,
+with vth0 moved 0.149 V away from zero, so at -40 C the load's Vsg at its largest current and the
+sense device's threshold are each near 0.7 V of 1.62 V.
+Attempts (headroom at that crossing, sense devices W/L in um): 2/8 gave 60 mV, 2/4 80 mV, 1/2 83 mV,
+0.7/2 87 mV and 1/1 101 mV, against 89 to 94 mV with the 1/4 um drawn, so the threshold moves little
+with the geometry; a lower output common mode at least gain (a narrower load) made it worse. The row
+stays pending at that crossing with its best figure.

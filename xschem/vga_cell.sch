@@ -125,11 +125,4 @@ C {lab_pin.sym} 3330 400 0 0 {name=l82 sig_type=std_logic lab=vfix}
 C {lab_pin.sym} 3370 430 0 0 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3370 400 0 0 {name=l84 sig_type=std_logic lab=vss}
 T {error amplifier tail, 10 uA} 3440 380 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 -500 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4200 -530 0 0 {name=l85 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4200 -470 0 0 {name=l86 sig_type=std_logic lab=cmo}
-T {common-mode compensation, with C2 3.6 pF in all, for 45 degrees at most gain and slow PMOS cold} 4290 -520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 -200 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4200 -230 0 0 {name=l87 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4200 -170 0 0 {name=l88 sig_type=std_logic lab=cmo}
-T {second compensation plate, matched to C1} 4290 -220 0 0 0.25 0.25 {}
+T {no compensation capacitor: the bleed gates, about 10 pF a side, set the dominant pole at cmo} 4200 -520 0 0 0.25 0.25 {}

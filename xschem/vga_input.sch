@@ -126,14 +126,6 @@ C {lab_pin.sym} 3330 400 0 0 {name=l82 sig_type=std_logic lab=vfix}
 C {lab_pin.sym} 3370 430 0 0 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3370 400 0 0 {name=l84 sig_type=std_logic lab=vss}
 T {error amplifier tail, 10 uA} 3440 380 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 -500 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4200 -530 0 0 {name=l85 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4200 -470 0 0 {name=l86 sig_type=std_logic lab=cmo}
-T {common-mode compensation, with C2 3.6 pF in all, for 45 degrees at most gain and slow PMOS cold} 4290 -520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 -200 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4200 -230 0 0 {name=l87 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4200 -170 0 0 {name=l88 sig_type=std_logic lab=cmo}
-T {second compensation plate, matched to C1} 4290 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 400 0 0 {name=M2B L=1 W=280 nf=28 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 370 0 0 {name=l89 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 880 400 0 0 {name=l90 sig_type=std_logic lab=va}
@@ -151,3 +143,4 @@ C {lab_pin.sym} 280 150 0 0 {name=l97 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 320 180 0 0 {name=l98 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 320 150 0 0 {name=l99 sig_type=std_logic lab=vss}
 T {shunt across RS: off at vctl 0.8 V, about 0.2 kOhm at 1.3 V, so the tails' noise is common mode at most gain} 390 130 0 0 0.25 0.25 {}
+T {no compensation capacitor: the bleed gates, about 10 pF a side, set the dominant pole at cmo} 4200 -520 0 0 0.25 0.25 {}

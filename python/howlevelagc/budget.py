@@ -249,9 +249,9 @@ def shares(design=DESIGN, spec=SPEC):
 
 # reliefs of the plan in the order they are applied, and whether the design uses each
 RELIEFS = (
-    ("wider tail sinks", True, "cell tails at 10 ia units drawn W/L 800, Vdsat near 75 mV"),
-    ("r up to 2.5", False, "r stays at 2"),
-    ("input pairs in deep n-well with body tied to source", True, "vga_cell M1A and M1B"),
+    ("wider tail sinks", True, "cell tails at 7 ia units drawn W/L 560, Vdsat near 75 mV"),
+    ("r up to 2.5", False, "r is 1.4, so the bleed carries less at most gain"),
+    ("input pairs in deep n-well with body tied to source", True, "M1A and M1B of vga_input and vga_cell"),
 )
 
 

@@ -4,18 +4,20 @@ howlevelagc is an automatic gain control loop for a 5 MHz low-IF receiver in SKY
 the output at 200 mV peak differential while the input moves over 40 dB, from 0.5 mV to 50 mV peak,
 on the 1.8 V devices from a 1.62 V to 1.98 V supply and from -40 C to 85 C.
 
-A forward path of four dB-linear VGA cells and a fixed-gain output stage amplifies the input. A
-peak detector turns the output amplitude into `vdet`, and an OTA-C integrator compares `vdet` with
-the reference `vref` (0.40 V) and moves the control voltage `vctl` until they agree.
+A forward path of four dB-linear VGA cells and a fixed-gain output stage amplifies the input. The
+first cell, `vga_input`, has its pair degenerated at least gain for compression and undegenerated at
+most gain for noise. A peak detector turns the output amplitude into `vdet`, and an OTA-C integrator
+compares `vdet` with the reference `vref` (0.40 V) and moves the control voltage `vctl` until they
+agree.
 
 ```
-            +----------------------------- vga_core -----------------------------------+
- inp/inn -->| vga_cell -> vga_cell -> ac_couple -> vga_cell -> vga_cell -> ac_couple     |--> out_stage --> outp/outn
-            |     ^ va, vb, vfix (ia, ib and ig mirrored in each cell)                   |                    |
-            | gain_ctrl <---------------------------------------------------------- vctl                     v
-            +---------------------------------------------------------------------------+               peak_det
-                                                                                               | vdet
-   bias_cgm: 25 uA to gain_ctrl, out_stage, peak_det, integrator     integrator (64 pF MIM) <--+-- vref
+            +----------------------------- vga_core ------------------------------------+
+ inp/inn -->| vga_input -> vga_cell -> ac_couple -> vga_cell -> vga_cell -> ac_couple     |--> out_stage --> outp/outn
+            |     ^ va, vb, vfix (ia, ib and ig mirrored in each cell), vctl to vga_input  |     | vcm          |
+            | gain_ctrl <----------------------------------------------------------- vctl  |<----+              v
+            +----------------------------------------------------------------------------+               peak_det
+                                                                                                | vdet
+   bias_cgm: 25 uA to gain_ctrl, out_stage, peak_det, integrator      integrator (64 pF MIM) <--+-- vref
 ```
 
 ## Results
@@ -90,7 +92,7 @@ headroom at ss, -40 C, 1.62 V.
 
 | Folder | Contents |
 |---|---|
-| xschem | the seven leaf cells |
+| xschem | the eight leaf cells |
 | spice | vga_core, forward and agc, hand-written above the leaves |
 | benches | ngspice testbenches |
 | python/howlevelagc | amplitude measurement, static loop model, error budget, bench post-processing |
