@@ -214,3 +214,50 @@ Attempts (headroom at that crossing, sense devices W/L in um): 2/8 gave 60 mV, 2
 0.7/2 87 mV and 1/1 101 mV, against 89 to 94 mV with the 1/4 um drawn, so the threshold moves little
 with the geometry; a lower output common mode at least gain (a narrower load) made it worse. The row
 stays pending at that crossing with its best figure.
+
+Detector gain fell when hot
+---------------------------
+det_transfer gave k_det 1.499 at ff, 85 C, 1.98 V with low passives and 1.538 at sf there, against
+1.888 to 2.119, and k_det at 400 mV fell to 1.33.
+Cause: the follower device M1 left saturation. Its Vds is Vgs(M2) less the node xp, and xp was set by
+a replica current through RX, so it rose with heat and low resistors while Vgs(M2) fell with heat.
+At that crossing M1 sat 13 mV short of Vdsat at rest and 100 mV inside triode at the peak of a
+200 mV swing, so the follower passed 0.62 of its gate signal against 0.84 at tt.
+Attempts (det_transfer at the lock's corners and the crossings):
+
+1. xp biased from a diode MA of M2's type and density through RXA and RX, so xp follows Vgs(M2)
+   down when hot: M1 kept at least 44 mV, but k_det spanned 1.904 to 2.117, too near both limits.
+2. RDEG and ROUT drawn as 1.41 x 30.3 um units (each kit instance carries its own head resistance,
+   so the ratio is a count of like units) and the output mirror at L = 8 um, which halves its
+   supply dependence: 1.913 to 2.094.
+3. RDEG three units and ROUT 40, to shrink the follower's loss: the loss stayed at 0.84 and sf, -40 C
+   fell to 1.892, which showed that the loss is body effect (gm / (gm + gmb)).
+4. Follower bodies on their sources (M1p, M1n, MR, MKp, MKn), RDEG four units and ROUT 45, and C1 at
+   3.9 um to centre k_det: 1.907 to 2.107 over every corner and crossing, det_zero at most 10.4 mV.
+   The hold time constant moved from about 1.92 us to 2.05 us, and the detector draws about 10 uA
+   more. The margin to the row is about 1 %, and k_det at 400 mV now rises to 2.38 when hot.
+
+Integrator headroom with fast PMOS hot
+--------------------------------------
+int_headroom gave -46.8 mV on the input device M6 (vdet at 0.04 V) and 15.0 mV on the output
+cascode at fs_hot, and -37.1 mV and 17.7 mV at crossings with fast PMOS hot.
+Cause: with vdet at 0.04 V, M6's room is about vdet + |Vtp| - Vgs(M8), and at fs, 85 C |Vtp| of M6 is
+0.45 V against 0.71 V at tt while the NMOS diode keeps da near 0.47 V. At the output, R2's drop
+grows with the branch current, which is largest hot and fast (0.65 uA at fs_hot against 0.29 uA at
+ss_cold), so it starved the cascode M15 when hot.
+Attempts (int_headroom and int_offset, scratch operating-point benches):
+
+1. Pair narrowed and lengthened to 10/20 um: -2.1 mV at fs_hot, because in strong inversion M6's
+   Vdsat rises with its Vsg.
+2. Standard-Vt pair: 665 mV at tt, but the tail kept only 53 mV at ss_cold (-37 mV with vdet at
+   0.8 V), since that threshold is about 0.47 V higher.
+3. NMOS mirrors widened to 160/8 um (W/L 20, 1280 um2), which lowers da and db by about 0.14 V, and
+   the tails in pfet_01v8 for about half the threshold mismatch: the pair keeps at least 97 mV at
+   every corner and crossing.
+4. R2 shortened to 160 um: 48 mV on M15 at fs_hot but 63 mV on M14 at ss, -40 C with low passives; no
+   fixed resistor fits both ends.
+5. R2 replaced by a pfet_01v8_lvt diode MB fed 1 uA by MS, so the cascode gate sits one Vsg below vdd
+   and follows the PMOS threshold, with M12 and M14 widened to 112/20 um for slack when hot: the
+   output devices keep at least 59 mV everywhere, Gm at tt is 1.036 uS (1.025 before), and int_offset
+   gives 3.2 mV sigma (4.5 mV before). The diode-side cascode M13, which no bench judges, sits 28 mV
+   inside triode with the pair balanced at fs_hot, which moves the nominal offset there to 2.0 mV.

@@ -13,7 +13,7 @@ import numpy as np  # noqa: E402
 from .law import read_law  # noqa: E402
 from .measure import read_wrdata  # noqa: E402
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "fs_hot")
 
 
 def _finish(figure, axes, xlabel, ylabel, path):
