@@ -22,40 +22,54 @@ agree.
 
 ## Results
 
-Every figure below comes from one whole sign-off run, named under the table, simulated on the
-schematics with estimated wire loads. The core is not drawn yet, so no figure is extracted.
-The limits are the specification's.
+Every figure below comes from two whole sign-off runs at commit b94256b, `signoff run
+signoff/agc.toml` (the lock's five corners: tt; ss at -40 C and 85 C with 1.62 V; ff at -40 C with
+1.98 V; fs at 85 C with 1.62 V and low passives) and `signoff run signoff/agc_crossings.toml` (twelve
+crossings of process, supply, temperature and passives, short benches only). Every figure is from the
+schematics with estimated wire loads. The core is not drawn yet, so no figure is extracted. The
+limits are the specification's, and mismatch rows use 30 seeded samples at tt.
 
-| Row | Limit | Worst | Where | Source |
+| Row | Limit | Worst, lock corners | Worst, crossings | Source |
 |---|---|---|---|---|
-| Forward gain at 5 MHz, maximum-gain end | at least 55 dB | 60.2 dB | ss_hot | schematic |
-| Forward gain at 5 MHz, minimum-gain end | at most 9 dB | 8.3 dB | tt | schematic |
-| -3 dB bandwidth at maximum gain | at least 30 MHz (stretch 70) | 72.3 MHz | ss_hot | schematic |
-| Input 1 dB compression at minimum gain | at least 70 mV | 65.5 mV, not met | ss_cold | schematic |
-| Input noise at 5 MHz, maximum gain | at most 15 nV/rtHz | 10.8 nV/rtHz | ss_hot | schematic |
-| Closed loop, 0.5 mV input, after 30 us | 158.9 to 251.8 mV | 191.6 to 206.4 mV | every corner | schematic |
-| Closed loop, 5 mV input, after 30 us | 158.9 to 251.8 mV | 197.7 mV | tt | schematic |
-| Closed loop, 50 mV input, after 30 us | 158.9 to 251.8 mV | 191.4 to 205.1 mV | every corner | schematic |
-| Closed loop, 5 mV input, 30 mismatch samples | 158.9 to 251.8 mV | 187.0 to 208.4 mV | tt | schematic |
-| Static model against transistors at 5 mV | at most 1 dB | 0.12 dB | ss_hot | model and schematic |
+| Forward gain at 5 MHz, maximum-gain end | at least 55 dB | 60.9 dB (fs_hot) | 59.5 dB (ss, -40 C, low passives) | schematic |
+| Forward gain at 5 MHz, minimum-gain end | at most 9 dB | 0.6 dB (fs_hot) | 1.8 dB (fs, 85 C, 1.98 V) | schematic |
+| -3 dB bandwidth at maximum gain | at least 30 MHz | 44.9 MHz (ss_hot) | 44.3 MHz (sf, 85 C, 1.62 V) | schematic |
+| Bandwidth, stretch | at least 70 MHz | 44.9 MHz, missed (ss_hot) | not run | schematic |
+| Input 1 dB compression at minimum gain | at least 70 mV | 79.1 mV (ss_cold) | 77.1 mV (sf, -40 C, 1.62 V) | schematic |
+| Input noise at 5 MHz, maximum gain | at most 15 nV/rtHz | 12.0 nV/rtHz (ss_hot) | not run | schematic |
+| Closed loop, 0.5 mV input, after 30 us | 158.9 to 251.8 mV | 190.3 to 205.4 mV | not run | schematic |
+| Closed loop, 5 mV input, after 30 us | 158.9 to 251.8 mV | 198.0 mV (tt) | not run | schematic |
+| Closed loop, 50 mV input, after 30 us | 158.9 to 251.8 mV | 190.2 to 201.0 mV | not run | schematic |
+| Closed loop, 5 mV input, 30 mismatch samples | 158.9 to 251.8 mV | 189.1 to 212.1 mV | not run | schematic |
+| Static model against transistors at 5 mV | at most 1 dB | 0.16 dB (ss_hot) | not run | model and schematic |
 | Settling after 20 dB steps | 20 to 100 us | not built | | model |
-| Supply power | at most 8 mW | 7.11 mW | tt | schematic |
-| Output-stage offset, mean and 3 sigma | within 50 mV | -39.7 mV | tt, 30 samples | schematic |
-| Common-mode loop phase margin | at least 45 deg | 51.0 deg | ss_cold | schematic |
-| Bias current 20 us after a 1 us or 100 us ramp | at least 12.5 uA | 15.9 uA | ss_cold | schematic |
-| Gain-law fit to a straight dB line (stretch) | at most 1.5 dB | 9.7 dB, not met | ss_cold | schematic |
+| Supply power | at most 8 mW | 5.32 mW (tt) | not run | schematic |
+| Output-stage offset, mean and 3 sigma | within 50 mV | 30.9 mV | not run | schematic |
+| Common-mode loop phase margin | at least 45 deg | 73.1 deg (ss_cold) | 70.1 deg (sf, -40 C, 1.62 V) | schematic |
+| Bias current 20 us after a 1 us or 100 us ramp | at least 12.5 uA | 15.9 uA (ss_cold) | 14.1 uA (sf, -40 C, 1.62 V) | schematic |
+| Gain-law fit to a straight dB line, stretch | at most 1.5 dB | 17.7 dB, missed (ss_cold) | not run | schematic |
 
-The run is `signoff run signoff/agc.toml` at commit 07b6a1b, at the four corners of the lock
-(tt; ss at -40 C and 85 C with 1.62 V; ff at -40 C with 1.98 V) and with 30 seeded mismatch
-samples at tt where a row asks for them. The design-review rows of the project's own are in the
-same run and are all met; `build/signoff/agc/spec/table.md` lists every row after a run.
+The rows of the project's own from the design reviews (steering residue, headroom of every stack,
+detector gain and zero, integrator reach, headroom and offset, gain and load current under mismatch)
+are in the same runs and are met, except the overdrive of the triode sense devices at sf, -40 C,
+1.62 V with high passives (94 mV against 150 mV), which stands on the pending list. "Not run" marks a
+bench that the crossing configuration does not hold. `build/signoff/NAME/spec/table.md` lists every
+row after a run.
+
+The law is steep in the middle of the control range and flat at both ends: fwd_law in the same run
+gives a steepest slope of 530 dB/V at tt, 628 dB/V at ss_cold and 340 dB/V at fs_hot. gain_ctrl's
+pair steers within about 0.1 V of its reference, and the reference still moves from 0.92 V to
+1.16 V over the corners and crossings (doc/failures.rst, "Steering pair short of full steering"). That keeps full steering at both
+ends everywhere, but it speeds the loop, and the 50 mV transient at tt rings by about 10 mV before it
+settles. Both stretch rows are missed for these reasons, and for the larger bleed devices, which
+load the cell outputs.
 
 ![gain law](doc/plots/gain_law.png) ![detector](doc/plots/detector.png)
 
 ![closed loop](doc/plots/closed_loop.png)
 
-The curves are written by `make plots` from the folders of that run: the gain law from fwd_law,
-the detector transfer and the closed-loop transients at tt from the loop bench.
+The curves are written by `make plots` from the folders of the agc.toml run: the gain law from
+fwd_law, the detector transfer and the closed-loop transients at tt from the loop bench.
 
 Rows that are not met, and parts of the specification that are not built yet, are listed in
 `signoff/pending`, which CI prints after every run.
