@@ -75,7 +75,9 @@ Output-stage tail lost 20 % at ss_cold
 The out_stage tail mirror sat with its drain near 0.09 V at ss_cold, where the input common mode
 is about 0.81 V, and lost about 20 % of its current, so the gain fell to 14.9 dB there.
 Fix: two small devices (MRP and MRN, gates on the inputs) hold the mirror diode's drain at the
-tail voltage, so the copy sees the same drain voltage as its reference.
+tail voltage, so the copy sees the same drain voltage as its reference. The 0.81 V input common mode
+came from the last cell's replica; the stage now biases its own inputs (see "Output-stage tail short
+of Vdsat at ss, -40 C with low passives").
 
 Integrator offset from drain-voltage mismatch at ss_cold
 --------------------------------------------------------
