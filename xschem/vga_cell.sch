@@ -40,7 +40,7 @@ C {lab_pin.sym} 20 -470 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 -500 0 0 {name=l26 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 20 -530 0 0 {name=l27 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 20 -500 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {diode load, gm1/gm3 = 1.6 at mid control} 90 -520 0 0 0.25 0.25 {}
+T {diode load; its width against the pair sets where the 60 dB span sits between the gain ends} 90 -520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -500 0 0 {name=M3B L=0.5 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -470 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 -500 0 0 {name=l30 sig_type=std_logic lab=outp}

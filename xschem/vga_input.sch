@@ -41,7 +41,7 @@ C {lab_pin.sym} 20 -470 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 -500 0 0 {name=l26 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 20 -530 0 0 {name=l27 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 20 -500 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {diode load, gm1/gm3 = 1.6 at mid control} 90 -520 0 0 0.25 0.25 {}
+T {diode load; its width against the pair sets where the 60 dB span sits between the gain ends} 90 -520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -500 0 0 {name=M3B L=0.5 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -470 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 -500 0 0 {name=l30 sig_type=std_logic lab=outp}
@@ -136,7 +136,7 @@ C {sky130_fd_pr/res_high_po.sym} 600 250 0 0 {name=RS W=1.41 L=2.8 model=res_hig
 C {lab_pin.sym} 600 220 0 0 {name=l93 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 600 280 0 0 {name=l94 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 580 250 0 0 {name=l95 sig_type=std_logic lab=vss}
-T {degeneration about 0.9 kOhm, near 1 / gm1 at least gain, for p1db with fast NMOS cold} 690 230 0 0 0.25 0.25 {}
+T {degeneration about 0.9 kOhm (heads near 280 Ohm, 230 Ohm per um at 1.41 um), for p1db with fast NMOS cold} 690 230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 150 0 0 {name=MSH L=0.5 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 120 0 0 {name=l96 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 280 150 0 0 {name=l97 sig_type=std_logic lab=vctl}

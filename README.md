@@ -59,9 +59,9 @@ row after a run.
 The law is steep in the middle of the control range and flat at both ends: fwd_law in the same run
 gives a steepest slope of 530 dB/V at tt, 628 dB/V at ss_cold and 340 dB/V at fs_hot. gain_ctrl's
 pair steers within about 0.1 V of its reference, and the reference still moves from 0.92 V to
-1.16 V over the corners and crossings (doc/failures.rst, "Steering pair short of full steering"). That keeps full steering at both
-ends everywhere, but it speeds the loop, and the 50 mV transient at tt rings by about 10 mV before it
-settles. Both stretch rows are missed for these reasons, and for the larger bleed devices, which
+1.16 V over the corners and crossings (design failures, "Steering pair short of full steering").
+That keeps full steering at both ends everywhere, but it speeds the loop, and the 50 mV transient
+at tt rings by about 10 mV before it settles. Both stretch rows are missed for these reasons, and for the larger bleed devices, which
 load the cell outputs.
 
 ![gain law](doc/plots/gain_law.png) ![detector](doc/plots/detector.png)
