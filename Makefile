@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PACKAGES := build/requirements.stamp
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all netlists test budget signoff plots clean
+.PHONY: all netlists layout test budget signoff plots clean
 
 all: netlists
 
@@ -20,6 +20,17 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/$(@D) -N $(@F) $< >$@.log 2>&1 || (cat $@.log; exit 1)
 	@grep -q '^\.subckt $*' $@ || (echo "no .subckt $* in $@"; exit 1)
+
+# every run starts from an empty folder, since Magic would add to cells left from the last one
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/vga_core.gds
+
+build/layout/vga_core.gds: layout/vga_core.tcl
+	rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && LAYOUT_DIR=$(CURDIR)/$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< >magic.log 2>&1 \
+	  || (cat magic.log; exit 1)
+	@test -s $@ || (cat $(@D)/magic.log; echo "no $@"; exit 1)
 
 $(PACKAGES): requirements.txt
 	@mkdir -p $(@D)
