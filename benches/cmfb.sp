@@ -1,5 +1,4 @@
 VGA cell common-mode loop gain at both control ends, for the input cell and for a later cell
-.include $ROOT/spice/vga_core.spice
 .param vctl_v=1.3 vinj=1 iinj=0
 
 vsup vdd 0 {vdd}

@@ -1,5 +1,4 @@
 gain control ends: steering share s and bleed share with one cell
-.include $ROOT/spice/vga_core.spice
 .param vctl_v=1.05
 
 vsup vdd 0 {vdd}

@@ -1,5 +1,5 @@
 operating points of the forward path at both control ends
-.include include/forward_fixture.sp
+.include include/forward_leaves.sp
 .param vctl_v=1.3
 vsp src_p 0 dc 0.9
 vsn src_n 0 dc 0.9
@@ -10,26 +10,26 @@ foreach end 1.3 0.8
   reset
   op
   echo end $end
-  print v(xfwd.xcore.o1p) v(xfwd.xcore.o2p) v(xfwd.xcore.o3p) v(xfwd.xcore.o4p) v(outp)
+  print v(o1p) v(o2p) v(o3p) v(o4p) v(outp)
   foreach tail x1.xm2a x1.xm2b x2.xm2 x3.xm2 x4.xm2
-    print @m.xfwd.xcore.{$tail}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xfwd.xcore.{$tail}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    print @m.{$tail}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.{$tail}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   end
   foreach cell x1 x2 x3 x4
     foreach device xm5a xm5b xm1a xm1b
-      print @m.xfwd.xcore.{$cell}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xfwd.xcore.{$cell}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-      print @m.xfwd.xcore.{$cell}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xfwd.xcore.{$cell}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vth]
+      print @m.{$cell}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.{$cell}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+      print @m.{$cell}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.{$cell}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vth]
     end
     foreach device xm4a xm4b xm8a
-      print @m.xfwd.xcore.{$cell}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xfwd.xcore.{$cell}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-      print @m.xfwd.xcore.{$cell}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.xfwd.xcore.{$cell}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vth]
+      print @m.{$cell}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds] @m.{$cell}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+      print @m.{$cell}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.{$cell}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vth]
     end
   end
   foreach device xm3 xm4
-    print @m.xfwd.xcore.xgc.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xfwd.xcore.xgc.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    print @m.xgc.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xgc.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   end
   foreach device xm1 xm2 xmt
-    print @m.xfwd.xout.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xfwd.xout.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    print @m.xout.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xout.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   end
-  print @m.xfwd.xout.xms.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xfwd.xout.xms.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  print @m.xout.xms.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xout.xms.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 end
 .endc

@@ -1,5 +1,4 @@
 supply power of the whole loop at both control ends
-.include $ROOT/spice/vga_core.spice
 .include $ROOT/spice/forward.spice
 .include $ROOT/spice/agc.spice
 .param vctl_v=1.3

@@ -9,20 +9,4 @@ xk1 vss o2p o2n i3p i3n rep2 ac_couple
 x3 vdd vss i3p i3n o3p o3n va vb vfix cm3 cm3 rep3 vga_cell
 x4 vdd vss o3p o3n o4p o4n va vb vfix cm4 cm4 rep4 vga_cell
 xk2 vss o4p o4n outp outn vcm ac_couple
-
-* estimated wire loads
-cw1p o1p vss 10f
-cw1n o1n vss 10f
-cw2p o2p vss 10f
-cw2n o2n vss 10f
-cw3p i3p vss 10f
-cw3n i3n vss 10f
-cw4p o3p vss 10f
-cw4n o3n vss 10f
-cw5p o4p vss 10f
-cw5n o4n vss 10f
-cwa va vss 40f
-cwb vb vss 40f
-cwf vfix vss 40f
-cwi ibias vss 20f
 .ends vga_core

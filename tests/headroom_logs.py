@@ -17,7 +17,7 @@ def end_lines(end, margins=None, leave_out=()):
     """Lines the bench prints at one control end, with margins {device: volts} set where given."""
     margins = margins or {}
     lines = [f"end {end}"]
-    lines += [f"v(xfwd.xcore.o{n}p) = {0.9 + 0.01 * n:.10e}" for n in range(1, 5)]
+    lines += [f"v(o{n}p) = {0.9 + 0.01 * n:.10e}" for n in range(1, 5)]
     lines.append("v(outp) = 1.2000000000e+00")
     for name, (group, _) in DEVICES.items():
         if name in leave_out:

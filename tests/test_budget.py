@@ -117,7 +117,7 @@ def test_main_fails_when_settling_leaves_window(monkeypatch, capsys):
 
 def test_headroom_picks_the_smallest_margin_in_either_order():
     for first, other in ((0.04, 0.22), (0.22, 0.04)):
-        points = read_log(log_text(most={"xfwd.xcore.x1.xm2a": first, "xfwd.xcore.x3.xm2": other}))
+        points = read_log(log_text(most={"x1.xm2a": first, "x3.xm2": other}))
         rows = {row[0]: row[1:] for row in headroom_table(points)}
         assert rows["tails of the input cell (input at 0.9 V)"] == pytest.approx((0.20, min(first, 0.20), 0.05))
         assert rows["tails of cells 2 to 4"] == pytest.approx((0.20, min(other, 0.20), 0.05))
@@ -125,7 +125,7 @@ def test_headroom_picks_the_smallest_margin_in_either_order():
 
 
 def test_headroom_table_holds_each_stack_to_its_group():
-    rows = {row[0]: row[1:] for row in headroom_table(read_log(log_text(least={"xfwd.xout.xm2": 0.07})))}
+    rows = {row[0]: row[1:] for row in headroom_table(read_log(log_text(least={"xout.xm2": 0.07})))}
     assert rows["output-stage pair"] == pytest.approx((0.07, 0.40, 0.10))
     assert rows["input pairs"] == pytest.approx((0.30, 0.30, 0.05))
     assert rows["output-stage tail"] == pytest.approx((0.20, 0.20, 0.05))
@@ -133,7 +133,7 @@ def test_headroom_table_holds_each_stack_to_its_group():
 
 def test_headroom_short_stack_fails(tmp_path, capsys):
     path = tmp_path / "run.log"
-    path.write_text(log_text(most={"xfwd.xcore.x1.xm2a": 0.02}))
+    path.write_text(log_text(most={"x1.xm2a": 0.02}))
     assert main(["--headroom", str(path)]) == 1
     assert "SHORT" in capsys.readouterr().out
 
@@ -143,9 +143,9 @@ def test_headroom_short_stack_fails(tmp_path, capsys):
 
 def test_headroom_unreadable_log_fails(tmp_path, capsys):
     path = tmp_path / "run.log"
-    path.write_text(log_text(leave_out=("xfwd.xout.xmt",)))
+    path.write_text(log_text(leave_out=("xout.xmt",)))
     assert main(["--headroom", str(path)]) == 1
-    assert "xfwd.xout.xmt" in capsys.readouterr().err
+    assert "xout.xmt" in capsys.readouterr().err
     assert main(["--headroom", str(tmp_path / "absent.log")]) == 1
 
 

@@ -24,23 +24,23 @@ def figures(output):
 # device table
 
 def test_every_device_is_filed_by_its_full_path():
-    assert DEVICES["xfwd.xcore.x1.xm2a"] == ("sink", "tails of the input cell (input at 0.9 V)")
-    assert DEVICES["xfwd.xcore.x3.xm2"] == ("sink", "tails of cells 2 to 4")
-    assert DEVICES["xfwd.xcore.xgc.xm3"] == ("sink", "gain_ctrl tails")
-    assert DEVICES["xfwd.xcore.xgc.xm4"] == ("sink", "gain_ctrl tails")
-    assert DEVICES["xfwd.xout.xmt"] == ("sink", "output-stage tail")
-    assert DEVICES["xfwd.xout.xm1"] == ("out_pair", "output-stage pair")
-    assert DEVICES["xfwd.xout.xm2"] == ("out_pair", "output-stage pair")
-    assert DEVICES["xfwd.xcore.x4.xm1b"] == ("in_pair", "input pairs")
-    assert DEVICES["xfwd.xcore.x2.xm4a"][0] == "bleed"
-    assert DEVICES["xfwd.xcore.x2.xm8a"][0] == "sense"
+    assert DEVICES["x1.xm2a"] == ("sink", "tails of the input cell (input at 0.9 V)")
+    assert DEVICES["x3.xm2"] == ("sink", "tails of cells 2 to 4")
+    assert DEVICES["xgc.xm3"] == ("sink", "gain_ctrl tails")
+    assert DEVICES["xgc.xm4"] == ("sink", "gain_ctrl tails")
+    assert DEVICES["xout.xmt"] == ("sink", "output-stage tail")
+    assert DEVICES["xout.xm1"] == ("out_pair", "output-stage pair")
+    assert DEVICES["xout.xm2"] == ("out_pair", "output-stage pair")
+    assert DEVICES["x4.xm1b"] == ("in_pair", "input pairs")
+    assert DEVICES["x2.xm4a"][0] == "bleed"
+    assert DEVICES["x2.xm8a"][0] == "sense"
     assert len(DEVICES) == 4 * 8 + 1 + 6
     assert {group for group, _ in DEVICES.values()} == set(GROUPS)
 
 
 def test_device_table_refuses_a_path_twice():
     with pytest.raises(ValueError, match="twice"):
-        headroom.device_table((("xfwd.xout.xm2", "out_pair", "pair"), ("xfwd.xout.xm2", "sink", "tail")))
+        headroom.device_table((("xout.xm2", "out_pair", "pair"), ("xout.xm2", "sink", "tail")))
 
 
 def test_group_margins():
@@ -52,16 +52,16 @@ def test_group_margins():
 
 @pytest.mark.parametrize("first, last", [(0.061, 0.062), (0.062, 0.061)])
 def test_worst_of_a_group_in_either_order_within_an_end(first, last):
-    points = read_log(log_text(most={"xfwd.xcore.x1.xm2a": first, "xfwd.xout.xmt": last}))
+    points = read_log(log_text(most={"x1.xm2a": first, "xout.xmt": last}))
     margin, (end, device) = margins(points)["sink"]
     assert margin == pytest.approx(min(first, last))
     assert end == "1.3"
-    assert device == ("xfwd.xcore.x1.xm2a" if first < last else "xfwd.xout.xmt")
+    assert device == ("x1.xm2a" if first < last else "xout.xmt")
 
 
 @pytest.mark.parametrize("most, least", [(0.121, 0.122), (0.122, 0.121)])
 def test_worst_of_a_group_in_either_order_across_the_ends(most, least):
-    name = "xfwd.xcore.x3.xm4b"
+    name = "x3.xm4b"
     points = read_log(log_text(most={name: most}, least={name: least}))
     margin, (end, device) = margins(points)["bleed"]
     assert margin == pytest.approx(min(most, least))
@@ -71,23 +71,23 @@ def test_worst_of_a_group_in_either_order_across_the_ends(most, least):
 
 def test_out_stage_m2_is_held_as_the_output_pair(tmp_path, monkeypatch, capsys):
     # 70 mV meets a sink's 50 mV and misses the pair's 100 mV
-    points = read_log(log_text(least={"xfwd.xout.xm2": 0.07}))
+    points = read_log(log_text(least={"xout.xm2": 0.07}))
     found = margins(points)
     assert found["out_pair"][0] == pytest.approx(0.07)
-    assert found["out_pair"][1] == ("0.8", "xfwd.xout.xm2")
+    assert found["out_pair"][1] == ("0.8", "xout.xm2")
     assert found["sink"][0] == pytest.approx(0.20)
 
-    assert run_post(tmp_path, monkeypatch, log_text(least={"xfwd.xout.xm2": 0.07})) == 0
+    assert run_post(tmp_path, monkeypatch, log_text(least={"xout.xm2": 0.07})) == 0
     printed = figures(capsys.readouterr().out)
     assert printed["out_pair_margin_mv"] == pytest.approx(70.0)
     assert printed["sink_margin_mv"] == pytest.approx(200.0)
 
 
 def test_input_pair_is_judged(tmp_path, monkeypatch, capsys):
-    assert run_post(tmp_path, monkeypatch, log_text(most={"xfwd.xcore.x2.xm1b": 0.03})) == 0
+    assert run_post(tmp_path, monkeypatch, log_text(most={"x2.xm1b": 0.03})) == 0
     output = capsys.readouterr().out
     assert figures(output)["in_pair_margin_mv"] == pytest.approx(30.0)
-    assert "in_pair: 30 mV at vctl 1.3 V in xfwd.xcore.x2.xm1b" in output
+    assert "in_pair: 30 mV at vctl 1.3 V in x2.xm1b" in output
 
 
 def test_every_group_is_printed_once(tmp_path, monkeypatch, capsys):
@@ -109,30 +109,30 @@ def test_every_device_is_judged_at_both_ends():
 def test_log_of_the_bench_at_tt():
     found = margins(read_log((CASES / "headroom_tt.log").read_text()))
     assert found["sink"][0] == pytest.approx(2.0283419892e-01 - 7.6722417488e-02)
-    assert found["sink"][1] == ("1.3", "xfwd.xcore.x1.xm2a")
+    assert found["sink"][1] == ("1.3", "x1.xm2a")
     assert found["in_pair"][0] == pytest.approx(5.1519413976e-01 - 6.4728199636e-02)
-    assert found["in_pair"][1] == ("0.8", "xfwd.xcore.x2.xm1b")
+    assert found["in_pair"][1] == ("0.8", "x2.xm1b")
 
 
 # inputs that must fail
 
 def test_unknown_device_fails(tmp_path, monkeypatch, capsys):
-    text = log_text() + "\n".join(device_lines("xfwd.xout.xmb", 0.3, 0.1)) + "\n"
-    with pytest.raises(ValueError, match="no headroom group.*xfwd.xout.xmb"):
+    text = log_text() + "\n".join(device_lines("xout.xmb", 0.3, 0.1)) + "\n"
+    with pytest.raises(ValueError, match="no headroom group.*xout.xmb"):
         margins(read_log(text))
     assert run_post(tmp_path, monkeypatch, text) == 1
-    assert "xfwd.xout.xmb" in capsys.readouterr().err
+    assert "xout.xmb" in capsys.readouterr().err
 
 
 def test_device_left_out_fails():
-    with pytest.raises(ValueError, match="not printed.*xfwd.xcore.x3.xm1b"):
-        margins(read_log(log_text(leave_out=("xfwd.xcore.x3.xm1b",))))
+    with pytest.raises(ValueError, match="not printed.*x3.xm1b"):
+        margins(read_log(log_text(leave_out=("x3.xm1b",))))
 
 
 def test_missing_quantity_fails():
     text = "\n".join(line for line in log_text().splitlines()
-                     if not line.startswith("@m.xfwd.xout.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]"))
-    with pytest.raises(ValueError, match="xfwd.xout.xm2 has no vdsat"):
+                     if not line.startswith("@m.xout.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]"))
+    with pytest.raises(ValueError, match="xout.xm2 has no vdsat"):
         margins(read_log(text))
 
 
@@ -153,11 +153,11 @@ def test_repeated_or_unknown_control_end_fails(text):
 
 
 @pytest.mark.parametrize("garbled", [
-    "@m.xfwd.xcore.x1.xm2.msky130_fd_pr__nfet_01v8_lvt[vd",
-    "@m.xfwd.xcore.x1.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] = 1.64e-0x",
-    "@m.xfwd.xcore.x1.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] =",
-    "@m.xfwd.xcore.x1.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] = nan",
-    "v(xfwd.xcore.o1p) = 9.1e-01 9.2e-01",
+    "@m.x1.xm2.msky130_fd_pr__nfet_01v8_lvt[vd",
+    "@m.x1.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] = 1.64e-0x",
+    "@m.x1.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] =",
+    "@m.x1.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] = nan",
+    "v(o1p) = 9.1e-01 9.2e-01",
 ])
 def test_garbled_line_fails(garbled, tmp_path, monkeypatch):
     lines = log_text().splitlines()

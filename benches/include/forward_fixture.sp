@@ -1,6 +1,5 @@
 * forward path with its real loads
 
-.include $ROOT/spice/vga_core.spice
 .include $ROOT/spice/forward.spice
 
 vsup vdd 0 {vdd}

@@ -272,8 +272,8 @@ def thresholds(points):
     """Cell 1 input-pair threshold and the cell output common modes at both ends, in volts."""
     found = {}
     for end, label in (("0.8", "least"), ("1.3", "most")):
-        pair = points[end]["xfwd.xcore.x1.xm1a"]
-        outputs = [points[end][node]["v"] for node in ("xfwd.xcore.o1p", "xfwd.xcore.o2p", "xfwd.xcore.o3p", "xfwd.xcore.o4p")]
+        pair = points[end]["x1.xm1a"]
+        outputs = [points[end][node]["v"] for node in ("o1p", "o2p", "o3p", "o4p")]
         found[label] = (pair["vth"], min(outputs), max(outputs))
     return found
 

@@ -19,6 +19,9 @@ FIT_CYCLES = 5
 
 def head(header, netlist, title):
     fixture = (ROOT / "benches/include/forward_fixture.sp").read_text().replace("$ROOT", str(ROOT))
+    # the core must come from the netlist that signoff hands us, which is its extraction once it is drawn
+    if "vga_core.spice" in fixture:
+        raise spicerun.SimulationError("forward fixture includes the hand-written vga_core")
     return "\n".join([f"* {title}", f".include {header}", f".include {netlist}", fixture, ""])
 
 
@@ -92,7 +95,7 @@ end
 
 def closed_loop(header, netlist, folder, name, amplitude, vctl_start):
     deck = "\n".join([f"* closed loop {name}", f".include {header}", f".include {netlist}",
-                      f".include {ROOT}/spice/vga_core.spice", f".include {ROOT}/spice/forward.spice",
+                      f".include {ROOT}/spice/forward.spice",
                       f".include {ROOT}/spice/agc.spice", f"""
 vsup vdd 0 {{vdd}}
 xagc vdd 0 inp inn outp outn vref vctl agc
