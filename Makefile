@@ -30,7 +30,7 @@ build/layout/vga_core.gds: layout/vga_core.tcl
 	rm -rf $(@D) && mkdir -p $(@D)
 	cd $(@D) && LAYOUT_DIR=$(CURDIR)/$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< >magic.log 2>&1 \
 	  || (cat magic.log; exit 1)
-	@test -s $@ || (cat $(@D)/magic.log; echo "no $@"; exit 1)
+	@test -n "$(LAYOUT_CELLS)" || test -s $@ || (cat $(@D)/magic.log; echo "no $@"; exit 1)
 
 $(PACKAGES): requirements.txt
 	@mkdir -p $(@D)

@@ -24,8 +24,14 @@ proc stack {x y a b} {
     for {set i [lsearch $order $a]} {$i < [lsearch $order $b]} {incr i} {
         via [lindex $cuts $i] $x $y
     }
-    # a lone mcon pad is under the metal 1 minimum area
+    # a lone via's metal is under the minimum area of metal 1, 3 and 4
     if {$b eq "m1"} { rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] }
+    foreach metal {m3 m4} {
+        set i [lsearch $order $metal]
+        if {$i >= [lsearch $order $a] && $i <= [lsearch $order $b] && $a ne $metal} {
+            rect $metal [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+        }
+    }
 }
 
 # move instance so that its lower-left corner lands on x y; leaves it selected
@@ -97,6 +103,117 @@ proc pin {name layer x y} {
 # leaf cells
 
 proc draw_ac_couple {} {
+    set base 6.0
+    set pitch 18.86
+
+    # coupling capacitors, C1 on the inner units and C2 on the outer ones
+    set units {}
+    foreach k {0 1 2 3} {
+        set x [expr {3.0 + $k * $pitch}]
+        box [u $x] [u $base] [u $x] [u $base]
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C$k w 15 l 30 nx 1 ny 1
+        place C$k $x $base
+        lappend units [expr {$x + 8.43}]
+    }
+    set top [expr {$base + 30.4}]
+    set right [expr {3.0 + 3 * $pitch + 16.86}]
+
+    # C1 to the buses above, C2 to those below (bottom plates on metal 3, top plates on metal 4)
+    foreach k {1 2} {
+        set cx [lindex $units $k]
+        rect m3 [expr {$cx - 3}] [expr {$top - 0.5}] [expr {$cx + 3}] 38.9
+        rect m4 [expr {$cx - 2}] [expr {$top - 1.0}] [expr {$cx + 2}] 41.4
+    }
+    foreach k {0 3} {
+        set cx [lindex $units $k]
+        rect m3 [expr {$cx - 3}] 3.5 [expr {$cx + 3}] [expr {$base + 0.5}]
+        rect m4 [expr {$cx - 2}] 4.6 [expr {$cx + 2}] [expr {$base + 1.0}]
+    }
+    rect m3 0 37.9 [expr {[lindex $units 2] + 3}] 38.9
+    rect m3 0 3.5 [expr {[lindex $units 3] + 3}] 4.5
+    rect m4 [expr {[lindex $units 1] - 2}] 40.4 [expr {$right + 16}] 41.4
+    set xlink [expr {$right + 1.5}]
+    rect m4 [expr {[lindex $units 0] - 2}] 4.6 [expr {$xlink + 0.3}] 5.4
+    pin inp m3 0.5 38.4
+    pin inn m3 0.5 4.0
+
+    # bias resistors, six segments each, A B B A order with a dummy at each end
+    set rx [expr {$right + 3.0}]
+    box [u $rx] [u $base] [u $rx] [u $base]
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 R l 31.667 nx 14 guard 0
+    place R $rx $base
+    set b [box values]
+    set rtop [magic::i2u [lindex $b 3]]
+    set yt [expr {$rtop - 1.07}]
+    set yb [expr {$base + 1.07}]
+    set strips {}
+    for {set k 0} {$k < 14} {incr k} { lappend strips [expr {$rx + 0.175 + $k * 0.83}] }
+    # strip index from segment position, position -1 and 12 being the dummies
+    set s [lrange $strips 1 12]
+
+    # R1 on positions 0 3 4 7 8 11, R2 on 1 2 5 6 9 10
+    foreach {a b} {0 3 4 7 8 11} {
+        via via1 [lindex $s $a] $yt
+        via via1 [lindex $s $b] $yt
+        rect m2 [lindex $s $a] [expr {$yt - 0.2}] [lindex $s $b] [expr {$yt + 0.2}]
+    }
+    foreach {a b} {3 4 7 8} {
+        rect m1 [lindex $s $a] [expr {$yb - 0.5}] [lindex $s $b] [expr {$yb + 0.5}]
+    }
+    foreach {a b} {1 2 5 6 9 10} {
+        rect m1 [lindex $s $a] [expr {$yt - 0.5}] [lindex $s $b] [expr {$yt + 0.5}]
+    }
+    foreach {a b} {2 5 6 9} {
+        via via1 [lindex $s $a] $yb
+        via via1 [lindex $s $b] $yb
+        rect m2 [lindex $s $a] [expr {$yb - 0.2}] [lindex $s $b] [expr {$yb + 0.2}]
+    }
+
+    # dummies shorted end to end beside the array
+    foreach k {0 13} dir {-1 1} {
+        set x [lindex $strips $k]
+        set xo [expr {$x + $dir * 0.6}]
+        rect m1 [expr {min($x, $xo) - 0.125}] [expr {$yb - 0.5}] [expr {max($x, $xo) + 0.125}] [expr {$yb + 0.5}]
+        rect m1 [expr {min($x, $xo) - 0.125}] [expr {$yt - 0.5}] [expr {max($x, $xo) + 0.125}] [expr {$yt + 0.5}]
+        rect m1 [expr {$xo - 0.15}] [expr {$yb - 0.5}] [expr {$xo + 0.15}] [expr {$yt + 0.5}]
+    }
+
+    # vb at the left pair of ends, down to the bottom edge
+    set xv [expr {([lindex $s 0] + [lindex $s 1]) / 2.0}]
+    rect m1 [lindex $s 0] [expr {$yb - 0.5}] [lindex $s 1] [expr {$yb + 0.5}]
+    stack $xv $yb m1 m4
+    rect m4 [expr {$xv - 0.4}] 0 [expr {$xv + 0.4}] [expr {$yb + 0.3}]
+    pin vb m4 $xv 0.5
+
+    # R2's far end to the lower output bus, R1's to the upper one
+    set cell_right [expr {[lindex $strips 13] + 4.0}]
+    set x10 [lindex $s 10]
+    stack $x10 $yb m1 m3
+    rect m3 [expr {$x10 - 0.3}] 3.5 [expr {$x10 + 0.3}] [expr {$yb + 0.3}]
+    set x11 [lindex $s 11]
+    stack $x11 $yb m1 m2
+    set xr [expr {[lindex $strips 13] + 1.6}]
+    rect m2 [expr {$x11 - 0.2}] [expr {$yb - 0.2}] [expr {$xr + 0.2}] [expr {$yb + 0.2}]
+    stack $xr $yb m2 m3
+    rect m3 [expr {$xr - 0.3}] [expr {$yb - 0.3}] [expr {$xr + 0.3}] 41.4
+
+    # outputs: C2's top plates join R2 on metal 3, C1's join R1 on metal 4 above the array
+    stack $xlink 5.0 m3 m4
+    rect m3 [expr {$xlink - 0.3}] 3.5 [expr {$xlink + 0.3}] 5.3
+    rect m3 [expr {$xlink - 0.3}] 3.5 $cell_right 4.5
+    rect m3 $xr 40.4 $cell_right 41.4
+    stack [expr {$xr + 0.5}] 40.9 m3 m4
+    pin outp m3 [expr {$cell_right - 0.5}] 40.9
+    pin outn m3 [expr {$cell_right - 0.5}] 4.0
+
+    # guard ring to the vss rail
+    box [u -1.0] [u 1.0] [u [expr {$cell_right + 1.0}]] [u 43.0]
+    sky130::subconn_guard_draw
+    rect m3 -1.5 0 [expr {$cell_right + 1.5}] 2.0
+    for {set x 2.0} {$x < $cell_right} {set x [expr {$x + 6.0}]} {
+        stack $x 1.0 li m3
+    }
+    pin vss m3 0.0 1.0
 }
 
 proc draw_gain_ctrl {} {
@@ -114,13 +231,13 @@ proc draw_vga_core {} {
 }
 
 # each leaf cell is written on its own as well, for its own LVS while drawing
-set out $env(LAYOUT_DIR)
+cd $env(LAYOUT_DIR)
 foreach cell {ac_couple gain_ctrl vga_cell vga_input vga_core} {
     if {[info exists env(LAYOUT_CELLS)] && [lsearch $env(LAYOUT_CELLS) $cell] < 0} { continue }
     load $cell
     draw_$cell
     select top cell
-    save $out/$cell
-    gds write $out/$cell.gds
+    save $cell
+    gds write $cell.gds
 }
 quit -noprompt
