@@ -227,7 +227,180 @@ proc draw_vga_input {} {
 
 # core
 
+# bounding box and label points of a drawn cell, in its own coordinates
+proc cell_info {cell labels} {
+    load $cell
+    select top cell
+    set info [dict create bbox [lmap v [box values] {magic::i2u $v}]]
+    foreach name $labels {
+        findlabel $name
+        set b [box values]
+        dict set info $name [list [magic::i2u [lindex $b 0]] [magic::i2u [lindex $b 1]]]
+    }
+    return $info
+}
+
+# instance with its own origin at x y
+proc put {cell name x y} {
+    box [u $x] [u $y] [u $x] [u $y]
+    getcell $cell child 0 0
+    identify $name
+    select clear
+}
+
+proc at {info name x y} {
+    set p [dict get $info $name]
+    list [expr {$x + [lindex $p 0]}] [expr {$y + [lindex $p 1]}]
+}
+
+# metal-3 runs at the two ends, metal-4 between, for a differential pair leaving one cell for the next
+proc hop {from to xmid net} {
+    lassign $from x1 y1
+    lassign $to x2 y2
+    rect m3 $x1 [expr {$y1 - 0.3}] $xmid [expr {$y1 + 0.3}]
+    rect m3 $xmid [expr {$y2 - 0.3}] $x2 [expr {$y2 + 0.3}]
+    if {abs($y1 - $y2) > 0.01} {
+        stack $xmid $y1 m3 m4
+        stack $xmid $y2 m3 m4
+        rect m4 [expr {$xmid - 0.3}] [expr {min($y1, $y2)}] [expr {$xmid + 0.3}] [expr {max($y1, $y2)}]
+    }
+    box [u $xmid] [u $y2] [u $xmid] [u $y2]
+    label $net c m3
+}
+
+# a metal-4 stub of a cell down (or up) to a metal-3 line at height y
+proc drop {point y} {
+    lassign $point x y0
+    rect m4 [expr {$x - 0.3}] [expr {min($y, $y0)}] [expr {$x + 0.3}] [expr {max($y, $y0)}]
+    stack $x $y m3 m4
+}
+
 proc draw_vga_core {} {
+    set gain {vdd vss inp inn outp outn va vb vfix cmo cmi vrep}
+    set cells [dict create \
+        vga_input [cell_info vga_input [concat $gain vctl]] \
+        vga_cell [cell_info vga_cell $gain] \
+        ac_couple [cell_info ac_couple {vss inp inn outp outn vb}] \
+        gain_ctrl [cell_info gain_ctrl {vdd vss vctl ibias va vb vfix}]]
+    load vga_core
+
+    # the gain cells and couplings in signal order, 8 um channels between them
+    set row {x1 vga_input x2 vga_cell xk1 ac_couple x3 vga_cell x4 vga_cell xk2 ac_couple}
+    set x 0.0
+    set origin [dict create]
+    set top 0.0
+    foreach {name cell} $row {
+        set info [dict get $cells $cell]
+        lassign [dict get $info bbox] bx1 by1 bx2 by2
+        set x [expr {$x - $bx1}]
+        put $cell $name $x 0.0
+        dict set origin $name $x
+        set top [expr {max($top, $by2)}]
+        set x [expr {$x + $bx2 + 8.0}]
+    }
+    set width [expr {$x - 8.0}]
+    proc pt {name port} {
+        upvar cells cells origin origin row row
+        set cell [dict get $row $name]
+        at [dict get $cells $cell] $port [dict get $origin $name] 0.0
+    }
+
+    # signal path, each hop labelled with the schematic's net
+    set pairs {x1 x2 o1 x2 xk1 o2 xk1 x3 i3 x3 x4 o3 x4 xk2 o4}
+    foreach {a b net} $pairs {
+        set xa [lindex [pt $a outp] 0]
+        set xb [lindex [pt $b inp] 0]
+        lassign [pt $a outp] - p1
+        lassign [pt $a outn] - n1
+        lassign [pt $b inp] - p2
+        lassign [pt $b inn] - n2
+        # the jog whose metal-3 runs stay further apart
+        if {abs($p2 - $n1) >= abs($p1 - $n2)} {
+            set xp [expr {$xa + 2.5}]; set xn [expr {$xb - 2.5}]
+        } else {
+            set xp [expr {$xb - 2.5}]; set xn [expr {$xa + 2.5}]
+        }
+        hop [pt $a outp] [pt $b inp] $xp ${net}p
+        hop [pt $a outn] [pt $b inn] $xn ${net}n
+    }
+
+    # bias lines under the row
+    set lines {va -4 vb -6 vfix -8 vctl -10 vcm -12}
+    foreach {net y} $lines {
+        rect m3 -12 [expr {$y - 0.4}] [expr {$width + 12}] [expr {$y + 0.4}]
+        if {$net in {vctl vcm}} {
+            pin $net m3 -11 $y
+        } else {
+            box [u -11] [u $y] [u -11] [u $y]
+            label $net c m3
+        }
+    }
+    foreach name {x1 x2 x3 x4} k {1 2 3 4} {
+        foreach net {va vb vfix} { drop [pt $name $net] [dict get $lines $net] }
+        # common-mode loop closed at the cell
+        set a [pt $name cmo]
+        set b [pt $name cmi]
+        drop $a -2.2
+        drop $b -2.2
+        rect m3 [lindex $a 0] -2.6 [lindex $b 0] -1.8
+        box [u [lindex $a 0]] [u -2.2] [u [lindex $a 0]] [u -2.2]
+        label cm$k c m3
+    }
+    drop [pt x1 vctl] -10
+
+    # replica of cell 2 biases the first coupling, vcm the last
+    set a [pt x2 vrep]
+    set b [pt xk1 vb]
+    drop $a -2.9
+    drop $b -2.9
+    rect m3 [lindex $a 0] -3.3 [lindex $b 0] -2.5
+    drop [pt xk2 vb] -12
+
+    # gain control under the bias lines
+    set gc [dict get $cells gain_ctrl]
+    lassign [dict get $gc bbox] gx1 gy1 gx2 gy2
+    set gy [expr {-16.0 - $gy2}]
+    set gx [expr {-$gx1}]
+    put gain_ctrl xgc $gx $gy
+    foreach net {va vb vfix vctl} { drop [at $gc $net $gx $gy] [dict get $lines $net] }
+    lassign [at $gc ibias $gx $gy] ix iy
+    rect m4 [expr {$ix - 0.3}] $iy [expr {$ix + 0.3}] -14.0
+    pin ibias m4 $ix -14.5
+
+    # supplies: row vss rails joined, vdd rails up to a metal-4 line above the row
+    rect m3 -12 0 [expr {$width + 12}] 2.0
+    pin vss m3 -11 1.0
+    set vddy [expr {$top + 4.0}]
+    rect m4 -12 $vddy [expr {$width + 12}] [expr {$vddy + 2.0}]
+    pin vdd m4 -11 [expr {$vddy + 1.0}]
+    foreach name {x1 x2 x3 x4} {
+        lassign [pt $name vdd] vx vy
+        foreach dx {-20 0 20} {
+            stack [expr {$vx + $dx}] $vy m3 m4
+            rect m4 [expr {$vx + $dx - 1.0}] $vy [expr {$vx + $dx + 1.0}] [expr {$vddy + 1.0}]
+        }
+    }
+    lassign [at $gc vdd $gx $gy] vx vy
+    lassign [at $gc vss $gx $gy] sx sy
+    stack -8 $vy m3 m4
+    rect m3 -8 [expr {$vy - 0.5}] $vx [expr {$vy + 0.5}]
+    rect m4 -9 $vy -7 [expr {$vddy + 1.0}]
+    rect m3 -5 [expr {$sy - 0.5}] $sx [expr {$sy + 0.5}]
+    stack -4 $sy m3 m4
+    stack -4 1.0 m3 m4
+    rect m4 -5 $sy -3 1.0
+
+    # ports
+    foreach port {inp inn} {
+        lassign [pt x1 $port] px py
+        rect m3 -12 [expr {$py - 0.3}] $px [expr {$py + 0.3}]
+        pin $port m3 -11.5 $py
+    }
+    foreach port {outp outn} {
+        lassign [pt xk2 $port] px py
+        rect m3 $px [expr {$py - 0.3}] [expr {$width + 12}] [expr {$py + 0.3}]
+        pin $port m3 [expr {$width + 11.5}] $py
+    }
 }
 
 # each leaf cell is written on its own as well, for its own LVS while drawing
