@@ -264,7 +264,8 @@ proc hop {from to xmid net} {
         stack $xmid $y2 m3 m4
         rect m4 [expr {$xmid - 0.3}] [expr {min($y1, $y2)}] [expr {$xmid + 0.3}] [expr {max($y1, $y2)}]
     }
-    box [u $xmid] [u $y2] [u $xmid] [u $y2]
+    set xl [expr {($xmid + $x2) / 2.0}]
+    box [u $xl] [u $y2] [u $xl] [u $y2]
     label $net c m3
 }
 
@@ -343,7 +344,8 @@ proc draw_vga_core {} {
         drop $a -2.2
         drop $b -2.2
         rect m3 [lindex $a 0] -2.6 [lindex $b 0] -1.8
-        box [u [lindex $a 0]] [u -2.2] [u [lindex $a 0]] [u -2.2]
+        set xl [expr {([lindex $a 0] + [lindex $b 0]) / 2.0}]
+        box [u $xl] [u -2.2] [u $xl] [u -2.2]
         label cm$k c m3
     }
     drop [pt x1 vctl] -10
