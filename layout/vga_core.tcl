@@ -216,7 +216,302 @@ proc draw_ac_couple {} {
     pin vss m3 0.0 1.0
 }
 
+# gain_ctrl wiring. Every terminal drops a metal-3 line to a rail or to a metal-2 track in the
+# channel between the NMOS and PMOS rows, and the track order is chosen once all are placed.
+
+proc gain_ctrl_line {x y1 y2} {
+    if {$y1 > $y2} { set t $y1; set y1 $y2; set y2 $t }
+    rect m3 [expr {$x - 0.19}] $y1 [expr {$x + 0.19}] $y2
+}
+
+# a terminal at x y that joins net's channel track later
+proc gain_ctrl_drop {net x y} {
+    global gain_ctrl_drops
+    via via2 $x $y
+    lappend gain_ctrl_drops [list $net $x $y]
+}
+
+# a terminal at x y tied straight to the vss or vdd rail
+proc gain_ctrl_tie {rail x y} {
+    global gain_ctrl_rail
+    via via2 $x $y
+    gain_ctrl_line $x $y [dict get $gain_ctrl_rail $rail]
+}
+
+# MOS with its gate bar on the channel side, sources on even strips and drains on odd strips
+# (a source net "-" is wired by the caller)
+proc gain_ctrl_mos {name type w l nf x y src drn gate} {
+    set dev [mos $name $type $w $l $nf $x $y]
+    set nmos [string match n* $type]
+    set strips [dict get $dev strips]
+    set bot [dict get $dev sd_bot]
+    set top [dict get $dev sd_top]
+    set rail [expr {$nmos ? "vss" : "vdd"}]
+
+    # dummy, every terminal on the rail
+    if {$src eq $rail && $drn eq $rail && $gate eq $rail} {
+        set side [expr {$nmos ? "bot" : "top"}]
+        set g [gate_bar $dev $side]
+        foreach x $strips {
+            if {$nmos} { set y1 [expr {$g - 0.115}]; set y2 $bot } else { set y1 $top; set y2 [expr {$g + 0.115}] }
+            rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
+        }
+        rect m1 [expr {[lindex $strips 0] - 0.115}] [expr {$g - 0.13}] [expr {[lindex $strips end] + 0.115}] [expr {$g + 0.13}]
+        set xc [lindex [dict get $dev gates] 0]
+        via via1 $xc $g
+        gain_ctrl_tie $rail $xc $g
+        return $dev
+    }
+
+    if {$nmos} {
+        set ys [expr {$bot + 0.4}]; set yd [expr {$bot + 1.2}]; set side top
+    } else {
+        set yd [expr {$bot + 0.4}]; set ys [expr {$top - 0.4}]; set side bot
+    }
+    set g [gate_bar $dev $side]
+    set xs [sd_strap $dev 0 $ys]
+    set xd [sd_strap $dev 1 $yd]
+
+    # gate: tied to the drains for a diode, otherwise contacted above the first strip
+    if {$gate eq $drn} {
+        foreach x $xd {
+            if {$nmos} { set y1 $top; set y2 [expr {$g + 0.115}] } else { set y1 [expr {$g - 0.115}]; set y2 $bot }
+            rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
+        }
+        rect m1 [lindex [dict get $dev gates] 0] [expr {$g - 0.115}] [expr {[lindex $xd end] + 0.115}] [expr {$g + 0.115}]
+    } else {
+        set xg [lindex $strips 0]
+        rect m1 [expr {$xg - 0.115}] [expr {$g - 0.115}] [lindex [dict get $dev gates] 0] [expr {$g + 0.115}]
+        via via1 $xg $g
+        gain_ctrl_drop $gate $xg $g
+    }
+
+    gain_ctrl_drop $drn [lindex $xd [expr {[llength $xd] / 2}]] $yd
+    if {$src eq $rail} {
+        gain_ctrl_tie $rail [lindex $xs 0] $ys
+    } elseif {$src ne "-"} {
+        gain_ctrl_drop $src [lindex $xs 1] $ys
+    }
+    dict set dev ys $ys
+    return $dev
+}
+
+# a row of devices left to right from x, bottoms at y; an item is a gap or a device
+proc gain_ctrl_row {x y items} {
+    set devs {}
+    foreach item $items {
+        if {[lindex $item 0] eq "gap"} { set x [expr {$x + [lindex $item 1]}]; continue }
+        lassign $item name type w l nf src drn gate
+        set dev [gain_ctrl_mos $name $type $w $l $nf $x $y $src $drn $gate]
+        dict set devs $name $dev
+        set x [expr {[lindex [dict get $dev bbox] 2] + 0.6}]
+    }
+    return [list $devs [expr {$x - 0.6}]]
+}
+
+# res_high_po segments of one width side by side, lower-left at x y, joined in series by
+# metal 1 so that both ends sit on the top heads (nx even) or the first on top (nx odd)
+proc gain_ctrl_res {name width l nx x y} {
+    box [u $x] [u $y] [u $x] [u $y]
+    magic::gencell sky130::sky130_fd_pr__res_high_po_$width $name l $l nx $nx snake 0 guard 0
+    place $name $x $y
+    select clear
+    set w [dict get {0p35 0.35 1p41 1.41} $width]
+    set pitch [dict get {0p35 0.83 1p41 1.89} $width]
+    set metal [expr {$w / 2.0 - 0.05}]
+    set xs {}
+    for {set k 0} {$k < $nx} {incr k} { lappend xs [expr {$x + $w / 2.0 + $k * $pitch}] }
+    set ybot [expr {$y + 1.08}]
+    set ytop [expr {$y + $l + 3.08}]
+    for {set k 0} {$k < $nx - 1} {incr k} {
+        set yh [expr {$k % 2 == 0 ? $ybot : $ytop}]
+        rect m1 [expr {[lindex $xs $k] - $metal}] [expr {$yh - 0.3}] [expr {[lindex $xs $k+1] + $metal}] [expr {$yh + 0.3}]
+    }
+    set yend [expr {$nx % 2 == 0 ? $ytop : $ybot}]
+    return [dict create xs $xs first [list [lindex $xs 0] $ytop] last [list [lindex $xs end] $yend] \
+        right [expr {[lindex $xs end] + $w / 2.0}] top [expr {$y + $l + 4.16}]]
+}
+
+proc gain_ctrl_res_end {res which net} {
+    lassign [dict get $res $which] x y
+    via via1 $x $y
+    if {$net eq "vss"} { gain_ctrl_tie vss $x $y } else { gain_ctrl_drop $net $x $y }
+}
+
 proc draw_gain_ctrl {} {
+    global gain_ctrl_drops gain_ctrl_rail
+    set gain_ctrl_drops {}
+    set gain_ctrl_rail [dict create vss 1.0]
+    set y0 2.6
+
+    set n nfet_01v8_lvt
+    set dn [list $n 8 0.5 1 vss vss vss]
+    set dt [list $n 9.6 1 1 vss vss vss]
+    set dd [list $n 10 1 1 vss vss vss]
+
+    # ibias and vfix diodes with the start-up sink
+    set x [lindex [gain_ctrl_row 1.5 $y0 [list \
+        [list m0 $n 8 1 4 vss ibias ibias] [list m11 $n 4 1 1 vss pf ibias] {gap 0.6} \
+        [list m20 $n 8 1 4 vss vfix vfix]]] 1]
+
+    # tail sinks, ABBA between dummies, and the degeneration resistor
+    set x [lindex [gain_ctrl_row [expr {$x + 1.2}] $y0 [list \
+        [list dt1 {*}$dt] [list m3a $n 9.6 1 1 vss sa vfix] [list m4a $n 9.6 1 1 vss sb vfix] \
+        [list m4b $n 9.6 1 1 vss sb vfix] [list m3b $n 9.6 1 1 vss sa vfix] [list dt2 {*}$dt]]] 1]
+    set r1 [gain_ctrl_res r1 1p41 3.25 2 [expr {$x + 1.2}] $y0]
+    gain_ctrl_res_end $r1 first sa
+    gain_ctrl_res_end $r1 last sb
+
+    # control pair, ABBA between dummies
+    set x [lindex [gain_ctrl_row [expr {[dict get $r1 right] + 1.2}] $y0 [list \
+        [list dp1 {*}$dn] [list m1a $n 8 0.5 6 sa da vctl] [list m2a $n 8 0.5 6 sb db vcref] \
+        [list m2b $n 8 0.5 6 sb db vcref] [list m1b $n 8 0.5 6 sa da vctl] [list dp2 {*}$dn]]] 1]
+
+    # ia and ib diodes, ABBA between dummies
+    set x [lindex [gain_ctrl_row [expr {$x + 1.2}] $y0 [list \
+        [list dd1 {*}$dd] [list m16a $n 10 1 4 vss va va] [list m17a $n 10 1 4 vss vb vb] \
+        [list m17b $n 10 1 4 vss vb vb] [list m16b $n 10 1 4 vss va va] [list dd2 {*}$dd]]] 1]
+
+    # Vgs multiplier and follower
+    lassign [gain_ctrl_row [expr {$x + 1.2}] $y0 [list \
+        [list m14 $n 2 1 1 vss vcref vcg] [list m15 $n 6 1 1 - pg vcref]]] devs x
+    set m15 [dict get $devs m15]
+
+    # multiplier resistors, R4 reached from the follower's source strap
+    set r4 [gain_ctrl_res r4 1p41 11 5 [expr {$x + 1.2}] $y0]
+    lassign [dict get $r4 first] xt yt
+    set ys [dict get $m15 ys]
+    rect m2 [lindex [dict get $m15 strips] 0] [expr {$ys - 0.2}] [expr {$xt + 0.2}] [expr {$ys + 0.2}]
+    via via2 $xt $ys
+    gain_ctrl_line $xt $ys $yt
+    stack $xt $yt m1 m3
+    gain_ctrl_res_end $r4 last vss
+
+    set r2 [gain_ctrl_res r2 0p35 13.5 8 [expr {[dict get $r4 right] + 1.2}] $y0]
+    set r3 [gain_ctrl_res r3 0p35 12.5 16 [expr {[dict get $r2 right] + 1.0}] $y0]
+    gain_ctrl_res_end $r2 first vcref
+    lassign [dict get $r2 last] xa ya
+    lassign [dict get $r3 first] xb yb
+    set yl [expr {($ya + $yb) / 2.0}]
+    rect m1 [expr {$xa - 0.125}] [expr {$yl - 0.3}] [expr {$xb + 0.125}] [expr {$yl + 0.3}]
+    via via1 $xb $yl
+    gain_ctrl_drop vcg $xb $yl
+    gain_ctrl_res_end $r3 last vss
+    set nright [dict get $r3 right]
+    set ntop [dict get $r2 top]
+
+    # channel of metal-2 tracks, one a net
+    set nets {vctl vcref vcg da db sa sb pg pf ibias vfix va vb}
+    set pitch 0.8
+    set yc [expr {$ntop + 0.8}]
+    set yc_top [expr {$yc + [llength $nets] * $pitch + 0.4}]
+
+    set p pfet_01v8_lvt
+    set ring_bot [expr {$yc_top + 0.6}]
+    set yp [expr {$ring_bot + 0.8}]
+    set ring_top [expr {$yp + 16.0 + 0.8}]
+    set height [expr {$ring_top + 1.3}]
+    dict set gain_ctrl_rail vdd [expr {$height - 1.0}]
+    set dg [list $p 8.8 1 1 vdd vdd vdd]
+    set ds [list $p 15 1 1 vdd vdd vdd]
+
+    # multiplier feed
+    set x [lindex [gain_ctrl_row 2.5 $yp [list \
+        [list m12 $p 4 1 1 vdd pf pf] [list m13 $p 4 1 1 vdd vcref pf] \
+        [list m21 $p 12 1 1 vdd vcref pg]]] 1]
+
+    # ig diode, vfix feed, floors and injection, common-centroid between dummies
+    set x [lindex [gain_ctrl_row [expr {$x + 1.2}] $yp [list \
+        [list dg1 {*}$dg] [list m10a $p 8.8 1 1 vdd vb pg] [list m22 $p 8 1 1 vdd da pg] \
+        [list m18a $p 8 1 2 vdd pg pg] [list m19a $p 8 1 2 vdd vfix pg] [list m9 $p 8 1 1 vdd va pg] \
+        [list m19b $p 8 1 2 vdd vfix pg] [list m18b $p 8 1 2 vdd pg pg] [list m23 $p 8 1 1 vdd db pg] \
+        [list m10b $p 8.8 1 1 vdd vb pg] [list dg2 {*}$dg]]] 1]
+
+    # steering mirrors, common-centroid between dummies
+    set pright [lindex [gain_ctrl_row [expr {$x + 1.2}] $yp [list \
+        [list ds1 {*}$ds] [list m7a $p 15 1 1 vdd va da] [list m5a $p 10 1 1 vdd da da] \
+        [list m6a $p 10 1 1 vdd db db] [list m8a $p 9 1 1 vdd vb db] [list m8b $p 9 1 1 vdd vb db] \
+        [list m6b $p 10 1 1 vdd db db] [list m5b $p 10 1 1 vdd da da] [list m7b $p 15 1 1 vdd va da] \
+        [list ds2 {*}$ds]]] 1]
+
+    # one n-well with its tap ring on vdd
+    box [u 1.5] [u $ring_bot] [u [expr {$pright + 1.0}]] [u $ring_top]
+    sky130::nwell_draw
+    for {set x 2.0} {$x < $pright + 0.6} {set x [expr {$x + 4.0}]} { stack $x $ring_top li m3 }
+
+    # track order: where a line from below and a line from above share a column, the net
+    # from below takes the lower track
+    set lower {}
+    foreach a $gain_ctrl_drops {
+        foreach b $gain_ctrl_drops {
+            lassign $a na xa ya
+            lassign $b nb xb yb
+            if {$na eq $nb || abs($xa - $xb) >= 0.75} { continue }
+            if {$ya < $yc && $yb > $yc} {
+                lappend lower [list $na $nb]
+            } elseif {($ya < $yc) == ($yb < $yc) && $na < $nb} {
+                error "gain_ctrl: $na at $xa $ya and $nb at $xb $yb share a column"
+            }
+        }
+    }
+    set order {}
+    set left $nets
+    while {[llength $left]} {
+        set pick ""
+        foreach net $left {
+            set free 1
+            foreach pair $lower {
+                if {[lindex $pair 1] eq $net && [lsearch $left [lindex $pair 0]] >= 0} { set free 0; break }
+            }
+            if {$free} { set pick $net; break }
+        }
+        if {$pick eq ""} { error "gain_ctrl: no track order for $left" }
+        lappend order $pick
+        set left [lsearch -all -inline -not -exact $left $pick]
+    }
+
+    # port stubs in metal 4 beyond both rows, up to the top edge
+    set xport [expr {max($nright, $pright + 1.0) + 2.0}]
+    set ports {}
+    foreach net {vctl ibias vfix va vb} {
+        dict set ports $net $xport
+        set xport [expr {$xport + 1.6}]
+    }
+    set width [expr {$xport + 0.4}]
+
+    set k 0
+    foreach net $order {
+        set y [expr {$yc + 0.4 + $k * $pitch}]
+        set xs {}
+        foreach d $gain_ctrl_drops {
+            lassign $d dn x yd
+            if {$dn ne $net} { continue }
+            gain_ctrl_line $x $yd $y
+            via via2 $x $y
+            lappend xs $x
+        }
+        if {[dict exists $ports $net]} {
+            set x [dict get $ports $net]
+            stack $x $y m2 m4
+            rect m4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] $height
+            pin $net m4 $x [expr {$height - 0.5}]
+            lappend xs $x
+        }
+        if {[llength $xs] < 2} { error "gain_ctrl: net $net has a single terminal" }
+        set xs [lsort -real $xs]
+        rect m2 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.2}]
+        incr k
+    }
+
+    # rails, and the substrate ring tied to vss along the bottom
+    rect m3 0 0 $width 2.0
+    rect m3 0 [expr {$height - 2.0}] $width $height
+    pin vss m3 [expr {$width / 2.0}] 1.0
+    pin vdd m3 [expr {$width / 2.0}] [expr {$height - 1.0}]
+    box [u 0.4] [u 0.4] [u [expr {$width - 0.4}]] [u [expr {$height - 0.4}]]
+    sky130::subconn_guard_draw
+    for {set x 1.0} {$x < $width - 0.6} {set x [expr {$x + 4.0}]} { stack $x 0.4 li m3 }
+    puts [format "gain_ctrl: %.2f x %.2f um, tracks %s, ports %s" $width $height $order $ports]
 }
 
 proc draw_vga_cell {} {
