@@ -48,7 +48,7 @@ budget: netlists $(PACKAGES)
 	$(PYTHON) -m howlevelagc.budget --headroom $(HEADROOM_LOG)
 
 # every configuration runs even when one fails, and any failure fails the target
-signoff: netlists $(PACKAGES)
+signoff: netlists layout $(PACKAGES)
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; signoff run $$config || status=1; \
