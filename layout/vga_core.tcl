@@ -517,7 +517,450 @@ proc draw_gain_ctrl {} {
 proc draw_vga_cell {} {
 }
 
+# vga_input helpers
+
+proc vga_input_track {y x1 x2 {width 0.4}} {
+    rect m2 $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+}
+
+proc vga_input_trunk {x y1 y2 {width 0.6}} {
+    rect m3 [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+}
+
+proc vga_input_stub {x y} {
+    rect m4 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] [expr {$y + 0.3}]
+}
+
+# via1 on every other strip of a device at height y
+proc vga_input_taps {dev parity y} {
+    set xs {}
+    set k 0
+    foreach x [dict get $dev strips] {
+        if {$k % 2 == $parity} { lappend xs $x; via via1 $x $y }
+        incr k
+    }
+    return $xs
+}
+
+proc vga_input_strip {dev k} { lindex [dict get $dev strips] $k }
+proc vga_input_gate {dev k} { lindex [dict get $dev gates] $k }
+proc vga_input_x1 {dev} { lindex [dict get $dev bbox] 0 }
+proc vga_input_x2 {dev} { lindex [dict get $dev bbox] 2 }
+
+# gate bar stretched past the device's right side, with a via1 outside the strips
+proc vga_input_gate_out {dev side} {
+    set y [dict get $dev gate_$side]
+    set g [dict get $dev gates]
+    set half [expr {([dict get $dev l] - 0.04) / 2.0}]
+    set x [expr {[vga_input_x2 $dev] + 0.3}]
+    rect m1 [expr {[lindex $g 0] - $half}] [expr {$y - 0.115}] [expr {$x + 0.16}] [expr {$y + 0.115}]
+    via via1 $x $y
+    return [list $x $y]
+}
+
+# diode connection: drain strips of one parity joined to the top gate bar in metal 1
+proc vga_input_diode {dev parity} {
+    set top [gate_bar $dev top]
+    set k 0
+    foreach x [dict get $dev strips] {
+        if {$k % 2 == $parity} {
+            rect m1 [expr {$x - 0.115}] [expr {[dict get $dev sd_top] - 0.3}] [expr {$x + 0.115}] $top
+        }
+        incr k
+    }
+}
+
+# single-finger dummy: gate, drain and source tied in metal 1 and dropped on a track at tie_y
+proc vga_input_tie {dev tie_y} {
+    set s [dict get $dev strips]
+    rect m1 [expr {[lindex $s 0] - 0.115}] [expr {[dict get $dev sd_top] - 0.3}] \
+        [expr {[lindex $s 1] + 0.115}] [expr {[dict get $dev gate_top] + 0.115}]
+    vga_input_taps $dev 0 $tie_y
+    vga_input_taps $dev 1 $tie_y
+}
+
+# a row of devices left to right with the generator spacing between them
+proc vga_input_row {specs x y} {
+    set devs {}
+    foreach spec $specs {
+        lassign $spec name type w l nf
+        if {$nf == 0} {
+            set dev [mos $name $type $w $l 1 $x $y]
+        } else {
+            set dev [mos $name $type $w $l $nf $x $y]
+        }
+        lappend devs $dev
+        set x [expr {[vga_input_x2 $dev] + 0.6}]
+    }
+    return $devs
+}
+
+# deep n-well island around a list of pair halves, body ring tied to a track at tie_y
+proc vga_input_island {names x y tie_y} {
+    set devs {}
+    set dx [expr {$x + 2.7}]
+    foreach name $names {
+        set dev [mos $name nfet_01v8_lvt 4.25 0.5 2 $dx [expr {$y + 2.7}]]
+        lappend devs $dev
+        set dx [expr {[vga_input_x2 $dev] + 0.6}]
+    }
+    set cx2 [expr {$dx - 0.6}]
+    set cy2 [expr {$y + 2.7 + 5.13}]
+    set dnw_x2 [expr {$cx2 + 2.7}]
+    set dnw_y2 [expr {$cy2 + 2.7}]
+    box [u $x] [u $y] [u $dnw_x2] [u $dnw_y2]
+    sky130::deep_nwell_draw
+
+    # body ring
+    set rx1 [expr {$x + 2.0}]
+    set rx2 [expr {$dnw_x2 - 2.0}]
+    box [u $rx1] [u [expr {$y + 2.0}]] [u $rx2] [u [expr {$dnw_y2 - 2.0}]]
+    sky130::subconn_guard_draw
+    stack $rx1 $tie_y li m2
+    stack $rx2 $tie_y li m2
+
+    # n-well ring taps
+    set ty [expr {$dnw_y2 + 0.03}]
+    for {set tx [expr {$x + 1.0}]} {$tx < $dnw_x2 - 0.8} {set tx [expr {$tx + 2.0}]} {
+        stack $tx $ty li m2
+    }
+    return [list $devs [list $x $y $dnw_x2 $dnw_y2]]
+}
+
+# horizontal tap strip in li, kind p or n
+proc vga_input_tap {kind x1 x2 y} {
+    rect li $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    rect ${kind}sc [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
+    rect ${kind}sd [expr {$x1 - 0.1}] [expr {$y - 0.185}] [expr {$x2 + 0.1}] [expr {$y + 0.185}]
+}
+
 proc draw_vga_input {} {
+    set W 86.0
+    set H 97.0
+    set nf nfet_01v8_lvt
+    set pf pfet_01v8_lvt
+
+    # outer substrate ring and rails
+    box [u 1.0] [u 1.0] [u [expr {$W - 1.0}]] [u [expr {$H - 1.0}]]
+    sky130::subconn_guard_draw
+    rect m3 0 0 $W 2.0
+    rect m3 0 [expr {$H - 2.0}] $W $H
+    for {set x 3.0} {$x < $W - 2.0} {set x [expr {$x + 4.0}]} { stack $x 1.0 li m3 }
+    pin vss m3 [expr {$W / 2.0}] 1.0
+    pin vdd m3 [expr {$W / 2.0}] [expr {$H - 1.0}]
+
+    # trunk positions
+    set x_outn 12.4
+    set x_ta 14.4
+    set x_tb 28.48
+    set x_outp 30.48
+    set x_vdd {21.44 45.0 80.0}
+    set x_vss {9.0 48.9 76.0}
+    set x_ea 54.0
+    set x_cmo 59.2
+    set x_cmi 70.0
+
+    # tails, ABBA with dummies
+    set y1 3.0
+    lassign [vga_input_row [list \
+        [list DT1 $nf 10 1 0] [list M2A_1 $nf 10 1 14] [list M2B_1 $nf 10 1 14] \
+        [list M2B_2 $nf 10 1 14] [list M2A_2 $nf 10 1 14] [list DT2 $nf 10 1 0]] 3.0 $y1] \
+        dl a1 b1 b2 a2 dr
+    set n1_vss [expr {$y1 + 1.4}]
+    set n1_ta [expr {$y1 + 4.0}]
+    set n1_tb [expr {$y1 + 6.0}]
+    foreach d [list $dl $dr] { vga_input_tie $d $n1_vss }
+    foreach d [list $a1 $b1 $b2 $a2] { vga_input_taps $d 0 $n1_vss }
+    foreach d [list $a1 $a2] { vga_input_taps $d 1 $n1_ta }
+    foreach d [list $b1 $b2] { vga_input_taps $d 1 $n1_tb }
+    vga_input_track $n1_vss 3.0 [vga_input_x2 $dr] 0.8
+    vga_input_track $n1_ta [vga_input_x1 $a1] [vga_input_x2 $a2] 0.6
+    vga_input_track $n1_tb [vga_input_x1 $a1] [vga_input_x2 $a2] 0.6
+    set g_va [dict get $a1 gate_bot]
+    rect m1 [expr {[vga_input_gate $a1 0] - 0.48}] [expr {$g_va - 0.115}] \
+        [expr {[vga_input_gate $a2 end] + 0.48}] [expr {$g_va + 0.115}]
+    set x_va [vga_input_gate $b1 6]
+    stack $x_va $g_va m1 m4
+    vga_input_stub $x_va $g_va
+    pin va m4 $x_va 0.3
+
+    # sinks ABBA and the replica sink, with dummies
+    set y2 [expr {$y1 + 10.88 + 1.2}]
+    lassign [vga_input_row [list \
+        [list DS1 $nf 10 1 0] [list M7 $nf 10 1 8] [list M5A_1 $nf 8 1 11] [list M5B_1 $nf 8 1 11] \
+        [list M5B_2 $nf 8 1 11] [list M5A_2 $nf 8 1 11] [list DS2 $nf 8 1 0]] 3.0 $y2] \
+        dl m7 a1 b1 b2 a2 dr
+    set n2_vss [expr {$y2 + 1.4}]
+    set n2_outn [expr {$y2 + 3.0}]
+    set n2_outp [expr {$y2 + 4.2}]
+    set n2_vrep [expr {$y2 + 7.0}]
+    foreach d [list $dl $dr] { vga_input_tie $d $n2_vss }
+    foreach d [list $m7 $a1 $b1 $b2 $a2] { vga_input_taps $d 0 $n2_vss }
+    foreach d [list $a1 $a2] { vga_input_taps $d 1 $n2_outn }
+    foreach d [list $b1 $b2] { vga_input_taps $d 1 $n2_outp }
+    vga_input_taps $m7 1 $n2_vrep
+    vga_input_track $n2_vss 3.0 [vga_input_x2 $dr] 0.8
+    vga_input_track $n2_outn $x_outn [vga_input_x2 $a2] 0.6
+    vga_input_track $n2_outp $x_outn [vga_input_x2 $a2] 0.6
+    set g_vb [dict get $a1 gate_bot]
+    rect m1 [expr {[vga_input_gate $m7 0] - 0.48}] [expr {$g_vb - 0.115}] \
+        [expr {[vga_input_gate $a2 end] + 0.48}] [expr {$g_vb + 0.115}]
+    set x_vb [vga_input_gate $b1 4]
+    stack $x_vb $g_vb m1 m4
+    vga_input_stub $x_vb $g_vb
+    pin vb m4 $x_vb 0.3
+    set n2_top [expr {$y2 + 10.88}]
+
+    # substrate taps between the nmos rows, for latch-up distance
+    vga_input_tap p 2.5 [expr {$W - 2.5}] [expr {$y2 - 0.6}]
+    vga_input_tap p 2.5 [expr {$W - 2.5}] [expr {$n2_top + 0.84}]
+
+    # input pair, ABBA in deep n-well islands A, B B, A
+    set yi [expr {$n2_top + 2.4}]
+    set n3_ta [expr {$yi + 3.6}]
+    set n3_outn [expr {$yi + 4.4}]
+    set n3_outp [expr {$yi + 5.2}]
+    set n3_tb [expr {$yi + 6.8}]
+    lassign [vga_input_island {M1A_1} 3.0 $yi $n3_ta] isl_a1 box_a1
+    set xb [expr {[lindex $box_a1 2] + 6.3}]
+    lassign [vga_input_island {M1B_1 M1B_2} $xb $yi $n3_tb] isl_b box_b
+    set xa [expr {[lindex $box_b 2] + 6.3}]
+    lassign [vga_input_island {M1A_2} $xa $yi $n3_ta] isl_a2 box_a2
+    set pair_a [concat $isl_a1 $isl_a2]
+    foreach d $pair_a { vga_input_taps $d 0 $n3_ta; vga_input_taps $d 1 $n3_outn }
+    foreach d $isl_b { vga_input_taps $d 0 $n3_tb; vga_input_taps $d 1 $n3_outp }
+    set pair_x1 [vga_input_x1 [lindex $isl_a1 0]]
+    set pair_x2 [vga_input_x2 [lindex $isl_a2 0]]
+    vga_input_track $n3_outn $pair_x1 $pair_x2
+    vga_input_track $n3_outp $pair_x1 $pair_x2
+    set dnw_top [expr {[lindex $box_a1 3] + 0.03}]
+    vga_input_track $dnw_top 3.0 [lindex $box_a2 2]
+
+    # inputs out to the left edge, A gates on the top bars and B gates on the bottom bars
+    foreach d $pair_a { lassign [vga_input_gate_out $d top] gx g_inp }
+    foreach d $isl_b { lassign [vga_input_gate_out $d bot] gx g_inn }
+    vga_input_track $g_inp 0 [expr {$pair_x2 + 0.5}]
+    vga_input_track $g_inn 0 [expr {[vga_input_x2 [lindex $isl_b 1]] + 0.5}]
+    foreach net {inp inn} y [list $g_inp $g_inn] {
+        rect m3 0 [expr {$y - 0.2}] 1.2 [expr {$y + 0.2}]
+        via via2 0.6 $y
+        pin $net m3 0.3 $y
+    }
+
+    # degeneration resistor and shunt between the tails
+    set xr [expr {[lindex $box_a2 2] + 0.4 + 1.5}]
+    box [u $xr] [u [expr {$yi + 1.72}]] [u $xr] [u [expr {$yi + 1.72}]]
+    magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 RS l 2.8 guard 0
+    place RS $xr [expr {$yi + 1.72}]
+    select clear
+    via via1 [expr {$xr + 0.705}] $n3_ta
+    via via1 [expr {$xr + 0.705}] $n3_tb
+    set ysm [expr {$yi + 1.5}]
+    set msh [mos MSH $nf 6 0.5 4 [expr {$xr + 2.6}] $ysm]
+    vga_input_taps $msh 0 $n3_ta
+    vga_input_taps $msh 1 $n3_tb
+    vga_input_track $n3_ta [expr {[lindex $box_a1 0] + 2.0}] [expr {[vga_input_x2 $msh] + 0.05}]
+    vga_input_track $n3_tb [expr {[lindex $box_b 0] + 2.0}] [expr {[vga_input_x2 $msh] + 0.05}]
+    set g_vctl [dict get $msh gate_bot]
+    set x_vctl [expr {[vga_input_x1 $msh] - 0.4}]
+    rect m1 [expr {$x_vctl - 0.16}] [expr {$g_vctl - 0.115}] [expr {[vga_input_gate $msh end] + 0.23}] [expr {$g_vctl + 0.115}]
+    stack $x_vctl $g_vctl m1 m4
+    vga_input_stub $x_vctl $g_vctl
+    pin vctl m4 $x_vctl 0.3
+
+    # tail to pair links
+    vga_input_trunk $x_ta $n1_ta $n3_ta
+    via via2 $x_ta $n1_ta
+    via via2 $x_ta $n3_ta
+    vga_input_trunk $x_tb $n1_tb $n3_tb
+    via via2 $x_tb $n1_tb
+    via via2 $x_tb $n3_tb
+
+    # error amplifier tail and pair
+    set x11 [expr {[lindex $x_vss 1] + 1.3}]
+    lassign [vga_input_row [list [list M11 $nf 6.4 1 2]] $x11 $ysm] m11
+    lassign [vga_input_row [list [list M9A $nf 4 1 1] [list M9B $nf 4 1 1]] [expr {$x_ea + 0.8}] $ysm] m9a m9b
+    set r_vss [expr {$yi + 2.6}]
+    set r_eat [expr {$yi + 3.6}]
+    set r_ea [expr {$yi + 4.6}]
+    set r_cmo [expr {$yi + 5.4}]
+    vga_input_taps $m11 0 $r_vss
+    vga_input_taps $m11 1 $r_eat
+    via via1 [vga_input_strip $m9a 1] $r_eat
+    via via1 [vga_input_strip $m9b 0] $r_eat
+    vga_input_track $r_eat [expr {[vga_input_strip $m11 1] - 0.2}] [expr {[vga_input_strip $m9b 0] + 0.2}]
+    via via1 [vga_input_strip $m9a 0] $r_ea
+    vga_input_track $r_ea [expr {$x_ea - 0.3}] [expr {[vga_input_strip $m9a 0] + 0.2}]
+    via via1 [vga_input_strip $m9b 1] $r_cmo
+    vga_input_track $r_cmo [expr {[vga_input_strip $m9b 1] - 0.2}] [expr {$x_cmo + 0.3}]
+    set g_vfix [dict get $m11 gate_bot]
+    gate_bar $m11 bot
+    set x_vfix [vga_input_gate $m11 0]
+    stack $x_vfix $g_vfix m1 m4
+    vga_input_stub $x_vfix $g_vfix
+    pin vfix m4 $x_vfix 0.3
+
+    # replica level into the error pair, through the same stub as the replica sink
+    set x_vrep [vga_input_gate $m9b 0]
+    set g_vrep [dict get $m9b gate_bot]
+    stack $x_vrep $g_vrep m1 m4
+    vga_input_track $n2_vrep [expr {[vga_input_strip $m7 1] - 0.2}] [expr {$x_vrep + 0.3}] 0.6
+    stack $x_vrep $n2_vrep m2 m4
+    vga_input_stub $x_vrep $g_vrep
+    pin vrep m4 $x_vrep 0.3
+
+    # sense devices, each in its own n-well on its output
+    set y8 [expr {$yi + 2.42}]
+    set m8a [mos M8A $pf 1 4 1 [expr {[vga_input_x2 $m9b] + 2.0}] $y8]
+    set m8b [mos M8B $pf 1 4 1 [expr {[vga_input_x2 $m8a] + 3.3}] $y8]
+    set mid [expr {$y8 + 1.0}]
+    foreach d [list $m8a $m8b] {
+        lassign [dict get $d bbox] bx1 by1 bx2 by2
+        box [u [expr {$bx1 - 0.6}]] [u [expr {$by1 - 0.6}]] [u [expr {$bx2 + 0.6}]] [u [expr {$by2 + 0.6}]]
+        sky130::nwell_draw
+        via via1 [dict get $d cx] $r_vss
+    }
+    set xl [expr {[vga_input_x1 $m8a] - 0.6}]
+    stack $xl $mid li m1
+    rect m1 [expr {$xl - 0.15}] [expr {$mid - 0.15}] [expr {[vga_input_strip $m8a 0] + 0.115}] [expr {$mid + 0.15}]
+    set xr8 [expr {[vga_input_x2 $m8b] + 0.6}]
+    stack $xr8 $mid li m1
+    rect m1 [expr {[vga_input_strip $m8b 1] - 0.115}] [expr {$mid - 0.15}] [expr {$xr8 + 0.15}] [expr {$mid + 0.15}]
+    set xs1 [vga_input_strip $m8a 1]
+    set xs2 [vga_input_strip $m8b 0]
+    set xbr [expr {($xs1 + $xs2) / 2.0}]
+    rect m1 [expr {$xs1 - 0.115}] [expr {$mid - 0.15}] [expr {$xs2 + 0.115}] [expr {$mid + 0.15}]
+    set g_sense [dict get $m9a gate_top]
+    rect m1 [expr {$xbr - 0.15}] $mid [expr {$xbr + 0.15}] [expr {$g_sense + 0.15}]
+    via via1 $xbr $g_sense
+    via via1 [vga_input_gate $m9a 0] $g_sense
+    vga_input_track $g_sense [expr {[vga_input_gate $m9a 0] - 0.2}] [expr {$xbr + 0.2}]
+    vga_input_track $r_vss [expr {[lindex $x_vss 1] - 0.5}] [expr {[dict get $m8b cx] + 0.2}]
+    set x8p [vga_input_strip $m8a 0]
+    set x8n [vga_input_strip $m8b 1]
+    via via1 $x8p $mid
+    via via2 $x8p $mid
+    via via1 $x8n $mid
+    via via2 $x8n $mid
+
+    # ground returns
+    foreach x $x_vss { vga_input_trunk $x 0 $n2_vss 1.0; via via2 $x $n1_vss; via via2 $x $n2_vss }
+    vga_input_trunk [lindex $x_vss 1] 0 $r_vss 1.0
+    via via2 [lindex $x_vss 1] $r_vss
+
+    # pmos rows in one n-well
+    set nw_y1 [expr {[lindex $box_a1 3] + 4.5 + 0.35}]
+    set yp1 [expr {$nw_y1 + 0.9}]
+
+    # loads ABBA, replica load and error mirror
+    lassign [vga_input_row [list \
+        [list DL1 $pf 4 0.5 0] [list M3A_1 $pf 4 0.5 4] [list M3B_1 $pf 4 0.5 4] \
+        [list M3B_2 $pf 4 0.5 4] [list M3A_2 $pf 4 0.5 4] [list DL2 $pf 4 0.5 0]] 3.8 $yp1] \
+        dl a1 b1 b2 a2 dr
+    lassign [vga_input_row [list [list M10A $pf 4 1 1] [list M10B $pf 4 1 1] [list M6 $pf 3.2 0.5 4]] \
+        [expr {$x_ea - 1.6}] $yp1] m10a m10b m6
+    set p1_vdd [expr {$yp1 + 1.0}]
+    set p1_outn [expr {$yp1 + 1.8}]
+    set p1_outp [expr {$yp1 + 2.6}]
+    set p1_loc [expr {$yp1 + 3.4}]
+    set p1_cmo [expr {$yp1 + 4.1}]
+    foreach d [list $dl $dr] { vga_input_tie $d $p1_vdd }
+    foreach d [list $a1 $b1 $b2 $a2 $m6] { vga_input_taps $d 0 $p1_vdd; vga_input_diode $d 1 }
+    foreach d [list $a1 $a2] { vga_input_taps $d 1 $p1_outn }
+    foreach d [list $b1 $b2] { vga_input_taps $d 1 $p1_outp }
+    vga_input_track $p1_vdd 3.8 [expr {[lindex $x_vdd 2] + 0.5}] 0.6
+    vga_input_track $p1_outn [vga_input_x1 $a1] $W
+    vga_input_track $p1_outp [vga_input_x1 $a1] $W
+    foreach net {outp outn} y [list $p1_outp $p1_outn] {
+        rect m3 [expr {$W - 1.2}] [expr {$y - 0.2}] $W [expr {$y + 0.2}]
+        via via2 [expr {$W - 0.6}] $y
+        pin $net m3 [expr {$W - 0.3}] $y
+    }
+    vga_input_taps $m6 1 $p1_loc
+    vga_input_track $p1_loc [expr {$x_vrep - 0.3}] [expr {[vga_input_strip $m6 3] + 0.2}]
+    foreach d [list $m10a $m10b] { vga_input_taps $d 0 $p1_vdd }
+    set top [gate_bar $m10a top]
+    rect m1 [expr {[vga_input_gate $m10a 0] - 0.48}] [expr {$top - 0.115}] [expr {[vga_input_gate $m10b 0] + 0.48}] [expr {$top + 0.115}]
+    set xe [vga_input_strip $m10a 1]
+    rect m1 [expr {$xe - 0.115}] [expr {[dict get $m10a sd_top] - 0.3}] [expr {$xe + 0.115}] $top
+    via via1 $xe $p1_loc
+    vga_input_track $p1_loc [expr {$x_ea - 0.3}] [expr {$xe + 0.2}]
+    via via1 [vga_input_strip $m10b 1] $p1_cmo
+    vga_input_track $p1_cmo [expr {[vga_input_strip $m10b 1] - 0.2}] [expr {$x_cmo + 0.3}]
+
+    # links from the error amplifier and sense devices up to the pmos row
+    vga_input_trunk $x_ea $r_ea $p1_loc
+    via via2 $x_ea $r_ea
+    via via2 $x_ea $p1_loc
+    vga_input_trunk $x_vrep $g_vrep $p1_loc
+    via via2 $x_vrep $p1_loc
+    vga_input_trunk $x_cmo $r_cmo $p1_cmo
+    via via2 $x_cmo $r_cmo
+    via via3 $x_cmo $r_cmo
+    via via2 $x_cmo $p1_cmo
+    vga_input_stub $x_cmo $r_cmo
+    pin cmo m4 $x_cmo 0.3
+    vga_input_trunk $x8p $mid $p1_outp
+    via via2 $x8p $p1_outp
+    vga_input_trunk $x8n $mid $p1_outn
+    via via2 $x8n $p1_outn
+
+    # bleeds, common centroid over two rows
+    set yp2 [expr {$yp1 + 5.0 + 1.0}]
+    set yp3 [expr {$yp2 + 21.0 + 1.0}]
+    set bleeds {}
+    foreach y [list $yp2 $yp3] order {{A_1 B_1} {B_2 A_2}} {
+        lassign [vga_input_row [list \
+            [list DB[llength $bleeds] $pf 20 2 0] [list M4[lindex $order 0] $pf 20 2 15] \
+            [list M4[lindex $order 1] $pf 20 2 15] [list DB[expr {[llength $bleeds] + 1}] $pf 20 2 0]] 3.8 $y] \
+            dl d1 d2 dr
+        lappend bleeds $d1 $d2
+        set p_vdd [expr {$y + 2.0}]
+        set p_outn [expr {$y + 4.0}]
+        set p_outp [expr {$y + 5.0}]
+        foreach d [list $dl $dr] { vga_input_tie $d $p_vdd }
+        foreach d [list $d1 $d2] { vga_input_taps $d 0 $p_vdd }
+        foreach d [list $d1 $d2] name $order {
+            if {[string index $name 0] eq "A"} { vga_input_taps $d 1 $p_outn } else { vga_input_taps $d 1 $p_outp }
+        }
+        vga_input_track $p_vdd 3.8 [vga_input_x2 $dr] 1.0
+        vga_input_track $p_outn [vga_input_x1 $d1] [vga_input_x2 $d2] 0.6
+        vga_input_track $p_outp [vga_input_x1 $d1] [vga_input_x2 $d2] 0.6
+        foreach x $x_vdd { via via2 $x $p_vdd }
+        via via2 $x_outn $p_outn
+        via via2 $x_outp $p_outp
+        set last_outn $p_outn
+        set last_outp $p_outp
+    }
+    # n-well taps between the pmos rows, for latch-up distance
+    vga_input_tap n 3.3 [expr {$W - 3.3}] [expr {$yp2 - 0.5}]
+    vga_input_tap n 3.3 [expr {$W - 3.3}] [expr {$yp3 - 0.5}]
+
+    set d1 [lindex $bleeds 0]
+    set d2 [lindex $bleeds 1]
+    set bus1 [expr {[dict get $d1 gate_top] - 0.115}]
+    set bus2 [expr {$yp3 + 0.18 + 0.115}]
+    rect m1 [expr {[vga_input_gate $d1 0] - 0.98}] $bus1 [expr {[vga_input_gate $d2 end] + 0.98}] $bus2
+    set g_cmi [expr {($bus1 + $bus2) / 2.0}]
+    stack $x_cmi $g_cmi m1 m4
+    vga_input_stub $x_cmi $g_cmi
+    pin cmi m4 $x_cmi 0.3
+
+    # output trunks through every row
+    vga_input_trunk $x_outn $n2_outn $last_outn
+    vga_input_trunk $x_outp $n2_outp $last_outp
+    foreach y [list $n2_outn $n3_outn $p1_outn] { via via2 $x_outn $y }
+    foreach y [list $n2_outp $n3_outp $p1_outp] { via via2 $x_outp $y }
+
+    # n-well ring to the rail, supply trunks down to the rows and the island rings
+    set nw_y2 [expr {$yp3 + 21.0 + 0.9}]
+    box [u 2.8] [u $nw_y1] [u [expr {$W - 2.8}]] [u $nw_y2]
+    sky130::nwell_draw
+    rect m3 2.8 [expr {$nw_y2 - 0.3}] [expr {$W - 2.8}] [expr {$H - 2.0}]
+    for {set x 4.0} {$x < $W - 3.0} {set x [expr {$x + 4.0}]} { stack $x $nw_y2 li m3 }
+    foreach x $x_vdd { vga_input_trunk $x $p1_vdd [expr {$H - 2.0}] 1.0; via via2 $x $p1_vdd }
+    vga_input_trunk [lindex $x_vdd 0] $dnw_top $p1_vdd 1.0
+    via via2 [lindex $x_vdd 0] $dnw_top
 }
 
 # core
