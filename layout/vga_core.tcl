@@ -995,8 +995,8 @@ proc at {info name x y} {
 proc hop {from to xmid net} {
     lassign $from x1 y1
     lassign $to x2 y2
-    rect m3 $x1 [expr {$y1 - 0.3}] $xmid [expr {$y1 + 0.3}]
-    rect m3 $xmid [expr {$y2 - 0.3}] $x2 [expr {$y2 + 0.3}]
+    rect m3 $x1 [expr {$y1 - 0.15}] $xmid [expr {$y1 + 0.15}]
+    rect m3 $xmid [expr {$y2 - 0.15}] $x2 [expr {$y2 + 0.15}]
     if {abs($y1 - $y2) > 0.01} {
         stack $xmid $y1 m3 m4
         stack $xmid $y2 m3 m4
@@ -1114,10 +1114,12 @@ proc draw_vga_core {} {
     rect m4 -12 $vddy [expr {$width + 12}] [expr {$vddy + 2.0}]
     pin vdd m4 -11 [expr {$vddy + 1.0}]
     foreach name {x1 x2 x3 x4} {
-        lassign [pt $name vdd] vx vy
-        foreach dx {-20 0 20} {
-            stack [expr {$vx + $dx}] $vy m3 m4
-            rect m4 [expr {$vx + $dx - 1.0}] $vy [expr {$vx + $dx + 1.0}] [expr {$vddy + 1.0}]
+        lassign [pt $name vdd] - vy
+        lassign [dict get $cells [dict get $row $name] bbox] bx1 - bx2
+        foreach f {0.2 0.5 0.8} {
+            set vx [expr {[dict get $origin $name] + $bx1 + $f * ($bx2 - $bx1)}]
+            stack $vx $vy m3 m4
+            rect m4 [expr {$vx - 1.0}] $vy [expr {$vx + 1.0}] [expr {$vddy + 1.0}]
         }
     }
     lassign [at $gc vdd $gx $gy] vx vy
@@ -1143,7 +1145,8 @@ proc draw_vga_core {} {
     }
 }
 
-# each leaf cell is written on its own as well, for its own LVS while drawing
+# Each cell is saved as .mag for its own checks. The core's GDS is written once, as a second
+# gds write in one session leaves the resistor markers (rpm) out.
 cd $env(LAYOUT_DIR)
 foreach cell {ac_couple gain_ctrl vga_cell vga_input vga_core} {
     if {[info exists env(LAYOUT_CELLS)] && [lsearch $env(LAYOUT_CELLS) $cell] < 0} { continue }
@@ -1151,6 +1154,10 @@ foreach cell {ac_couple gain_ctrl vga_cell vga_input vga_core} {
     draw_$cell
     select top cell
     save $cell
-    gds write $cell.gds
+}
+writeall force
+if {![info exists env(LAYOUT_CELLS)] || [lsearch $env(LAYOUT_CELLS) vga_core] >= 0} {
+    load vga_core
+    gds write vga_core.gds
 }
 quit -noprompt
