@@ -514,7 +514,399 @@ proc draw_gain_ctrl {} {
     puts [format "gain_ctrl: %.2f x %.2f um, tracks %s, ports %s" $width $height $order $ports]
 }
 
+# vga_cell helpers
+
+proc vga_cell_hline {layer x1 x2 y {width 0.4}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
+}
+
+proc vga_cell_vline {layer x y1 y2 {width 0.4}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+# source/drain strip centres of one parity (0 outer, 1 inner) or all of them
+proc vga_cell_strips {devs {parity all}} {
+    set xs {}
+    foreach dev $devs {
+        set k 0
+        foreach x [dict get $dev strips] {
+            if {$parity eq "all" || $k % 2 == $parity} { lappend xs $x }
+            incr k
+        }
+    }
+    return $xs
+}
+
+# via1 on every strip, one metal-2 strap at y reaching the extra points too
+proc vga_cell_strap {xs y {reach {}} {width 0.4}} {
+    foreach x $xs { via via1 $x $y }
+    set all [concat $xs $reach]
+    vga_cell_hline m2 [expr {[tcl::mathfunc::min {*}$all] - 0.18}] [expr {[tcl::mathfunc::max {*}$all] + 0.18}] $y $width
+}
+
+# gate bars of several devices on one side, joined in metal 2 at the bar height
+proc vga_cell_gate_line {devs side {reach {}}} {
+    set xs {}
+    foreach dev $devs {
+        set y [gate_bar $dev $side]
+        set x [lindex [dict get $dev gates] 0]
+        via via1 $x $y
+        lappend xs $x
+    }
+    set all [concat $xs $reach]
+    vga_cell_hline m2 [expr {[tcl::mathfunc::min {*}$all] - 0.18}] [expr {[tcl::mathfunc::max {*}$all] + 0.18}] $y
+    return $y
+}
+
+# metal-1 plate joining the top gate bars of one row to the bottom bars of the row above
+proc vga_cell_plate {lower upper} {
+    foreach dev $lower { gate_bar $dev top }
+    foreach dev $upper { gate_bar $dev bot }
+    set half [expr {([dict get [lindex $lower 0] l] - 0.04) / 2.0}]
+    set x1 [expr {max([lindex [dict get [lindex $lower 0] gates] 0], [lindex [dict get [lindex $upper 0] gates] 0]) - $half}]
+    set x2 [expr {min([lindex [dict get [lindex $lower end] gates] end], [lindex [dict get [lindex $upper end] gates] end]) + $half}]
+    set y1 [expr {[dict get [lindex $lower 0] gate_top] - 0.115}]
+    set y2 [expr {[dict get [lindex $upper 0] gate_bot] + 0.115}]
+    rect m1 $x1 $y1 $x2 $y2
+    return [list $x1 $x2 [expr {($y1 + $y2) / 2.0}]]
+}
+
+# dummy with gate, source and drain tied together in metal 1
+proc vga_cell_tie {dev} {
+    set xs [dict get $dev strips]
+    set y [dict get $dev gate_top]
+    rect m1 [expr {[lindex $xs 0] - 0.115}] [expr {$y - 0.115}] [expr {[lindex $xs end] + 0.115}] [expr {$y + 0.115}]
+    foreach x $xs {
+        rect m1 [expr {$x - 0.115}] [expr {[dict get $dev sd_top] - 0.2}] [expr {$x + 0.115}] $y
+    }
+}
+
+proc vga_cell_width {type l nf} {
+    set width [expr {$nf * ($l + 0.29) + 0.29}]
+    if {[string match p* $type]} { set width [expr {$width + 0.36}] }
+    return $width
+}
+
+# devices left to right, centred on xc with 0.6 um between them, bottoms at y
+proc vga_cell_row {specs xc y} {
+    set total [expr {0.6 * ([llength $specs] - 1)}]
+    foreach spec $specs {
+        lassign $spec name type w l nf
+        set total [expr {$total + [vga_cell_width $type $l $nf]}]
+    }
+    set x [expr {$xc - $total / 2.0}]
+    set devs {}
+    foreach spec $specs {
+        lassign $spec name type w l nf
+        set dev [mos $name $type $w $l $nf $x $y]
+        lappend devs $dev
+        set x [expr {[lindex [dict get $dev bbox] 2] + 0.6}]
+    }
+    return $devs
+}
+
+proc vga_cell_top {devs} {
+    set top 0
+    foreach dev $devs { set top [expr {max($top, [lindex [dict get $dev bbox] 3])}] }
+    return $top
+}
+
+# port stub in metal 4 from the bottom edge up to a landing point
+proc vga_cell_stub {name x y from} {
+    stack $x $y $from m4
+    vga_cell_vline m4 $x 0 [expr {$y + 0.2}] 0.6
+    pin $name m4 $x 0.4
+}
+
+# horizontal substrate (p) or well (n) tap strip, joined at its ends to a ring
+proc vga_cell_tap {kind x1 x2 y} {
+    box [u $x1] [u [expr {$y - 0.085}]] [u $x2] [u [expr {$y + 0.085}]]
+    if {$kind eq "p"} {
+        sky130::subconn_draw
+        return
+    }
+    paint nsc
+    box grow e 0.08um
+    box grow w 0.08um
+    paint li
+    box grow e 0.04um
+    box grow w 0.04um
+    paint nsd
+}
+
 proc draw_vga_cell {} {
+    set width 84.0
+    set xc [expr {$width / 2.0}]
+    set nmos nfet_01v8_lvt
+    set pmos pfet_01v8_lvt
+
+    # vertical trunks in metal 3
+    set outn [expr {$xc - 2.5}]
+    set outp [expr {$xc + 2.5}]
+    set tails [list [expr {$xc - 3.5}] [expr {$xc + 3.5}]]
+    set sinks [list [expr {$xc - 14}] [expr {$xc - 9}] [expr {$xc + 9}] [expr {$xc + 14}]]
+    set drops [list [expr {$xc - 30}] [expr {$xc - 20}] [expr {$xc + 20}] [expr {$xc + 30}]]
+    set vdd_inner [list [expr {$xc - 8}] [expr {$xc + 8}]]
+    set vdd_outer [list [expr {$xc - 36}] [expr {$xc - 28}] [expr {$xc - 18}] [expr {$xc + 18}] [expr {$xc + 28}] [expr {$xc + 36}]]
+    set outn_ys {}
+    set outp_ys {}
+
+    # tail sink
+    set tail [mos M2 $nmos 10 1 56 [expr {$xc - [vga_cell_width $nmos 1 56] / 2.0}] 3.0]
+    set sd [dict get $tail sd_bot]
+    set y_vss2 [expr {$sd + 1.2}]
+    set y_tail2 [expr {$sd + 8.8}]
+    vga_cell_strap [vga_cell_strips [list $tail] 0] $y_vss2 {} 0.5
+    vga_cell_strap [vga_cell_strips [list $tail] 1] $y_tail2
+    foreach x [concat $drops $sinks] { via via2 $x $y_vss2 }
+    foreach x $drops { vga_cell_vline m3 $x 1.0 $y_vss2 }
+    foreach x $tails { via via2 $x $y_tail2 }
+    set y_va [gate_bar $tail bot]
+    vga_cell_stub va [expr {$xc - 12}] $y_va m1
+
+    # fixed sinks, 2x2 common centroid with dummies at the row ends
+    # Halves of 12 and 10 fingers keep 11 drain strips a side, as the schematic's junctions have;
+    # the two centroids then sit about 0.9 um apart in y.
+    set row_a [vga_cell_row [list {M5_DA1 nfet_01v8_lvt 8 1 1} {M5A_1 nfet_01v8_lvt 8 1 12} \
+        {M5B_1 nfet_01v8_lvt 8 1 10} {M5_DA2 nfet_01v8_lvt 8 1 1}] $xc [expr {[vga_cell_top [list $tail]] + 1.4}]]
+    set row_b [vga_cell_row [list {M5_DB1 nfet_01v8_lvt 8 1 1} {M5B_2 nfet_01v8_lvt 8 1 12} \
+        {M5A_2 nfet_01v8_lvt 8 1 10} {M5_DB2 nfet_01v8_lvt 8 1 1}] $xc [expr {[vga_cell_top $row_a] + 1.0}]]
+    foreach row [list $row_a $row_b] order {ab ba} {
+        lassign $row left first second right
+        if {$order eq "ab"} { set a $first; set b $second } else { set a $second; set b $first }
+        set sd [dict get $first sd_bot]
+        set y_vss [expr {$sd + 0.6}]
+        vga_cell_strap [concat [vga_cell_strips [list $first $second] 0] [vga_cell_strips [list $left $right]]] $y_vss
+        foreach x $sinks { via via2 $x $y_vss }
+        vga_cell_strap [vga_cell_strips [list $a] 1] [expr {$sd + 4.0}] $outn
+        via via2 $outn [expr {$sd + 4.0}]
+        lappend outn_ys [expr {$sd + 4.0}]
+        vga_cell_strap [vga_cell_strips [list $b] 1] [expr {$sd + 7.4}] $outp
+        via via2 $outp [expr {$sd + 7.4}]
+        lappend outp_ys [expr {$sd + 7.4}]
+        vga_cell_tie $left
+        vga_cell_tie $right
+    }
+    foreach x $sinks { vga_cell_vline m3 $x 1.0 $y_vss }
+    lassign [vga_cell_plate [lrange $row_a 1 2] [lrange $row_b 1 2]] px1 px2 y_vb
+    set x_vb 68.0
+    via via1 [expr {$px2 - 1.0}] $y_vb
+    vga_cell_hline m2 [expr {$px2 - 1.0}] $x_vb $y_vb
+
+    # substrate taps within 15 um of every NMOS
+    vga_cell_tap p 0.4 [expr {$width - 0.4}] [expr {[vga_cell_top [list $tail]] + 0.7}]
+    vga_cell_tap p 0.4 [expr {$width - 0.4}] [expr {[vga_cell_top $row_b] + 0.8}]
+
+    # input pair, ABBA in one deep n-well whose p-well is the tail
+    set island_y [expr {[vga_cell_top $row_b] + 2.5 + 2.3}]
+    set pair [vga_cell_row [list {M1_D1 nfet_01v8_lvt 10 0.5 1} {M1A_1 nfet_01v8_lvt 10 0.5 2} \
+        {M1B_1 nfet_01v8_lvt 10 0.5 2} {M1B_2 nfet_01v8_lvt 10 0.5 2} {M1A_2 nfet_01v8_lvt 10 0.5 2} \
+        {M1_D2 nfet_01v8_lvt 10 0.5 1}] $xc $island_y]
+    lassign $pair d1 a1 b1 b2 a2 d2
+    lassign [dict get $d1 bbox] bx1 by1
+    lassign [dict get $d2 bbox] - - bx2 by2
+    box [u [expr {$bx1 - 2.3}]] [u [expr {$by1 - 2.3}]] [u [expr {$bx2 + 2.3}]] [u [expr {$by2 + 2.3}]]
+    sky130::deep_nwell_draw
+    set ring_x1 [expr {$bx1 - 0.8}]
+    set ring_x2 [expr {$bx2 + 0.8}]
+    box [u $ring_x1] [u [expr {$by1 - 0.8}]] [u $ring_x2] [u [expr {$by2 + 0.8}]]
+    sky130::subconn_guard_draw
+    set island_top [expr {$by2 + 2.3}]
+
+    set sd [dict get $a1 sd_bot]
+    set y_tail [expr {$sd + 1.0}]
+    set y_outn [expr {$sd + 4.5}]
+    set y_outp [expr {$sd + 8.0}]
+    set x_pins [expr {$xc + 5.5}]
+    vga_cell_strap [concat [vga_cell_strips [list $a1 $b1 $b2 $a2] 0] [vga_cell_strips [list $d1 $d2]]] \
+        $y_tail [list $ring_x1 $ring_x2]
+    stack $ring_x1 $y_tail li m2
+    stack $ring_x2 $y_tail li m2
+    foreach x $tails { via via2 $x $y_tail; vga_cell_vline m3 $x $y_tail2 $y_tail }
+    vga_cell_strap [vga_cell_strips [list $a1 $a2] 1] $y_outn [list $outn $x_pins]
+    vga_cell_strap [vga_cell_strips [list $b1 $b2] 1] $y_outp [list $outp $x_pins]
+    via via2 $outn $y_outn
+    via via2 $outp $y_outp
+    lappend outn_ys $y_outn
+    lappend outp_ys $y_outp
+    foreach y [list $y_outn $y_outp] net {outn outp} {
+        via via2 $x_pins $y
+        vga_cell_hline m3 $x_pins $width $y 0.5
+        pin $net m3 [expr {$width - 0.25}] $y
+    }
+    set x_ins [expr {$bx1 + 0.7}]
+    set y_inp [vga_cell_gate_line [list $a1 $a2] top $x_ins]
+    set y_inn [vga_cell_gate_line [list $b1 $b2] bot $x_ins]
+    foreach y [list $y_inp $y_inn] net {inp inn} {
+        via via2 $x_ins $y
+        vga_cell_hline m3 0 $x_ins $y 0.5
+        pin $net m3 0.25 $y
+    }
+    vga_cell_tie $d1
+    vga_cell_tie $d2
+    set y_island_ring [expr {$island_top + 0.03}]
+    foreach x $vdd_inner { stack $x $y_island_ring li m3 }
+
+    # sense devices, each in its own n-well tapped to its own output
+    set y_amp [expr {$island_top + 0.4 + 1.36}]
+    set y_sense [expr {$island_top + 4.5 + 0.265 + 0.7 + 0.1}]
+    set sense_b [mos M8B $pmos 1 4 1 [expr {$outn - 4.615}] $y_sense]
+    set sense_a [mos M8A $pmos 1 4 1 [expr {$outp - 0.325}] $y_sense]
+    set y_vsense [expr {$y_amp + 0.165}]
+    foreach dev [list $sense_b $sense_a] drain [list $outn $outp] source [list [expr {$outn - 4.29}] [expr {$outp + 4.29}]] \
+        tap [list [expr {$outn + 1.025}] [expr {$outp - 1.025}]] {
+        lassign [dict get $dev bbox] x1 y1 x2 y2
+        box [u [expr {$x1 - 0.7}]] [u [expr {$y1 - 0.7}]] [u [expr {$x2 + 0.7}]] [u [expr {$y2 + 0.7}]]
+        sky130::nwell_draw
+        set cy [dict get $dev cy]
+        stack $drain $cy m1 m3
+        stack $tap $cy li m3
+        vga_cell_hline m3 $drain $tap $cy
+        via via1 $source $cy
+        vga_cell_vline m2 $source $y_vsense $cy
+        gate_bar $dev top
+        via via1 [lindex [dict get $dev gates] 0] [dict get $dev gate_top]
+    }
+    set y_sense_gate [dict get $sense_a gate_top]
+    vga_cell_hline m2 3.5 [lindex [dict get $sense_a gates] 0] $y_sense_gate
+    vga_cell_vline m2 3.5 0.7 [expr {$y_sense_gate + 0.2}] 0.6
+    via via2 3.5 1.0
+    lappend outn_ys [dict get $sense_b cy]
+    lappend outp_ys [dict get $sense_a cy]
+
+    # error amplifier and replica sink
+    set amp_a [mos M9A $nmos 4 1 1 [expr {$xc + 12}] $y_amp]
+    set amp_b [mos M9B $nmos 4 1 1 [expr {$xc + 14.6}] $y_amp]
+    set fix [mos M11 $nmos 6.4 1 2 [expr {$xc + 16.8}] $y_amp]
+    set rep [mos M7 $nmos 10 1 8 [expr {$xc + 21.2}] $y_amp]
+    vga_cell_tap p [expr {$xc + 10.5}] [expr {$width - 0.4}] [expr {$y_amp - 0.75}]
+    set sd [dict get $amp_a sd_bot]
+    set x_ea [lindex [dict get $amp_a strips] 1]
+    set x_cmo [lindex [dict get $amp_b strips] 1]
+    set x_vrep [expr {[lindex [dict get $fix bbox] 2] + 0.73}]
+    set y_eat [expr {$sd + 1.06}]
+    set y_drains [expr {$sd + 2.56}]
+    set y_vrep [dict get $amp_b gate_top]
+    set y_vss [expr {$sd + 5.56}]
+    gate_bar $amp_a bot
+    via via1 [lindex [dict get $amp_a gates] 0] $y_vsense
+    vga_cell_hline m2 [expr {$outn - 4.29}] [lindex [dict get $amp_a gates] 0] $y_vsense
+    vga_cell_strap [list [lindex [dict get $amp_a strips] 0] [lindex [dict get $amp_b strips] 0] \
+        [lindex [dict get $fix strips] 1]] $y_eat
+    stack $x_ea $y_drains m1 m3
+    stack $x_cmo $y_drains m1 m3
+    gate_bar $amp_b top
+    vga_cell_strap [vga_cell_strips [list $rep] 1] $y_vrep [list [lindex [dict get $amp_b gates] 0] $x_vrep]
+    via via1 [lindex [dict get $amp_b gates] 0] $y_vrep
+    vga_cell_strap [concat [vga_cell_strips [list $fix] 0] [vga_cell_strips [list $rep] 0]] $y_vss [expr {$width - 3.5}]
+    vga_cell_vline m2 [expr {$width - 3.5}] 0.7 [expr {$y_vss + 0.2}] 0.6
+    via via2 [expr {$width - 3.5}] 1.0
+    set y_vfix [gate_bar $fix bot]
+    vga_cell_stub vfix [lindex [dict get $fix gates] 0] $y_vfix m1
+    vga_cell_stub cmo $x_cmo $y_drains m3
+    vga_cell_stub vrep $x_vrep $y_vrep m2
+    set y_vb2 [gate_bar $rep top]
+    stack $x_vb $y_vb2 m1 m4
+    stack $x_vb $y_vb m2 m4
+    vga_cell_stub vb $x_vb $y_vb2 m4
+
+    # PMOS well clear of the sense wells and the replica sink
+    set well_y [expr {max([vga_cell_top [list $rep]] + 1.1, [lindex [dict get $sense_a bbox] 3] + 0.7 + 0.265 + 1.27 + 0.265 + 0.1)}]
+    set y_p1 [expr {$well_y + 0.7}]
+
+    # diode loads, ABBA with dummies, and the amplifier's PMOS beside them
+    set loads [vga_cell_row [list {M3_D1 pfet_01v8_lvt 4 0.5 1} {M3A_1 pfet_01v8_lvt 4 0.5 4} \
+        {M3B_1 pfet_01v8_lvt 4 0.5 4} {M3B_2 pfet_01v8_lvt 4 0.5 4} {M3A_2 pfet_01v8_lvt 4 0.5 4} \
+        {M3_D2 pfet_01v8_lvt 4 0.5 1}] $xc $y_p1]
+    lassign $loads ld1 la1 lb1 lb2 la2 ld2
+    set mirror_a [mos M10A $pmos 4 1 1 [expr {$x_ea - 1.615}] $y_p1]
+    set mirror_b [mos M10B $pmos 4 1 1 [expr {$x_cmo - 1.615}] $y_p1]
+    set diode [mos M6 $pmos 3.2 0.5 4 [expr {[lindex [dict get $mirror_b bbox] 2] + 0.64}] $y_p1]
+    set sd [dict get $la1 sd_bot]
+    set y_vdd1 [expr {$sd + 0.5}]
+    vga_cell_strap [concat [vga_cell_strips [list $la1 $lb1 $lb2 $la2 $mirror_a $mirror_b $diode] 0] \
+        [vga_cell_strips [list $ld1 $ld2]]] $y_vdd1
+    foreach x $vdd_inner { via via2 $x $y_vdd1 }
+    vga_cell_strap [vga_cell_strips [list $la1 $la2] 1] [expr {$sd + 2.0}] $outn
+    vga_cell_strap [vga_cell_strips [list $lb1 $lb2] 1] [expr {$sd + 3.5}] $outp
+    via via2 $outn [expr {$sd + 2.0}]
+    via via2 $outp [expr {$sd + 3.5}]
+    set y [vga_cell_gate_line [list $la1 $la2] top $outn]
+    via via2 $outn $y
+    lappend outn_ys $y
+    set y [vga_cell_gate_line [list $lb1 $lb2] bot $outp]
+    via via2 $outp $y
+    lappend outp_ys $y
+    vga_cell_tie $ld1
+    vga_cell_tie $ld2
+
+    set y_pd [expr {$sd + 2.8}]
+    stack $x_ea $y_pd m1 m3
+    stack $x_cmo $y_pd m1 m3
+    vga_cell_vline m3 $x_ea $y_drains $y_pd
+    vga_cell_vline m3 $x_cmo $y_drains $y_pd
+    set y [vga_cell_gate_line [list $mirror_a $mirror_b] top $x_ea]
+    vga_cell_vline m2 $x_ea $y_pd $y
+    set y_rep [expr {$sd + 2.0}]
+    vga_cell_strap [vga_cell_strips [list $diode] 1] $y_rep $x_vrep
+    via via2 $x_vrep $y_rep
+    vga_cell_vline m3 $x_vrep $y_vrep $y_rep
+    set y [vga_cell_gate_line [list $diode] top $x_vrep]
+    vga_cell_vline m2 $x_vrep $y_rep $y
+
+    # bleeds, 2x2 common centroid with dummies at the row ends
+    # Halves of 16 and 14 fingers keep 15 drain strips a side, as the schematic's junctions have;
+    # the two centroids then sit about 1.5 um apart in y.
+    set bleed_a [vga_cell_row [list {M4_DA1 pfet_01v8_lvt 20 2 1} {M4A_1 pfet_01v8_lvt 20 2 16} \
+        {M4B_1 pfet_01v8_lvt 20 2 14} {M4_DA2 pfet_01v8_lvt 20 2 1}] $xc [expr {[vga_cell_top $loads] + 1.2}]]
+    set bleed_b [vga_cell_row [list {M4_DB1 pfet_01v8_lvt 20 2 1} {M4B_2 pfet_01v8_lvt 20 2 16} \
+        {M4A_2 pfet_01v8_lvt 20 2 14} {M4_DB2 pfet_01v8_lvt 20 2 1}] $xc [expr {[vga_cell_top $bleed_a] + 1.2}]]
+    foreach row [list $bleed_a $bleed_b] order {ab ba} {
+        lassign $row left first second right
+        if {$order eq "ab"} { set a $first; set b $second } else { set a $second; set b $first }
+        set sd [dict get $first sd_bot]
+        set y_vdd [expr {$sd + 1.0}]
+        vga_cell_strap [concat [vga_cell_strips [list $first $second] 0] [vga_cell_strips [list $left $right]]] $y_vdd
+        foreach x [concat $vdd_inner $vdd_outer] { via via2 $x $y_vdd }
+        vga_cell_strap [vga_cell_strips [list $a] 1] [expr {$sd + 10.0}] $outn
+        via via2 $outn [expr {$sd + 10.0}]
+        lappend outn_ys [expr {$sd + 10.0}]
+        vga_cell_strap [vga_cell_strips [list $b] 1] [expr {$sd + 19.0}] $outp
+        via via2 $outp [expr {$sd + 19.0}]
+        lappend outp_ys [expr {$sd + 19.0}]
+        vga_cell_tie $left
+        vga_cell_tie $right
+    }
+    lassign [vga_cell_plate [lrange $bleed_a 1 2] [lrange $bleed_b 1 2]] - - y_cmi
+
+    # well taps within 15 um of every PMOS, the upper one under the gate plate
+    vga_cell_tap n 1.3 [expr {$width - 1.3}] [expr {[vga_cell_top $loads] + 0.6}]
+    vga_cell_tap n 1.3 [expr {$width - 1.3}] $y_cmi
+    vga_cell_stub cmi [expr {$xc - 14}] $y_cmi m1
+
+    # n-well of the PMOS group, tapped to vdd under the rail
+    set well_top [expr {[vga_cell_top $bleed_b] + 0.7}]
+    set height [expr {$well_top + 1.0}]
+    box [u 1.2] [u $well_y] [u [expr {$width - 1.2}]] [u $well_top]
+    sky130::nwell_draw
+    for {set x 4.0} {$x < $width - 3} {set x [expr {$x + 8.0}]} { stack $x $well_top li m3 }
+
+    # output and supply trunks
+    vga_cell_vline m3 $outn [tcl::mathfunc::min {*}$outn_ys] [tcl::mathfunc::max {*}$outn_ys]
+    vga_cell_vline m3 $outp [tcl::mathfunc::min {*}$outp_ys] [tcl::mathfunc::max {*}$outp_ys]
+    foreach x $vdd_inner { vga_cell_vline m3 $x $y_island_ring [expr {$height - 1.0}] }
+    foreach x $vdd_outer { vga_cell_vline m3 $x [expr {[dict get [lindex $bleed_a 1] sd_bot] + 1.0}] [expr {$height - 1.0}] }
+
+    # guard ring and rails
+    box [u 0.4] [u 0.4] [u [expr {$width - 0.4}]] [u [expr {$height - 0.4}]]
+    sky130::subconn_guard_draw
+    for {set x 8.0} {$x < $width - 6} {set x [expr {$x + 8.0}]} { stack $x 0.4 li m3 }
+    rect m3 0 0 $width 2.0
+    rect m3 0 [expr {$height - 2.0}] $width $height
+    pin vss m3 $xc 1.0
+    pin vdd m3 $xc [expr {$height - 1.0}]
 }
 
 # vga_input helpers
