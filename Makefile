@@ -1,6 +1,7 @@
 # howlevelagc
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bias_cgm gain_ctrl vga_input vga_cell ac_couple out_stage peak_det integrator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -55,8 +56,9 @@ signoff: netlists layout $(PACKAGES)
 	done; exit $$status
 
 # doc/plots/*.png are written from the folders of the last whole sign-off run
-plots: $(PACKAGES)
+plots: $(PACKAGES) layout
 	$(PYTHON) -m howlevelagc.plots --spec build/signoff/agc/spec --out doc/plots
+	$(PYTHON_EXE) layout/plot.py build/layout/vga_core.gds doc/plots/layout.png
 
 clean:
 	rm -rf build

@@ -187,3 +187,15 @@ configuration ``signoff/agc_crossings.toml``, which CI runs whole like ``signoff
      - The hot crossings split into ff, fs and sf at 85 C with 1.98 V and low passives and with
        1.62 V and high passives.
      - ``signoff/agc_crossings.toml``, whose fwd_ac, gc_range and headroom rows run there.
+   * - V3
+     - With the drawn core listed, signoff hands the benches one flat extracted vga_core with
+       renumbered devices, so the probes ``@m.xfwd.xcore...`` in headroom and offset would stop the
+       run, and the 14 wire-load capacitors in vga_core.spice are ideal elements that LVS refuses.
+     - serious
+     - headroom and offset are built on benches/include/forward_leaves.sp, the forward path from its
+       leaf cells with the estimated core wire loads of benches/include/core_wires.sp; vga_core.spice
+       holds instances only; every bench that instantiates vga_core reads ports and nets, and the loop
+       command takes the core from ``$SIGNOFF_NETLIST`` through its ``cell`` list.
+     - ``signoff run signoff/agc.toml`` and ``signoff/agc_crossings.toml`` with the layout listed: LVS
+       of vga_core matches and the rows run on the extraction; ``make test`` (tests/test_fixtures.py
+       holds the leaf fixture to the same connections as the core and forward netlists).

@@ -1,9 +1,10 @@
 Design failures
 ===============
 
-Each entry is a failure met while designing, with its cause and the fix that went in. Every
-figure here comes from `signoff sim signoff/agc.toml BENCH` (or a scratch copy of that bench) on
-the schematics, at the corner that the entry names; none is from the model or an extraction.
+Each entry is a failure met while designing, with its cause and the fix that went in. The circuit
+figures come from `signoff sim signoff/agc.toml BENCH` (or a scratch copy of that bench) on the
+schematics, at the corner that the entry names. The layout entries at the end come from
+`signoff run signoff/vga_core.toml --only drc,lvs` or `signoff extract`, and none is from the model.
 
 Gain-control mirrors read 60% high
 ----------------------------------
@@ -263,3 +264,65 @@ Attempts (int_headroom and int_offset, scratch operating-point benches):
    output devices keep at least 59 mV everywhere, Gm at tt is 1.036 uS (1.025 before), and int_offset
    gives 3.2 mV sigma (4.5 mV before). The diode-side cascode M13, which no bench judges, sits 28 mV
    inside triode with the pair balanced at fs_hot, which moves the nominal offset there to 2.0 mV.
+
+Layout
+------
+
+Diffusions of neighbouring devices shorted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Two generator MOS placed bounding box to bounding box shared their outer diffusion, and a 0.3 um gap
+still broke the contact, local-interconnect and metal-1 spacing rules (Magic's DRC on a trial pair).
+Cause: the generator's outer strip sits at its bounding box, with its contact 0.145 um inside.
+Fix: devices in a row keep at least 0.6 um between bounding boxes.
+
+Layout script added to cells of the last run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A second run of the trial script drew every via twice, once at a device's old place, and DRC
+reported via spacing.
+Cause: Magic's ``load`` reads a cell left on disk and draws into it.
+Fix: ``make layout`` empties build/layout before Magic starts.
+
+Cells named by their full path
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+``signoff extract`` found no cell ac_couple in its GDS.
+Cause: ``save`` with a path names the cell by that path.
+Fix: the script changes to the output folder and saves by the cell's name.
+
+Metal minimum area at lone via stacks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A vss tap stacked to metal 1 (trial pair), the vb stack of ac_couple through metal 3 and the vrep
+drop of vga_input left metal 1 or metal 3 under its minimum area (m1.6, m3.6).
+Cause: the kit's via procedures draw only the via's own enclosure.
+Fix: ``stack`` pads metal 1, 3 and 4 to a 0.3 or 0.5 um square where it passes or ends.
+
+Taps too far from devices
+~~~~~~~~~~~~~~~~~~~~~~~~~
+vga_input and vga_cell gave LU.2 and LU.3 (up to 68 and 48 markers): devices in the sink and error
+amplifier rows and in the middle of the 20 um bleed rows were more than 15 um from a tap.
+Cause: taps were drawn only on the guard rings around each cell.
+Fix: p-tap strips below and above the sink rows and under the error amplifier, n-tap strips below and
+between the bleed rows, joined to the rings. Pulling the n-tap strips 0.1 um in from the n-well
+edge then cleared diff/tap.10 in vga_cell.
+
+Metal slivers in gain_ctrl
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first gain_ctrl had four metal-3 notches at the vdd rail, four metal-1 slivers at dummies and a
+0.07 um metal-1 gap at the join of R2 and R3 (m3.2, m1.2).
+Cause: 0.3 um lines on 0.38 um via2 pads, dummy gate bars narrower than their via1 pads, and a via
+pad beside the resistor join bar.
+Fix: lines as wide as their pads, dummy bars 0.26 um, and the via on the join bar.
+
+Resistor markers missing from the core's GDS
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+KLayout's DRC of the first core GDS gave rpm.1a slivers in gain_ctrl, and the GDS held no rpm
+layer for ac_couple or vga_input, whose own GDS files had it.
+Cause: the script wrote each leaf cell's GDS and then the core's in one Magic session, and the later
+``gds write`` left the resistors' rpm marker out.
+Fix: leaf cells are saved as .mag (signoff/vga_core.toml reads them with ``mag_path``), and the
+core's GDS is the one GDS written in a session.
+
+Output hops too close at the input cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The core's first hops from vga_input to the next cell broke metal-3 spacing (m3.2), since the
+cell's outp and outn pins are 0.8 um apart and the hops were 0.6 um wide.
+Fix: hops are 0.3 um wide on metal 3, with their jogs on metal 4.

@@ -7,7 +7,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 
-def main(gds, png, width=1600):
+def main(gds, png, width=1200):
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
