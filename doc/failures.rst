@@ -326,3 +326,12 @@ Output hops too close at the input cell
 The core's first hops from vga_input to the next cell broke metal-3 spacing (m3.2), since the
 cell's outp and outn pins are 0.8 um apart and the hops were 0.6 um wide.
 Fix: hops are 0.3 um wide on metal 3, with their jogs on metal 4.
+
+Closed loop lost on the extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first whole run with the drawn core gave the loop at tt 0.3 mV, 2.6 mV and 25 mV at its three
+inputs, with vctl at 0.05 V after 30 us, and ngspice reported a singular matrix at a node inside the
+core before its operating point failed.
+Cause: the end dummies of ac_couple's resistor array were shorted end to end but tied to nothing, so
+the extraction held four nodes with no DC path. The AC benches still solved through gmin.
+Fix: the dummies are tied to the cell's guard ring (vss).

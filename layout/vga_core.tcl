@@ -169,13 +169,15 @@ proc draw_ac_couple {} {
         rect m2 [lindex $s $a] [expr {$yb - 0.2}] [lindex $s $b] [expr {$yb + 0.2}]
     }
 
-    # dummies shorted end to end beside the array
+    # dummies shorted end to end beside the array and tied to the ring, since a floating
+    # dummy leaves a node with no DC path in the extraction
     foreach k {0 13} dir {-1 1} {
         set x [lindex $strips $k]
         set xo [expr {$x + $dir * 0.6}]
         rect m1 [expr {min($x, $xo) - 0.125}] [expr {$yb - 0.5}] [expr {max($x, $xo) + 0.125}] [expr {$yb + 0.5}]
         rect m1 [expr {min($x, $xo) - 0.125}] [expr {$yt - 0.5}] [expr {max($x, $xo) + 0.125}] [expr {$yt + 0.5}]
-        rect m1 [expr {$xo - 0.15}] [expr {$yb - 0.5}] [expr {$xo + 0.15}] [expr {$yt + 0.5}]
+        rect m1 [expr {$xo - 0.15}] 0.85 [expr {$xo + 0.15}] [expr {$yt + 0.5}]
+        stack $xo 1.0 li m1
     }
 
     # vb at the left pair of ends, down to the bottom edge
