@@ -162,7 +162,8 @@ configuration ``signoff/agc_crossings.toml``, which CI runs whole like ``signoff
      - The first cell is vga_input: split tails with RS between the sources, and MSH across RS gated
        by vctl, so the pair is degenerated at least gain and not at most gain.
      - fwd_p1db and fwd_noise at every corner and crossing (rows p1db and noise); the planted fault
-       tests/faults/degeneration_length_typo.patch is caught by p1db.
+       tests/faults/degeneration_length_typo.patch was caught by p1db while the core was schematic
+       (it no longer reaches the extracted core, see design failures).
    * - R6
      - ``make test`` on a fresh machine stopped at the missing Python packages.
      - moderate

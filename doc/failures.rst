@@ -335,3 +335,14 @@ core before its operating point failed.
 Cause: the end dummies of ac_couple's resistor array were shorted end to end but tied to nothing, so
 the extraction held four nodes with no DC path. The AC benches still solved through gmin.
 Fix: the dummies are tied to the cell's guard ring (vss).
+
+Planted resistor fault no longer caught
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+``signoff run signoff/agc.toml --only faults`` with the drawn core listed ran p1db on the patched copy
+and the row passed, so the planted fault (RS drawn 0.28 um in vga_input's schematic) was not caught.
+Cause: fwd_p1db now simulates the extracted core, which the patched schematic does not reach. Drawing
+the same slip in the layout script as well left RS's ends unconnected, and the 5.73 um generator
+shorted vctl to the substrate, so neither makes a fault that extracts.
+Fix: the circuit fault moved to the detector, simulated from its schematic:
+tests/faults/detector_degeneration_typo.patch draws RDEG4 3.03 um long, and det_gain reads 2.549 at tt
+against at most 2.119.
