@@ -22,32 +22,33 @@ agree.
 
 ## Results
 
-Every figure below comes from two whole sign-off runs at commit b94256b, `signoff run
-signoff/agc.toml` (the lock's five corners: tt; ss at -40 C and 85 C with 1.62 V; ff at -40 C with
-1.98 V; fs at 85 C with 1.62 V and low passives) and `signoff run signoff/agc_crossings.toml` (twelve
-crossings of process, supply, temperature and passives, short benches only). Every figure is from the
-schematics with estimated wire loads. The core is not drawn yet, so no figure is extracted. The
-limits are the specification's, and mismatch rows use 30 seeded samples at tt.
+The figures of the lock's corners below come from the whole run of `signoff/agc.toml` in `.ci/run`
+at commit e034fe9, with the core drawn and extracted (capacitance): every bench that instantiates
+vga_core (forward gain, bandwidth, compression, noise, power and the closed loop) simulated the
+extraction that Magic wrote, with the other blocks as schematics. Benches built on the leaf cells
+(offset, cmfb, bias, headroom, gc_range, detector and integrator benches) stay on the schematics
+with estimated wire loads. The crossing figures are from the whole run of
+`signoff/agc_crossings.toml` at b94256b, before the core was drawn, and are schematic.
 
 | Row | Limit | Worst, lock corners | Worst, crossings | Source |
 |---|---|---|---|---|
-| Forward gain at 5 MHz, maximum-gain end | at least 55 dB | 60.9 dB (fs_hot) | 59.5 dB (ss, -40 C, low passives) | schematic |
-| Forward gain at 5 MHz, minimum-gain end | at most 9 dB | 0.6 dB (fs_hot) | 1.8 dB (fs, 85 C, 1.98 V) | schematic |
-| -3 dB bandwidth at maximum gain | at least 30 MHz | 44.9 MHz (ss_hot) | 44.3 MHz (sf, 85 C, 1.62 V) | schematic |
-| Bandwidth, stretch | at least 70 MHz | 44.9 MHz, missed (ss_hot) | not run | schematic |
-| Input 1 dB compression at minimum gain | at least 70 mV | 79.1 mV (ss_cold) | 77.1 mV (sf, -40 C, 1.62 V) | schematic |
-| Input noise at 5 MHz, maximum gain | at most 15 nV/rtHz | 12.0 nV/rtHz (ss_hot) | not run | schematic |
-| Closed loop, 0.5 mV input, after 30 us | 158.9 to 251.8 mV | 190.3 to 205.4 mV | not run | schematic |
-| Closed loop, 5 mV input, after 30 us | 158.9 to 251.8 mV | 198.0 mV (tt) | not run | schematic |
-| Closed loop, 50 mV input, after 30 us | 158.9 to 251.8 mV | 190.2 to 201.0 mV | not run | schematic |
-| Closed loop, 5 mV input, 30 mismatch samples | 158.9 to 251.8 mV | 189.1 to 212.1 mV | not run | schematic |
-| Static model against transistors at 5 mV | at most 1 dB | 0.16 dB (ss_hot) | not run | model and schematic |
+| Forward gain at 5 MHz, maximum-gain end | at least 55 dB | 61.2 dB (fs_hot) | 59.5 dB (ss, -40 C, low passives) | extracted core / schematic |
+| Forward gain at 5 MHz, minimum-gain end | at most 9 dB | -0.6 dB (fs_hot) | 1.8 dB (fs, 85 C, 1.98 V) | extracted core / schematic |
+| -3 dB bandwidth at maximum gain | at least 30 MHz | 33.9 MHz (ss_hot) | 44.3 MHz (sf, 85 C, 1.62 V) | extracted core / schematic |
+| Bandwidth, stretch | at least 70 MHz | 33.9 MHz, missed (ss_hot) | not run | extracted core |
+| Input 1 dB compression at minimum gain | at least 70 mV | 77.6 mV (ss_cold) | 77.1 mV (sf, -40 C, 1.62 V) | extracted core / schematic |
+| Input noise at 5 MHz, maximum gain | at most 15 nV/rtHz | 12.0 nV/rtHz (ss_hot) | not run | extracted core |
+| Closed loop, 0.5 mV input, after 30 us | 158.9 to 251.8 mV | 190.3 to 205.1 mV | not run | extracted core |
+| Closed loop, 5 mV input, after 30 us | 158.9 to 251.8 mV | 198.2 mV (tt) | not run | extracted core |
+| Closed loop, 50 mV input, after 30 us | 158.9 to 251.8 mV | 190.9 to 199.7 mV | not run | extracted core |
+| Closed loop, 5 mV input, 30 mismatch samples | 158.9 to 251.8 mV | 184.3 to 212.4 mV | not run | extracted core |
+| Static model against transistors at 5 mV | at most 1 dB | 0.16 dB (ss_hot) | not run | model and extracted core |
 | Settling after 20 dB steps | 20 to 100 us | not built | | model |
-| Supply power | at most 8 mW | 5.32 mW (tt) | not run | schematic |
+| Supply power | at most 8 mW | 5.03 mW (tt) | not run | extracted core |
 | Output-stage offset, mean and 3 sigma | within 50 mV | 30.9 mV | not run | schematic |
 | Common-mode loop phase margin | at least 45 deg | 73.1 deg (ss_cold) | 70.1 deg (sf, -40 C, 1.62 V) | schematic |
 | Bias current 20 us after a 1 us or 100 us ramp | at least 12.5 uA | 15.9 uA (ss_cold) | 14.1 uA (sf, -40 C, 1.62 V) | schematic |
-| Gain-law fit to a straight dB line, stretch | at most 1.5 dB | 17.7 dB, missed (ss_cold) | not run | schematic |
+| Gain-law fit to a straight dB line, stretch | at most 1.5 dB | 16.6 dB, missed (ss_cold) | not run | extracted core |
 
 The rows of the project's own from the design reviews (steering residue, headroom of every stack,
 detector gain and zero, integrator reach, headroom and offset, gain and load current under mismatch)
@@ -74,6 +75,31 @@ fwd_law, the detector transfer and the closed-loop transients at tt from the loo
 Rows that are not met, and parts of the specification that are not built yet, are listed in
 `signoff/pending`, which CI prints after every run.
 
+## Layout
+
+The VGA core (gain_ctrl, the input cell, three gain cells and two coupling networks) is drawn by
+one Magic script, `layout/vga_core.tcl`, from the PDK's device generators. The gain cells and
+couplings sit in signal order in one row, with gain_ctrl under the bias lines that feed them. Every
+matched pair is split into halves placed A B B A (the bleeds and sinks of the gain cells and the
+PMOS mirrors of gain_ctrl as two-row or multi-device common-centroid groups) with dummies at the row
+ends, and the input pairs sit in deep n-well islands whose p-well is their body. The sense devices are
+mirror-symmetric only (see `signoff/pending`).
+
+![layout](doc/plots/layout.png)
+
+| Cell | Area (um2) |
+|---|---|
+| vga_core, bounding box 596.8 x 190.9 um | 113,940 |
+| vga_cell | 9,875 |
+| vga_input | 8,342 |
+| gain_ctrl | 7,000 |
+| ac_couple | 4,209 |
+
+The areas are the `area_um2` figures of `signoff run signoff/vga_core.toml`, which checks every
+cell with the PDK's KLayout deck and Magic's full rules, matches each against its schematic with
+netgen, and runs the core's common-mode step on its extraction. The picture is written by
+`layout/plot.py` (KLayout in batch) through `make plots`.
+
 ## Ports
 
 | Port | Direction | Level |
@@ -89,16 +115,17 @@ Rows that are not met, and parts of the specification that are not built yet, ar
 Two commands set everything up and run it, from a clone with `PDK_ROOT` pointing at the PDK:
 
 ```
-make signoff      # builds the netlists and runs signoff on every configuration in signoff/
+make signoff      # builds the netlists and the layout, and runs signoff on every configuration in signoff/
 make test         # the tests of the measurement, budget and model code
 ```
 
 Both install the Python packages of `requirements.txt` with `python3 -m pip` the first time they
-run. `make signoff` runs `signoff run` on `agc.toml` (the lock's corners) and on
-`agc_crossings.toml` (the crossings), carries on when one of them fails, and fails if any did.
+run. `make signoff` draws the core (`make layout`, Magic in batch), then runs `signoff run` on
+`agc.toml` (the lock's corners), `agc_crossings.toml` (the crossings) and `vga_core.toml` (the drawn
+cells), carries on when one of them fails, and fails if any did.
 Only a run whose last line is `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every
-failure is on the pending list. xschem, ngspice and `signoff`, the sign-off tool, come with the
-machine and are not part of this repository. CI (`.ci/run`) installs make, runs these two
+failure is on the pending list. xschem, ngspice, Magic, KLayout and `signoff`, the sign-off tool,
+come with the machine and are not part of this repository. CI (`.ci/run`) installs make, runs these two
 commands and prints `signoff/pending`. `make budget` prints the error budget and the common-mode
 headroom at ss, -40 C, 1.62 V.
 
@@ -108,8 +135,9 @@ headroom at ss, -40 C, 1.62 V.
 |---|---|
 | xschem | the eight leaf cells |
 | spice | vga_core, forward and agc, hand-written above the leaves |
+| layout | the core's Magic script and the generator of its picture |
 | benches | ngspice testbenches |
 | python/howlevelagc | amplitude measurement, static loop model, error budget, bench post-processing |
 | signoff | sign-off configuration, the locked limits and the pending list |
-| tests | tests of the Python code, their inputs in tests/cases and the planted fault in tests/faults |
+| tests | tests of the Python code, their inputs in tests/cases and the planted faults in tests/faults |
 | doc | design review, design failures |
