@@ -346,3 +346,13 @@ shorted vctl to the substrate, so neither makes a fault that extracts.
 Fix: the circuit fault moved to the detector, simulated from its schematic:
 tests/faults/detector_degeneration_typo.patch draws RDEG4 3.03 um long, and det_gain reads 2.549 at tt
 against at most 2.119.
+
+Common-mode step rows not judged on the extraction (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The whole run of signoff/vga_core.toml in ``.ci/run`` at e034fe9 failed cm_overshoot and cm_settle
+with "bias_cgm, out_stage has no layout yet", although ``signoff sim`` on the extraction gave 0.002 %
+and 807 ns at tt.
+Cause: benches/cm_step.sp takes its bias from bias_cgm and its load from out_stage, and a row of a
+drawn configuration needs every cell of its bench drawn.
+Fix (not made yet, both rows pending): the bench takes its bias current, vcm and load from the bench
+side, so that only the drawn core is instantiated.

@@ -95,7 +95,8 @@ mirror-symmetric only (see `signoff/pending`).
 | gain_ctrl | 7,000 |
 | ac_couple | 4,209 |
 
-The areas are the `area_um2` figures of `signoff run signoff/vga_core.toml`, which checks every
+The areas are the `area_um2` figures of `signoff run signoff/vga_core.toml` in the `.ci/run` at
+e034fe9, which checks every
 cell with the PDK's KLayout deck and Magic's full rules, matches each against its schematic with
 netgen, and runs the core's common-mode step on its extraction. The picture is written by
 `layout/plot.py` (KLayout in batch) through `make plots`.
