@@ -1,26 +1,26 @@
-common-mode current step into the last gain cell's outputs, at both control ends
+Common-mode current step into the last gain cell's outputs, at both control ends
 .param vctl_v=1.3
 
 vsup vdd 0 {vdd}
 
-* core biased as in the forward path, loaded by the output stage
-xbias vdd 0 ib_gc ib_out ib_det ib_int bias_cgm
+* the drawn core alone; its bias and its load come from the bench side
 xcore vdd 0 inp inn corep coren vctl ib_gc out_cm vga_core
-xout vdd 0 corep coren outp outn ib_out out_cm out_stage
-cloadp outp 0 0.5p
-cloadn outn 0 0.5p
 
-* estimated wire loads outside the core, as in the forward path
+* gain_ctrl's bias input: the 25 uA that bias_cgm delivers, into the input's own diode
+ibias vdd ib_gc 25u
+cwgc ib_gc 0 30f
+
+* out_stage's vcm: 0.99 V at tt (0.96 to 1.03 V over the lock's corners) behind about 10 kOhm,
+* both from signoff sim of out_stage alone
+vvcm vcm_src 0 0.99
+rvcm vcm_src out_cm 10k
+cwcm out_cm 0 20f
+
+* out_stage's input pair as a load: 110 fF a side at 5 MHz from the same run, with 20 fF of wire
+cinp corep 0 110f
+cinn coren 0 110f
 cwcp corep 0 20f
 cwcn coren 0 20f
-cwcm out_cm 0 20f
-cwgc ib_gc 0 30f
-cwout ib_out 0 30f
-cwctl vctl 0 30f
-
-* receiving diodes of the unused bias outputs
-xdetin ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
-xintin ib_int ib_int 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
 
 * input at 0.9 V through 50 Ohm, control through 10 kOhm
 vsp src_p 0 0.9
@@ -29,6 +29,7 @@ rsrcp src_p inp 50
 rsrcn src_n inn 50
 rctl ctl vctl 10k
 vctl ctl 0 {vctl_v}
+cwctl vctl 0 30f
 
 * 2 uA into each output of cell 4, on at 1 us and off at 6 us with 2 ns edges. A current at the
 * outputs drives the common-mode loop directly, where an input common-mode step is mostly

@@ -347,12 +347,14 @@ Fix: the circuit fault moved to the detector, simulated from its schematic:
 tests/faults/detector_degeneration_typo.patch draws RDEG4 3.03 um long, and det_gain reads 2.549 at tt
 against at most 2.119.
 
-Common-mode step rows not judged on the extraction (open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Common-mode step rows not judged on the extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The whole run of signoff/vga_core.toml in ``.ci/run`` at e034fe9 failed cm_overshoot and cm_settle
 with "bias_cgm, out_stage has no layout yet", although ``signoff sim`` on the extraction gave 0.002 %
 and 807 ns at tt.
-Cause: benches/cm_step.sp takes its bias from bias_cgm and its load from out_stage, and a row of a
+Cause: benches/cm_step.sp took its bias from bias_cgm and its load from out_stage, and a row of a
 drawn configuration needs every cell of its bench drawn.
-Fix (not made yet, both rows pending): the bench takes its bias current, vcm and load from the bench
-side, so that only the drawn core is instantiated.
+Fix: the bench instantiates the drawn core alone and takes from its own side what the two cells gave:
+25 uA into gain_ctrl's bias input, vcm at 0.99 V behind 10 kOhm, and 110 fF a side for out_stage's
+input pair (all three from ``signoff sim`` of out_stage alone at the lock's corners). ``signoff sim``
+on the extraction at tt then gave 0.001 % and 808.5 ns.

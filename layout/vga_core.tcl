@@ -638,6 +638,32 @@ proc vga_cell_tap {kind x1 x2 y} {
     paint nsd
 }
 
+# Two rows of a 2x2 common-centroid group, the first A B and the second B A, each with a dummy at
+# either end: the sources strapped to the rail at rail_dy above the row's lower strips with vias at
+# rail_xs, the A halves' drains to outn at dn and the B halves' to outp at dp, the dummies tied off.
+# Returns the last row's rail y and the ys of the outn and outp straps.
+proc vga_cell_cc_straps {rows rail_dy rail_xs outn dn outp dp} {
+    set ys_n {}
+    set ys_p {}
+    foreach row $rows order {ab ba} {
+        lassign $row left first second right
+        if {$order eq "ab"} { set a $first; set b $second } else { set a $second; set b $first }
+        set sd [dict get $first sd_bot]
+        set y_rail [expr {$sd + $rail_dy}]
+        vga_cell_strap [concat [vga_cell_strips [list $first $second] 0] [vga_cell_strips [list $left $right]]] $y_rail
+        foreach x $rail_xs { via via2 $x $y_rail }
+        foreach dev [list $a $b] net [list $outn $outp] dy [list $dn $dp] ys {ys_n ys_p} {
+            set y [expr {$sd + $dy}]
+            vga_cell_strap [vga_cell_strips [list $dev] 1] $y $net
+            via via2 $net $y
+            lappend $ys $y
+        }
+        vga_cell_tie $left
+        vga_cell_tie $right
+    }
+    list $y_rail $ys_n $ys_p
+}
+
 proc draw_vga_cell {} {
     set width 84.0
     set xc [expr {$width / 2.0}]
@@ -675,22 +701,9 @@ proc draw_vga_cell {} {
         {M5B_1 nfet_01v8_lvt 8 1 10} {M5_DA2 nfet_01v8_lvt 8 1 1}] $xc [expr {[vga_cell_top [list $tail]] + 1.4}]]
     set row_b [vga_cell_row [list {M5_DB1 nfet_01v8_lvt 8 1 1} {M5B_2 nfet_01v8_lvt 8 1 12} \
         {M5A_2 nfet_01v8_lvt 8 1 10} {M5_DB2 nfet_01v8_lvt 8 1 1}] $xc [expr {[vga_cell_top $row_a] + 1.0}]]
-    foreach row [list $row_a $row_b] order {ab ba} {
-        lassign $row left first second right
-        if {$order eq "ab"} { set a $first; set b $second } else { set a $second; set b $first }
-        set sd [dict get $first sd_bot]
-        set y_vss [expr {$sd + 0.6}]
-        vga_cell_strap [concat [vga_cell_strips [list $first $second] 0] [vga_cell_strips [list $left $right]]] $y_vss
-        foreach x $sinks { via via2 $x $y_vss }
-        vga_cell_strap [vga_cell_strips [list $a] 1] [expr {$sd + 4.0}] $outn
-        via via2 $outn [expr {$sd + 4.0}]
-        lappend outn_ys [expr {$sd + 4.0}]
-        vga_cell_strap [vga_cell_strips [list $b] 1] [expr {$sd + 7.4}] $outp
-        via via2 $outp [expr {$sd + 7.4}]
-        lappend outp_ys [expr {$sd + 7.4}]
-        vga_cell_tie $left
-        vga_cell_tie $right
-    }
+    lassign [vga_cell_cc_straps [list $row_a $row_b] 0.6 $sinks $outn 4.0 $outp 7.4] y_vss ys_n ys_p
+    lappend outn_ys {*}$ys_n
+    lappend outp_ys {*}$ys_p
     foreach x $sinks { vga_cell_vline m3 $x 1.0 $y_vss }
     lassign [vga_cell_plate [lrange $row_a 1 2] [lrange $row_b 1 2]] px1 px2 y_vb
     set x_vb 68.0
@@ -865,22 +878,10 @@ proc draw_vga_cell {} {
         {M4B_1 pfet_01v8_lvt 20 2 14} {M4_DA2 pfet_01v8_lvt 20 2 1}] $xc [expr {[vga_cell_top $loads] + 1.2}]]
     set bleed_b [vga_cell_row [list {M4_DB1 pfet_01v8_lvt 20 2 1} {M4B_2 pfet_01v8_lvt 20 2 16} \
         {M4A_2 pfet_01v8_lvt 20 2 14} {M4_DB2 pfet_01v8_lvt 20 2 1}] $xc [expr {[vga_cell_top $bleed_a] + 1.2}]]
-    foreach row [list $bleed_a $bleed_b] order {ab ba} {
-        lassign $row left first second right
-        if {$order eq "ab"} { set a $first; set b $second } else { set a $second; set b $first }
-        set sd [dict get $first sd_bot]
-        set y_vdd [expr {$sd + 1.0}]
-        vga_cell_strap [concat [vga_cell_strips [list $first $second] 0] [vga_cell_strips [list $left $right]]] $y_vdd
-        foreach x [concat $vdd_inner $vdd_outer] { via via2 $x $y_vdd }
-        vga_cell_strap [vga_cell_strips [list $a] 1] [expr {$sd + 10.0}] $outn
-        via via2 $outn [expr {$sd + 10.0}]
-        lappend outn_ys [expr {$sd + 10.0}]
-        vga_cell_strap [vga_cell_strips [list $b] 1] [expr {$sd + 19.0}] $outp
-        via via2 $outp [expr {$sd + 19.0}]
-        lappend outp_ys [expr {$sd + 19.0}]
-        vga_cell_tie $left
-        vga_cell_tie $right
-    }
+    lassign [vga_cell_cc_straps [list $bleed_a $bleed_b] 1.0 [concat $vdd_inner $vdd_outer] \
+        $outn 10.0 $outp 19.0] - ys_n ys_p
+    lappend outn_ys {*}$ys_n
+    lappend outp_ys {*}$ys_p
     lassign [vga_cell_plate [lrange $bleed_a 1 2] [lrange $bleed_b 1 2]] - - y_cmi
 
     # well taps within 15 um of every PMOS, the upper one under the gate plate
