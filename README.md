@@ -27,7 +27,9 @@ at commit e034fe9, with the core drawn and extracted (capacitance): every bench 
 vga_core (forward gain, bandwidth, compression, noise, power and the closed loop) simulated the
 extraction that Magic wrote, with the other blocks as schematics. Benches built on the leaf cells
 (offset, cmfb, bias, headroom, gc_range, detector and integrator benches) stay on the schematics
-with estimated wire loads. The crossing figures are from the whole run of
+with estimated wire loads. The two common-mode step rows are from `signoff/vga_core.toml` in the `.ci/run` at ce2d071, on
+the extracted core alone with its bias, output common-mode reference and load from the bench.
+The crossing figures are from the whole run of
 `signoff/agc_crossings.toml` at b94256b, before the core was drawn, and are schematic.
 
 | Row | Limit | Worst, lock corners | Worst, crossings | Source |
@@ -48,6 +50,8 @@ with estimated wire loads. The crossing figures are from the whole run of
 | Output-stage offset, mean and 3 sigma | within 50 mV | 30.9 mV | not run | schematic |
 | Common-mode loop phase margin | at least 45 deg | 73.1 deg (ss_cold) | 70.1 deg (sf, -40 C, 1.62 V) | schematic |
 | Bias current 20 us after a 1 us or 100 us ramp | at least 12.5 uA | 15.9 uA (ss_cold) | 14.1 uA (sf, -40 C, 1.62 V) | schematic |
+| Core's output common mode after a 2 uA common-mode current step into the last cell's outputs, overshoot | at most 5 % | 0.003 % (fs_hot) | not run | extracted core alone |
+| The same, settling | at most 2000 ns | 965.2 ns (ss_cold) | not run | extracted core alone |
 | Gain-law fit to a straight dB line, stretch | at most 1.5 dB | 16.6 dB, missed (ss_cold) | not run | extracted core |
 
 The rows of the project's own from the design reviews (steering residue, headroom of every stack,
