@@ -188,6 +188,25 @@ configuration ``signoff/agc_crossings.toml``, which CI runs whole like ``signoff
      - The hot crossings split into ff, fs and sf at 85 C with 1.98 V and low passives and with
        1.62 V and high passives.
      - ``signoff/agc_crossings.toml``, whose fwd_ac, gc_range and headroom rows run there.
+   * - V2
+     - The first circuit's transistor loop at tt settled in 17.7 and 20.9 us after the 20 dB steps
+       up and in 36.7 and 36.9 us after the steps down, so the fastest step was already under the
+       20 us floor and the speed could spread little over the corners. Measured again on the
+       circuit as it stood before the fix, the steps rang: after 0.5 to 5 mV the output fell to
+       63 mV before it came back, and the four steps took 37.4, 50.0, 18.7 and 23.2 us at tt. The
+       loop crossed over near 46 kHz, close to the integrator's mirror poles (about 130 kHz small
+       signal), and an integrator driven past full switching starves one mirror and keeps sinking
+       current for about 6 us after its input has come back (the integrator's step response).
+     - serious
+     - The integrating capacitor is four times larger (72 MIM units with 72 more stacked over them,
+       262 pF at tt) and the integrator's source resistor is halved to 675 kOhm, so Gm/C and the
+       slew rate both fall and the crossover sits well below the mirror and detector poles. The
+       model takes the integrator current's rise and fall times from a large-step bench, not from
+       its small-signal poles.
+     - model at every lock corner and crossing (rows settle_up and settle_down, 22.7 to 79.0 us at
+       the lock corners and 27.7 to 78.2 us at the crossings, in ``signoff sim`` on the schematics);
+       steps at every lock corner (row settle_ratio, transistors over model 0.91 to 1.10); the
+       planted fault tests/faults/integrator_cap_typo.patch, aimed at settle_down.
    * - V3
      - With the drawn core listed, signoff hands the benches one flat extracted vga_core with
        renumbered devices, so the probes ``@m.xfwd.xcore...`` in headroom and offset would stop the

@@ -4,7 +4,8 @@ Design failures
 Each entry is a failure met while designing, with its cause and the fix that went in. The circuit
 figures come from `signoff sim signoff/agc.toml BENCH` (or a scratch copy of that bench) on the
 schematics, at the corner that the entry names. The layout entries at the end come from
-`signoff run signoff/vga_core.toml --only drc,lvs` or `signoff extract`, and none is from the model.
+`signoff run signoff/vga_core.toml --only drc,lvs` or `signoff extract`, and those under Loop
+dynamics name the model or transistor bench that gave them.
 
 Gain-control mirrors read 60% high
 ----------------------------------
@@ -358,3 +359,43 @@ Fix: the bench instantiates the drawn core alone and takes from its own side wha
 25 uA into gain_ctrl's bias input, vcm at 0.99 V behind 10 kOhm, and 110 fF a side for out_stage's
 input pair (all three from ``signoff sim`` of out_stage alone at the lock's corners). ``signoff sim``
 on the extraction at tt then gave 0.001 % and 808.5 ns.
+
+Loop dynamics
+-------------
+The figures here come from ``signoff sim signoff/agc.toml model`` and ``signoff sim signoff/agc.toml
+steps`` on the schematics, the first from the model and the second from the transistor loop.
+
+Loop rang after 20 dB steps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The steps bench at tt, on the integrator of 36 MIM units (65.8 pF) with 1.35 MOhm between its sources,
+gave 37.4, 50.0, 18.7 and 23.2 us for the steps 0.5 to 5, 5 to 50, 5 to 0.5 and 50 to 5 mV. After
+0.5 to 5 mV the output fell to 63 mV and rose to 245 mV before it settled, and 5 to 0.5 mV was under
+the 20 us floor.
+Cause: at 5 mV the law's slope is about 340 dB/V, so Gm/C put the loop's crossover near 46 kHz. The
+integrator's mirrors run at 0.25 uA with gate areas of 1280 to 2240 um2 for offset, and their poles
+sit near 130 kHz, the detector's near 80 kHz; past full switching one mirror starves and the current
+takes about 6 us to fall back.
+Fix: 72 MIM units with 72 stacked over them (262 pF at tt) and 675 kOhm between the sources. The same
+bench then gave 54.6, 42.4, 49.6 and 32.0 us with at most 1.5 dB of undershoot; the model bench gave
+22.7 to 79.0 us over the lock's corners and 27.7 to 78.2 us over the crossings.
+
+Model's steps up faster than the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the integrator's lag fitted to its small-signal transconductance (two poles, 1.2 and 0.23 us),
+the model at tt gave 36.2 and 24.2 us for the steps up where the transistors took 54.6 and 42.4 us;
+the steps down agreed within 4 %.
+Cause: on a step up the detector saturates near 1.7 V, the integrator's input pair switches fully
+and the vdet side's mirror gate collapses. Its current then rises in about 2 us and falls in about
+6 us, far slower than the small-signal poles; the transistor loop overshoots by that delay.
+Fix: the integrator's bench steps vdet from vref to 1.4 V and to 0.04 V and back, and the model
+takes the rise and fall times (to 63 %) of each side. The model then gave 54.7, 43.3, 49.9 and
+32.5 us at tt, and the steps bench puts transistors over model at 0.91 to 1.10 at every lock corner.
+
+Integrator current table cut at 0.4 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first model bench swept vdet from 0 to 0.8 V, so the current table ended at vdet - vref = 0.4 V,
+and the model held that end value for the steps up, where vdet goes to 1.5 to 1.9 V. The control
+limits, found where the output current crosses zero with vctl swept from 0.2 to 1.8 V, were not
+found at ff_cold ("output current never reaches zero").
+Cause: both sweeps were sized for tt at 1.8 V; at 1.98 V the integrator's output reaches 1.96 V.
+Fix: vdet is swept from 0 to 2.0 V and vctl from 0 to 2.0 V.

@@ -46,11 +46,11 @@ C {lab_pin.sym} 400 200 0 0 {name=l21 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 440 230 0 0 {name=l22 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 440 200 0 0 {name=l23 sig_type=std_logic lab=vdd}
 T {tail 0.25 uA, 1120 um2, standard Vt for half the mismatch of lvt} 480 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 200 0 0 {name=R1 W=0.35 L=1350 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 840 200 0 0 {name=R1 W=0.35 L=675 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 840 170 0 0 {name=l24 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 840 230 0 0 {name=l25 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 820 200 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {1.35 Meg between sources sets Gm near 1 uS} 900 240 0 0 0.2 0.2 {}
+T {675 k between sources, Gm near 2 uS, full switching at about 0.2 V} 900 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 200 0 0 {name=M6 L=5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1280 170 0 0 {name=l27 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 1240 200 0 0 {name=l28 sig_type=std_logic lab=vdet}
@@ -123,10 +123,14 @@ C {lab_pin.sym} 1240 800 0 0 {name=l75 sig_type=std_logic lab=pk}
 C {lab_pin.sym} 1280 830 0 0 {name=l76 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 1280 800 0 0 {name=l77 sig_type=std_logic lab=vdd}
 T {copy of M13} 1320 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=36 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=72 spiceprefix=X}
 C {lab_pin.sym} 0 970 0 0 {name=l78 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 0 1030 0 0 {name=l79 sig_type=std_logic lab=vss}
-T {36 units, 65 pF integrating cap} 60 1040 0 0 0.2 0.2 {}
+T {72 units, 130 pF, loop crossover well below the mirror and detector poles} 60 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 240 1000 0 0 {name=C2 model=cap_mim_m3_2 W=30 L=30 MF=72 spiceprefix=X}
+C {lab_pin.sym} 240 970 0 0 {name=l88 sig_type=std_logic lab=vctl}
+C {lab_pin.sym} 240 1030 0 0 {name=l89 sig_type=std_logic lab=vss}
+T {stacked over C1, 130 pF more in the same area} 300 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 600 0 0 {name=MB L=1 W=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1280 570 0 0 {name=l80 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1240 600 0 0 {name=l81 sig_type=std_logic lab=pk}

@@ -163,6 +163,72 @@ def differential_amplitude(t, vp, vn, freq: float, cycles: int) -> SineFit:
                           freq, cycles)
 
 
+def cycle_amplitudes(t, v, freq: float):
+    """Fit every whole carrier cycle of the record on its own; return (cycle centres, amplitudes)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1 or len(t) < 2:
+        raise MeasurementError("time and value must be one-dimensional, equal and two points or more")
+    period = 1.0 / freq
+    count = int((t[-1] - t[0]) / period + 1e-6)
+    if count < 1:
+        raise MeasurementError(f"record covers {(t[-1] - t[0]) / period:.2f} cycles, one asked")
+
+    # Each window ends on an interpolated point at its nominal end, as sine_amplitude starts one, so
+    # that consecutive cycles neither overlap nor leave gaps.
+    ends = t[0] + period * np.arange(1, count + 1)
+    amplitudes = np.empty(count)
+    for index, end in enumerate(ends):
+        first = max(np.searchsorted(t, end - period, side="right") - 1, 0)
+        last = np.searchsorted(t, end, side="left")
+        tail = np.interp(end, t[last - 1:last + 1], v[last - 1:last + 1])
+        window_t = np.append(t[first:last], end)
+        window_v = np.append(v[first:last], tail)
+        amplitudes[index] = sine_amplitude(window_t, window_v, freq, 1).amplitude
+    return ends - period / 2, amplitudes
+
+
+def settling_time(time, amplitude, step: float, final_span: float, band_db: float = 1.0):
+    """Time from the step to the last instant at which the amplitude lies more than band_db from its
+    final value, the mean over the record's last final_span. Returns (settling time, final value).
+
+    The instant is interpolated in dB between the last point outside the band and the next one.
+    A record that has not settled, or that never leaves the band after the step, raises.
+    """
+    time = np.asarray(time, dtype=float)
+    amplitude = np.asarray(amplitude, dtype=float)
+    if time.shape != amplitude.shape or time.ndim != 1:
+        raise MeasurementError("time and amplitude must be one-dimensional and of equal length")
+    if not np.all(np.isfinite(amplitude)) or not np.all(amplitude > 0):
+        raise MeasurementError("amplitudes must be finite and positive")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time does not increase")
+
+    # final value
+    final_start = time[-1] - final_span
+    final = time >= final_start
+    if np.count_nonzero(final) < 2 or final_start <= step:
+        raise MeasurementError(f"fewer than two points in the last {final_span:g} after the step")
+    settled = float(np.mean(amplitude[final]))
+
+    # last point outside the band
+    after = np.flatnonzero(time >= step)
+    error = np.abs(20 * np.log10(amplitude[after] / settled))
+    outside = np.flatnonzero(error > band_db)
+    if len(outside) == 0:
+        raise MeasurementError(f"amplitude never left the {band_db:g} dB band after the step")
+    last = outside[-1]
+    if time[after[last]] >= final_start:
+        raise MeasurementError(
+            f"not settled: {error[last]:.2f} dB from the final value at {time[after[last]]:g}, "
+            f"inside the last {final_span:g}")
+
+    # crossing into the band
+    share = (error[last] - band_db) / (error[last] - error[last + 1])
+    crossing = time[after[last]] + share * (time[after[last + 1]] - time[after[last]])
+    return float(crossing - step), settled
+
+
 def db_error(amplitude: float, target: float) -> float:
     if not amplitude > 0 or not target > 0:
         raise MeasurementError(f"amplitude {amplitude} and target {target} must be positive")

@@ -17,7 +17,7 @@ agree.
             | gain_ctrl <----------------------------------------------------------- vctl  |<----+              v
             +----------------------------------------------------------------------------+               peak_det
                                                                                                 | vdet
-   bias_cgm: 25 uA to gain_ctrl, out_stage, peak_det, integrator      integrator (64 pF MIM) <--+-- vref
+   bias_cgm: 25 uA to gain_ctrl, out_stage, peak_det, integrator      integrator (262 pF MIM)<--+-- vref
 ```
 
 ## Results
