@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PACKAGES := build/requirements.stamp
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all netlists layout test budget signoff plots clean
+.PHONY: all netlists layout test budget signoff plots datasheet clean
 
 all: netlists
 
@@ -51,6 +51,9 @@ budget: netlists $(PACKAGES)
 # every configuration runs even when one fails, and any failure fails the target
 signoff: netlists layout $(PACKAGES)
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@mkdir -p build/signoff
+	@{ git rev-parse HEAD && if [ -z "$$(git status --porcelain)" ]; then echo clean; else echo modified; fi; } \
+	  >build/signoff/commit.txt
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; signoff run $$config || status=1; \
 	done; exit $$status
@@ -59,6 +62,10 @@ signoff: netlists layout $(PACKAGES)
 plots: $(PACKAGES) layout
 	$(PYTHON) -m howlevelagc.plots --spec build/signoff/agc/spec --out doc/plots
 	$(PYTHON_EXE) layout/plot.py build/layout/vga_core.gds doc/plots/layout.png
+
+# doc/datasheet.md is written from the same run, whose commit make signoff recorded
+datasheet: plots
+	$(PYTHON) -m howlevelagc.datasheet --run build/signoff --out doc/datasheet.md --plots doc/plots
 
 clean:
 	rm -rf build

@@ -6,6 +6,8 @@ vsn src_n 0 dc 0.9 ac -0.5
 
 .control
 save outp outn
+set wr_singlescale
+set wr_vecnames
 alterparam vctl_v=1.3
 reset
 ac dec 40 1e5 1e10
@@ -15,10 +17,12 @@ let edge = gain_max_db-3
 meas ac bw_hz when gain=edge fall=last
 let bw_mhz = bw_hz/1e6
 print bw_mhz
+wrdata response_max.wrdata gain
 
 alterparam vctl_v=0.8
 reset
 ac dec 40 1e5 1e10
 let gain = db(v(outp)-v(outn))
 meas ac gain_min_db find gain at=5e6
+wrdata response_min.wrdata gain
 .endc

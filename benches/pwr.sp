@@ -31,4 +31,16 @@ meas tran power_min avg supply from=2u to=3u
 * the larger of the two
 let power_mw = 1e3*({$first}+power_min+abs({$first}-power_min))/2
 print power_mw
+
+* supply power over the control range, a row per point in power_sweep.txt
+echo vctl_v power_mw > power_sweep.txt
+foreach v 0.8 0.85 0.9 0.95 1.0 1.05 1.1 1.15 1.2 1.25 1.3
+  alterparam vctl_v=$v
+  reset
+  tran 2n 3u 0 4n
+  let supply = -v(vdd)*vsup#branch
+  meas tran sweep_power avg supply from=2u to=3u
+  let sweep_mw = 1e3*sweep_power
+  echo $v $&sweep_mw >> power_sweep.txt
+end
 .endc

@@ -106,12 +106,8 @@ def read_wrdata(path, columns: Sequence[str]):
     return time, values
 
 
-def sine_amplitude(t, v, freq: float, cycles: int) -> SineFit:
-    """Fit v = a sin(wt) + b cos(wt) + c over the last whole cycles of the record.
-
-    Returns the peak amplitude, the phase of A sin(wt + phase) against absolute time, the fitted
-    DC term and the residual rms.
-    """
+def _window(t, v, freq: float, cycles: int, order: int = 1):
+    """The last whole cycles of the record, with the weight of each point in time."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.shape != v.shape or t.ndim != 1:
@@ -128,34 +124,73 @@ def sine_amplitude(t, v, freq: float, cycles: int) -> SineFit:
         raise MeasurementError(
             f"record covers {(stop - t[0]) / period:.2f} cycles, {cycles} asked")
 
-    # window
     inside = t > start
     tw = np.concatenate(([start], t[inside]))
     vw = np.concatenate(([np.interp(start, t, v)], v[inside]))
     steps = np.diff(tw)
     longest = steps.max() if len(steps) else period
-    if longest > MAX_STEP_CYCLES * period:
+    if longest > MAX_STEP_CYCLES * period / order:
         raise MeasurementError(
-            f"step of {longest / period:.3f} cycles in the window, too few points to fit")
+            f"step of {longest / period:.3f} cycles in the window, too few points to fit"
+            + (f" harmonic {order}" if order > 1 else ""))
 
     # Fit the raw points weighted by the time each one stands for, rather than resampling. Linear
     # interpolation would attenuate the carrier by about 1% at 16 points a cycle.
     weight = np.zeros_like(tw)
     weight[:-1] += steps / 2
     weight[1:] += steps / 2
-    root = np.sqrt(weight / period)
-    omega = 2 * np.pi * freq
-    basis = np.column_stack((np.sin(omega * tw), np.cos(omega * tw), np.ones_like(tw)))
-    (a, b, c), *_ = np.linalg.lstsq(basis * root[:, None], vw * root, rcond=None)
+    return tw, vw, weight
 
-    amplitude = math.hypot(a, b)
-    residual = vw - basis @ (a, b, c)
+
+def _fit(tw, vw, weight, freq, order):
+    omega = 2 * np.pi * freq
+    columns = []
+    for harmonic in range(1, order + 1):
+        columns += [np.sin(harmonic * omega * tw), np.cos(harmonic * omega * tw)]
+    basis = np.column_stack(columns + [np.ones_like(tw)])
+    root = np.sqrt(weight * freq)
+    terms, *_ = np.linalg.lstsq(basis * root[:, None], vw * root, rcond=None)
+    residual = vw - basis @ terms
     residual_rms = math.sqrt(np.sum(weight * residual**2) / np.sum(weight))
+    return terms, residual_rms
+
+
+def sine_amplitude(t, v, freq: float, cycles: int) -> SineFit:
+    """Fit v = a sin(wt) + b cos(wt) + c over the last whole cycles of the record.
+
+    Returns the peak amplitude, the phase of A sin(wt + phase) against absolute time, the fitted
+    DC term and the residual rms.
+    """
+    tw, vw, weight = _window(t, v, freq, cycles)
+    (a, b, c), residual_rms = _fit(tw, vw, weight, freq, 1)
+    amplitude = math.hypot(a, b)
     if residual_rms > MAX_RESIDUAL_RATIO * amplitude:
         raise MeasurementError(
             f"residual {residual_rms:.4g} rms against {amplitude:.4g} peak, "
             f"no carrier at {freq:g} Hz")
     return SineFit(amplitude, math.atan2(b, a), c, residual_rms)
+
+
+def harmonics(t, v, freq: float, cycles: int, order: int = 5):
+    """Peak amplitudes of the carrier and its harmonics up to order, fitted together."""
+    if order < 1 or int(order) != order:
+        raise MeasurementError("need a whole harmonic order of 1 or more")
+    tw, vw, weight = _window(t, v, freq, cycles, order)
+    terms, residual_rms = _fit(tw, vw, weight, freq, order)
+    amplitudes = np.hypot(terms[0:-1:2], terms[1:-1:2])
+    if residual_rms > MAX_RESIDUAL_RATIO * amplitudes[0]:
+        raise MeasurementError(
+            f"residual {residual_rms:.4g} rms against {amplitudes[0]:.4g} peak, "
+            f"no carrier at {freq:g} Hz")
+    return amplitudes
+
+
+def hd3_dbc(t, v, freq: float, cycles: int) -> float:
+    """Third harmonic against the carrier, in dBc."""
+    amplitudes = harmonics(t, v, freq, cycles, order=3)
+    if not amplitudes[2] > 0:
+        raise MeasurementError("no third harmonic found")
+    return 20 * math.log10(amplitudes[2] / amplitudes[0])
 
 
 def differential_amplitude(t, vp, vn, freq: float, cycles: int) -> SineFit:

@@ -26,17 +26,17 @@ def _finish(figure, axes, xlabel, ylabel, path):
     plt.close(figure)
 
 
-def gain_law(spec, out):
+def gain_law(spec, out, corners=CORNERS):
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    for corner in CORNERS:
+    for corner in corners:
         vctl, gain = read_law((spec / "fwd_law" / corner / "run.log").read_text())
         axes.plot(vctl, gain, marker=".", label=corner)
     _finish(figure, axes, "vctl (V)", "forward gain at 5 MHz (dB)", out / "gain_law.png")
 
 
-def detector(spec, out):
+def detector(spec, out, corners=CORNERS):
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    for corner in CORNERS:
+    for corner in corners:
         rows = [line.split()[1:3] for line in (spec / "loop" / corner / "detector.log").read_text().splitlines()
                 if line.startswith("det ")]
         amplitude, vdet = np.array(rows, float).T

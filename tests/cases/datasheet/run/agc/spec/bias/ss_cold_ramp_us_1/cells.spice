@@ -1,0 +1,4 @@
+* The cells of bench bias
+* bias_cgm
+.subckt bias_cgm vdd vss
+.ends

@@ -1,0 +1,2 @@
+* The cells of bench fwd_ac
+* vga_core, extracted by Magic

@@ -72,6 +72,11 @@ load the cell outputs.
 The curves are written by `make plots` from the folders of the agc.toml run: the gain law from
 fwd_law, the detector transfer and the closed-loop transients at tt from the loop bench.
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), lists every row of the three configurations with
+its least, typical and greatest figure, and adds the frequency response, compression, regulation,
+step responses, third harmonic and supply power. `make datasheet` writes it and its curves from the
+folders of the last `make signoff`, which records the commit that it ran in `build/signoff/commit.txt`.
+
 Rows that are not met, and parts of the specification that are not built yet, are listed in
 `signoff/pending`, which CI prints after every run.
 
@@ -141,4 +146,4 @@ headroom at ss, -40 C, 1.62 V.
 | python/howlevelagc | amplitude measurement, static loop model, error budget, bench post-processing |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests | tests of the Python code, their inputs in tests/cases and the planted faults in tests/faults |
-| doc | design review, design failures |
+| doc | design review, design failures, datasheet |
