@@ -130,7 +130,7 @@ def test_whole_datasheet(project, capsys):
     "agc/spec/offset/tt_sample_3/run.log",
     "agc/spec/bias/tt_ramp_us_100/run.log",
     "agc/spec/fwd_ac/ss_cold/response_min.wrdata",
-    "agc/spec/model/tt/steps_5_0.5.csv",
+    "agc/spec/steps/tt/steps_5_0.5.csv",
     "agc/spec/model/ss_cold/sweep.csv",
     "agc/spec/pwr/tt/power_sweep.txt",
     "agc/spec/loop/ss_cold/loop_hi.wrdata",
@@ -153,7 +153,7 @@ def test_missing_layout_picture_fails(project):
 @pytest.mark.parametrize("path, old, new, message", [
     ("agc/spec/fwd_ac/tt/run.log", "6.347392e+01", "6.34x392e+01", r"run.log:2: not a number"),
     ("agc/spec/fwd_ac/tt/run.log", "gain_max_db         =  6.347392e+01", "gain_max_db =", r"run.log:2: unparsed"),
-    ("agc/spec/loop/tt/command.log", "out_lo_mv = 197.54", "out_lo_mv = nan", r"command.log:2"),
+    ("agc/spec/loop/tt/command.log", "out_lo_mv = 197.54", "out_lo_mv = nan", r"command.log:5"),
     ("agc/spec/offset/tt_sample_2/run.log", "out_offset_mv", "out_ofset_mv", r"no 'out_offset_mv = value'"),
     ("commit.txt", "clean", "unknown", r"commit.txt: expected"),
     ("agc/report.json", "61.75369 dB (at least 55)", "61.75369 dB (over 55)", r"gain_max: unparsed"),

@@ -16,7 +16,7 @@ VCTL_HOLD = 1.05
 
 # compression: input levels in units of the input that settles at the control voltage
 STAIR = (0.5, 1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0, 11.3, 16.0)
-STAIR_US = 2.0
+STAIR_US = 1.0
 # detector: output amplitudes (V), then a step down and back up about 200 mV
 DETECTOR_LEVELS = (0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.7, 0.9, 1.2)
 DETECTOR_US = 12.0
@@ -134,8 +134,9 @@ wrdata compression.wrdata v(outp) v(outn)
     time, (plus, minus) = measure.read_wrdata(folder / "compression.wrdata", ["outp", "outn"])
     outputs = []
     for k in range(len(levels)):
-        stop = (k + 1) * STAIR_US * 1e-6
-        window = (time > stop - 1e-6) & (time <= stop)
+        # the last whole cycles before the ramp to the next level
+        stop = ((k + 1) * STAIR_US - 0.02) * 1e-6
+        window = (time > stop - FIT_CYCLES / CARRIER - 10e-9) & (time <= stop)
         outputs.append(measure.differential_amplitude(time[window], plus[window], minus[window],
                                                       CARRIER, FIT_CYCLES).amplitude)
     return np.array(levels), np.array(outputs)

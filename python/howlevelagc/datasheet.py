@@ -426,7 +426,8 @@ def steps(spec_dir, out):
         color = f"C{index}"
         axes.plot(time - STEP_AT_US, model[index], color=color, label=f"{step} mV")
         begin, end = step.split("-")
-        step_time, amplitude = read_table(folder / f"steps_{begin}_{end}.csv", ["time_us", "amplitude_mv"])
+        step_time, amplitude = read_table(spec_dir / "steps" / "tt" / f"steps_{begin}_{end}.csv",
+                                          ["time_us", "amplitude_mv"])
         axes.plot(step_time, amplitude, color=color, ls="--")
     for axes, title in zip(panels, ("up", "down")):
         axes.set_title(f"20 dB steps {title}", fontsize=9)

@@ -37,10 +37,14 @@ def gain_law(spec, out, corners=CORNERS):
 def detector(spec, out, corners=CORNERS):
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     for corner in corners:
-        rows = [line.split()[1:3] for line in (spec / "loop" / corner / "detector.log").read_text().splitlines()
-                if line.startswith("det ")]
+        # "detector 200 mV 0.4025 V", as the loop command prints its table
+        rows = [(line.split()[1], line.split()[3])
+                for line in (spec / "loop" / corner / "command.log").read_text().splitlines()
+                if line.startswith("detector ") and line.split()[2:5:2] == ["mV", "V"]]
+        if len(rows) < 2:
+            raise ValueError(f"{spec / 'loop' / corner / 'command.log'}: no detector table")
         amplitude, vdet = np.array(rows, float).T
-        axes.plot(amplitude * 1e3, vdet, marker=".", label=corner)
+        axes.plot(amplitude, vdet, marker=".", label=corner)
     axes.axhline(0.40, color="grey", lw=0.8, ls="--")
     _finish(figure, axes, "output amplitude (mV peak differential)", "vdet (V)", out / "detector.png")
 
