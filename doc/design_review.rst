@@ -219,3 +219,66 @@ configuration ``signoff/agc_crossings.toml``, which CI runs whole like ``signoff
      - ``signoff run signoff/agc.toml`` and ``signoff/agc_crossings.toml`` with the layout listed: LVS
        of vga_core matches and the rows run on the extraction; ``make test`` (tests/test_fixtures.py
        holds the leaf fixture to the same connections as the core and forward netlists).
+
+Review of the revised architecture
+----------------------------------
+
+Three changes depart from the plan: the input cell vga_input (split tails with RS between the
+sources, bypassed by MSH under vctl), gain_ctrl's reference from ig with a dead zone injected on the
+steering diodes, and the integrator of V2 (262 pF of stacked MIM, 675 kOhm between the sources). They
+were reviewed against the specification and the plan alone, with schematic runs at the worst points
+of the ranges, at commit b11aecc.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N1
+     - Acquisition after silence. With no input the integrator drives vctl to its rail (1.598 V at
+       fs, 85 C, 1.62 V, high passives), past the law's flat end above about 1.2 V, and slews back
+       at about 2 mV/us. A 50 mV burst then keeps the transistor output clipped for 250 us at tt and
+       settles to 1 dB in 316.7 us; the model gives 335.7 us at that crossing and about 630 us from
+       vctl at 0. No row of the specification covers acquisition.
+     - moderate
+     - None yet. A clamp on the integrator's output that tracks gain_ctrl's reference (which moves
+       0.24 V over the corners), or a faster attack while vdet sits far above vref, is the remedy;
+       it stands on the pending list.
+     - A scratch transient of the whole loop at tt from vctl 1.6 V, 400 us, and a model run from the
+       rail at fs_hot_lv_high; no bench row yet.
+   * - N2
+     - The stacked capacitors could not be drawn as netlisted: both had vctl on c0, so the metal 4
+       shared by the top plate of C1 and the bottom plate of C2 would be vctl for one and vss for the
+       other. The stack takes about 68,700 um2.
+     - moderate
+     - C2 is turned over (c0 on vss), so metal 4 is vctl for both and is shielded by metal 3 and
+       metal 5 on vss. The kit's model of either capacitor is symmetric, so no figure moves.
+     - The netlist of the integrator (``XC2 vss vctl``); LVS once the integrator is drawn.
+   * - N3
+     - The noise row is judged at vctl 1.3 V, where MSH is fully on. At the vctl where the loop holds
+       a 0.5 mV input, MSH only partly bypasses RS: 14.75 nV/rtHz at sf, 85 C, 1.62 V, high passives
+       (51.6 dB) and about 14.4 nV/rtHz at ss_hot, against at most 15.
+     - risk
+     - None: the row holds as the specification states it (maximum gain). The margin at the
+       operating point is recorded here.
+     - Scratch .noise runs at the settled vctl, sf and ss at 85 C.
+   * - N4
+     - The compression row is judged at vctl 0.8 V, where MSH is off and RS degenerates the pair
+       fully. With 50 mV in, the loop at tt sits at 0.975 V, where the 1 dB compression point is
+       58.7 mV, so 50 mV is about 0.8 dB compressed there.
+     - risk
+     - None: the row holds as the specification states it (minimum gain). The loop regulates the
+       output amplitude, which the compression does not move; the third harmonic at 50 mV is in
+       the datasheet.
+     - fwd_p1db at tt with vctl at 0.9754 V (scratch copy of the bench).
+   * - N5
+     - The steps bench ran the core without its estimated wire loads, and its 50 to 5 mV step
+       started from an unsettled loop (184.7 mV before the step at tt).
+     - minor
+     - The bench adds the core's wire loads of benches/include/core_wires.sp inside vga_core, and
+       starts each step from the model's rest at the first input, compression included.
+     - steps at every lock corner (row settle_ratio).

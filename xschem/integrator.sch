@@ -128,9 +128,9 @@ C {lab_pin.sym} 0 970 0 0 {name=l78 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 0 1030 0 0 {name=l79 sig_type=std_logic lab=vss}
 T {72 units, 130 pF, loop crossover well below the mirror and detector poles} 60 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_2.sym} 240 1000 0 0 {name=C2 model=cap_mim_m3_2 W=30 L=30 MF=72 spiceprefix=X}
-C {lab_pin.sym} 240 970 0 0 {name=l88 sig_type=std_logic lab=vctl}
-C {lab_pin.sym} 240 1030 0 0 {name=l89 sig_type=std_logic lab=vss}
-T {stacked over C1, 130 pF more in the same area} 300 1080 0 0 0.2 0.2 {}
+C {lab_pin.sym} 240 970 0 0 {name=l88 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 240 1030 0 0 {name=l89 sig_type=std_logic lab=vctl}
+T {stacked over C1, 130 pF more in the same area; turned over so the shared metal 4 is vctl for both} 300 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 600 0 0 {name=MB L=1 W=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1280 570 0 0 {name=l80 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1240 600 0 0 {name=l81 sig_type=std_logic lab=pk}

@@ -74,18 +74,24 @@ def step_response(header, netlist, folder, first, second, vctl_start):
 
 
 def schematic_core(netlist, folder):
-    """The cells' netlist with the hand-written vga_core over its leaf cells.
+    """The cells' netlist with the hand-written vga_core over its leaf cells and its wire loads.
 
     Four transistor runs of 114 us on the extracted core take most of an hour a corner, so this
-    bench takes the core as its schematic, as signoff's schematic runs do (without the core's
-    estimated wire loads of 10 to 40 fF, whose poles lie far above the loop's), and simulates the
-    model's blocks from the same netlist.
+    bench takes the core as its schematic with the estimated wire loads of the leaf fixture (its
+    ib_gc is the core's ibias), and simulates the model's blocks from the same netlist.
     """
     text = Path(netlist).read_text()
     if re.search(r"(?im)^\.subckt\s+vga_core\b", text):
-        return Path(netlist)
+        raise spicerun.SimulationError(f"{netlist}: already holds vga_core; list its leaf cells only")
+    core = (blocks.ROOT / "spice/vga_core.spice").read_text()
+    wires = [line.replace(" ib_gc ", " ibias ")
+             for line in (blocks.ROOT / "benches/include/core_wires.sp").read_text().splitlines()
+             if line.strip() and not line.startswith("*")]
+    if not re.search(r"(?m)^\.ends vga_core\s*$", core) or len(wires) < 10:
+        raise spicerun.SimulationError("vga_core.spice or core_wires.sp not as expected")
+    core = re.sub(r"(?m)^\.ends vga_core\s*$", "* estimated wire loads\n" + "\n".join(wires) + "\n.ends vga_core", core)
     combined = Path(folder) / "cells_schematic_core.spice"
-    combined.write_text(f"{text}\n.include {blocks.ROOT}/spice/vga_core.spice\n")
+    combined.write_text(f"{text}\n{core}\n")
     return combined
 
 
@@ -98,8 +104,8 @@ def main():
     for first, second in STEPS:
         label = f"{first * 1e3:g} to {second * 1e3:g} mV"
         _, _, modelled, _ = dynamics.settling(params, first, second)
-        _, vctl_start = model.settle(params.law_vctl, params.law_db, params.det_mv * 1e-3, params.det_v,
-                                     blocks.VREF, first)
+        # the model's rest at the first input, compression included, so that both start settled
+        vctl_start, _ = dynamics.settled_state(params, first)
         started = time.monotonic()
         try:
             before, final, settle = step_response(header, netlist, folder, first, second, vctl_start)

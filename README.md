@@ -76,6 +76,26 @@ load the cell outputs.
 The curves are written by `make plots` from the folders of the agc.toml run: the gain law from
 fwd_law, the detector transfer and the closed-loop transients at tt from the loop bench.
 
+## Loop model
+
+The model in `python/howlevelagc/model.py` follows the output amplitude through the loop: the
+forward gain G(vctl) from the gain law, the output's compression, the detector's transfer with its
+attack and decay, and the integrator, C dvctl/dt = I(vdet - vref), with its output conductance, its
+output limits and the rise and fall times of its current after a large step of vdet. The input noise
+enters as a seeded complex envelope whose rms is the input-referred noise of `.noise` over the
+forward band. Every parameter comes from block simulations at the corner (`blocks.py`), made again
+by each bench that needs them. The `model` bench prints them, runs the four 20 dB steps between 0.5,
+5 and 50 mV and the 40 dB sweep over 21 levels with the noise. The `steps` bench runs the same four
+steps on the transistor loop, with the core as its schematic, and prints them beside the model's,
+and the `loop` bench compares the model with the transistors after the same 30 us from the same
+start.
+
+The integrator's current is the part that the small-signal view gets wrong. Driven far past full
+switching by a step up, one side of its input pair starves and that mirror's gate collapses, so
+the current keeps flowing for about 6 us after vdet has come back (design failures, "Model's steps up
+faster than the transistors"). The model takes those times from a large-step bench of the integrator
+alone.
+
 The datasheet, [doc/datasheet.md](doc/datasheet.md), lists every row of the three configurations with
 its least, typical and greatest figure, and adds the frequency response, compression, regulation,
 step responses, third harmonic and supply power. `make datasheet` writes it and its curves from the
@@ -103,6 +123,7 @@ mirror-symmetric only (see `signoff/pending`).
 | vga_input | 8,342 |
 | gain_ctrl | 7,000 |
 | ac_couple | 4,209 |
+| integrator capacitor, not drawn: 72 pairs of stacked 30 x 30 um MIM units at 30.84 um pitch (estimate) | about 68,700 |
 
 The areas are the `area_um2` figures of `signoff run signoff/vga_core.toml` in the `.ci/run` at
 e034fe9, which checks every
@@ -126,7 +147,7 @@ Two commands set everything up and run it, from a clone with `PDK_ROOT` pointing
 
 ```
 make signoff      # builds the netlists and the layout, and runs signoff on every configuration in signoff/
-make test         # the tests of the measurement, budget and model code
+make test         # the tests of the measurement, budget, model and datasheet code
 ```
 
 Both install the Python packages of `requirements.txt` with `python3 -m pip` the first time they
@@ -147,7 +168,7 @@ headroom at ss, -40 C, 1.62 V.
 | spice | vga_core, forward and agc, hand-written above the leaves |
 | layout | the core's Magic script and the generator of its picture |
 | benches | ngspice testbenches |
-| python/howlevelagc | amplitude measurement, static loop model, error budget, bench post-processing |
+| python/howlevelagc | amplitude measurement, the loop model and the block simulations that feed it, error budget, bench post-processing, datasheet generator |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests | tests of the Python code, their inputs in tests/cases and the planted faults in tests/faults |
 | doc | design review, design failures, datasheet |
