@@ -71,7 +71,7 @@ DIAGRAM = """\
             | gain_ctrl <----------------------------------------------------------- vctl  |<----+              v
             +----------------------------------------------------------------------------+               peak_det
                                                                                                 | vdet
-   bias_cgm: 25 uA to gain_ctrl, out_stage, peak_det, integrator      integrator (64 pF MIM) <--+-- vref
+   bias_cgm: 25 uA to gain_ctrl, out_stage, peak_det, integrator      integrator (262 pF MIM)<--+-- vref
 ```"""
 
 
@@ -618,8 +618,8 @@ limits, 2 dB either side of 200 mV.
 
 ![step responses]({pictures}/steps.png)
 
-Output amplitude after 20 dB input steps at tt, from the model (solid) and from the transistors
-(dashed), both written by the model bench.
+Output amplitude after 20 dB input steps at tt, from the model bench (solid) and from the
+transistor loop of the steps bench, with the core as its schematic (dashed).
 
 ### Closed loop on transistors
 

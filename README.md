@@ -22,31 +22,32 @@ agree.
 
 ## Results
 
-The figures of the lock's corners below come from the whole run of `signoff/agc.toml` in `.ci/run`
-at commit e034fe9, with the core drawn and extracted (capacitance): every bench that instantiates
-vga_core (forward gain, bandwidth, compression, noise, power and the closed loop) simulated the
-extraction that Magic wrote, with the other blocks as schematics. Benches built on the leaf cells
-(offset, cmfb, bias, headroom, gc_range, detector and integrator benches) stay on the schematics
-with estimated wire loads. The two common-mode step rows are from `signoff/vga_core.toml` in the `.ci/run` at ce2d071, on
-the extracted core alone with its bias, output common-mode reference and load from the bench.
-The crossing figures are from the whole run of
-`signoff/agc_crossings.toml` at b94256b, before the core was drawn, and are schematic.
+The figures below come from the `.ci/run` of commit 9082372 in a clean clone, which ran
+`signoff/agc.toml` (the lock's corners), `signoff/agc_crossings.toml` (the crossings) and
+`signoff/vga_core.toml` (the drawn core) whole. Every bench that instantiates vga_core (forward
+gain, bandwidth, compression, noise, power, the closed loop and the model) simulated the extraction
+that Magic wrote, with the other blocks as schematics. Benches built on the leaf cells (offset,
+cmfb, bias, headroom, gc_range, detector and integrator benches, and the transistor steps) stay on
+the schematics with estimated wire loads. The common-mode step rows run on the extracted core alone.
 
 | Row | Limit | Worst, lock corners | Worst, crossings | Source |
 |---|---|---|---|---|
-| Forward gain at 5 MHz, maximum-gain end | at least 55 dB | 61.2 dB (fs_hot) | 59.5 dB (ss, -40 C, low passives) | extracted core / schematic |
-| Forward gain at 5 MHz, minimum-gain end | at most 9 dB | -0.6 dB (fs_hot) | 1.8 dB (fs, 85 C, 1.98 V) | extracted core / schematic |
-| -3 dB bandwidth at maximum gain | at least 30 MHz | 33.9 MHz (ss_hot) | 44.3 MHz (sf, 85 C, 1.62 V) | extracted core / schematic |
+| Forward gain at 5 MHz, maximum-gain end | at least 55 dB | 61.2 dB (fs_hot) | 59.8 dB (ss, -40 C, low passives) | extracted core |
+| Forward gain at 5 MHz, minimum-gain end | at most 9 dB | -0.6 dB (fs_hot) | 0.7 dB (fs, 85 C, 1.98 V) | extracted core |
+| -3 dB bandwidth at maximum gain | at least 30 MHz | 33.9 MHz (ss_hot) | 33.4 MHz (sf, 85 C, 1.62 V) | extracted core |
 | Bandwidth, stretch | at least 70 MHz | 33.9 MHz, missed (ss_hot) | not run | extracted core |
-| Input 1 dB compression at minimum gain | at least 70 mV | 77.6 mV (ss_cold) | 77.1 mV (sf, -40 C, 1.62 V) | extracted core / schematic |
+| Input 1 dB compression at minimum gain | at least 70 mV | 77.6 mV (ss_cold) | 75.5 mV (sf, -40 C, 1.62 V) | extracted core |
 | Input noise at 5 MHz, maximum gain | at most 15 nV/rtHz | 12.0 nV/rtHz (ss_hot) | not run | extracted core |
-| Closed loop, 0.5 mV input, after 30 us | 158.9 to 251.8 mV | 190.3 to 205.1 mV | not run | extracted core |
-| Closed loop, 5 mV input, after 30 us | 158.9 to 251.8 mV | 198.2 mV (tt) | not run | extracted core |
-| Closed loop, 50 mV input, after 30 us | 158.9 to 251.8 mV | 190.9 to 199.7 mV | not run | extracted core |
-| Closed loop, 5 mV input, 30 mismatch samples | 158.9 to 251.8 mV | 184.3 to 212.4 mV | not run | extracted core |
-| Static model against transistors at 5 mV | at most 1 dB | 0.16 dB (ss_hot) | not run | model and extracted core |
-| Settling after 20 dB steps | 20 to 100 us | not built | | model |
-| Supply power | at most 8 mW | 5.03 mW (tt) | not run | extracted core |
+| Closed loop, 0.5 mV input, after 30 us | 158.9 to 251.8 mV | 190.2 to 207.5 mV | not run | extracted core |
+| Closed loop, 5 mV input, after 30 us | 158.9 to 251.8 mV | 197.4 mV (tt) | not run | extracted core |
+| Closed loop, 50 mV input, after 30 us | 158.9 to 251.8 mV | 189.4 to 207.4 mV | not run | extracted core |
+| Closed loop, 5 mV input, 30 mismatch samples | 158.9 to 251.8 mV | 183.4 to 211.4 mV | not run | extracted core |
+| Model against transistors at 5 mV, after the same 30 us | at most 1 dB | 0.086 dB (ss_cold) | not run | model and extracted core |
+| Settling to 1 dB after 20 dB steps up | 20 to 100 us | 32.9 to 80.9 us | 34.6 to 79.1 us | model (extracted core) |
+| Settling to 1 dB after 20 dB steps down | 20 to 100 us | 22.0 to 69.5 us | 27.5 to 71.7 us | model (extracted core) |
+| 40 dB sweep with noise, largest error from 200 mV (own row) | at most 2 dB | 0.47 dB (fs_hot) | not run | model (extracted core) |
+| Transistor settling over the model's, worst of four steps (own row) | at most 1.25 | 1.10 (fs_hot) | not run | schematic core and model |
+| Supply power | at most 8 mW | 5.04 mW (tt) | not run | extracted core |
 | Output-stage offset, mean and 3 sigma | within 50 mV | 30.9 mV | not run | schematic |
 | Common-mode loop phase margin | at least 45 deg | 73.1 deg (ss_cold) | 70.1 deg (sf, -40 C, 1.62 V) | schematic |
 | Bias current 20 us after a 1 us or 100 us ramp | at least 12.5 uA | 15.9 uA (ss_cold) | 14.1 uA (sf, -40 C, 1.62 V) | schematic |
@@ -61,13 +62,14 @@ are in the same runs and are met, except the overdrive of the triode sense devic
 bench that the crossing configuration does not hold. `build/signoff/NAME/spec/table.md` lists every
 row after a run.
 
-The law is steep in the middle of the control range and flat at both ends: fwd_law in the same run
-gives a steepest slope of 530 dB/V at tt, 628 dB/V at ss_cold and 340 dB/V at fs_hot. gain_ctrl's
-pair steers within about 0.1 V of its reference, and the reference still moves from 0.92 V to
-1.16 V over the corners and crossings (design failures, "Steering pair short of full steering").
-That keeps full steering at both ends everywhere, but it speeds the loop, and the 50 mV transient
-at tt rings by about 10 mV before it settles. Both stretch rows are missed for these reasons, and for the larger bleed devices, which
-load the cell outputs.
+The law is steep in the middle of the control range and flat at both ends: fwd_law at e034fe9
+gave a steepest slope of 530 dB/V at tt, 628 dB/V at ss_cold and 340 dB/V at fs_hot (the core has
+not changed since). gain_ctrl's pair steers within about 0.1 V of its reference, and the reference
+still moves from 0.92 V to 1.16 V over the corners and crossings (design failures, "Steering pair
+short of full steering"). That keeps full steering at both ends everywhere, but the steep law speeds
+the loop, which the integrator's 262 pF slows again (design review, V2). Both stretch rows are
+missed for these reasons, and for the larger bleed devices, which load the cell outputs. The flat
+ends also slow acquisition after silence, which stands on the pending list.
 
 ![gain law](doc/plots/gain_law.png) ![detector](doc/plots/detector.png)
 
