@@ -399,3 +399,12 @@ limits, found where the output current crosses zero with vctl swept from 0.2 to 
 found at ff_cold ("output current never reaches zero").
 Cause: both sweeps were sized for tt at 1.8 V; at 1.98 V the integrator's output reaches 1.96 V.
 Fix: vdet is swept from 0 to 2.0 V and vctl from 0 to 2.0 V.
+
+Stacked integrating capacitor could not be drawn
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first 262 pF integrator netlisted ``XC1 vctl vss cap_mim_m3_1`` and ``XC2 vctl vss cap_mim_m3_2``.
+Stacked, metal 4 is both the top-plate contact of C1 and the bottom plate of C2, so it would have been
+vctl for one and vss for the other (design review, N2).
+Cause: both units were placed with c0 on vctl, as a single MIM layer would be.
+Fix: C2 is turned over (``XC2 vss vctl``), so metal 4 is vctl for both. The kit's model of either
+capacitor is symmetric, so no figure moved; LVS will show it once the integrator is drawn.
