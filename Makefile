@@ -24,14 +24,22 @@ build/netlist/%.spice: xschem/%.sch
 
 # every run starts from an empty folder, since Magic would add to cells left from the last one
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# Magic's flat extraction of the core with its fingers merged, which the loop benches simulate
+EXTRACTED := build/layout/vga_core.pex.spice
 
-layout: build/layout/vga_core.gds
+layout: build/layout/vga_core.gds $(EXTRACTED)
 
 build/layout/vga_core.gds: layout/vga_core.tcl
 	rm -rf $(@D) && mkdir -p $(@D)
 	cd $(@D) && LAYOUT_DIR=$(CURDIR)/$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< >magic.log 2>&1 \
 	  || (cat magic.log; exit 1)
 	@test -n "$(LAYOUT_CELLS)" || test -s $@ || (cat $(@D)/magic.log; echo "no $@"; exit 1)
+
+
+$(EXTRACTED): build/layout/vga_core.gds layout/extract.tcl layout/merge_fingers.py spice/vga_core.spice
+	cd $(@D) && LAYOUT_DIR=$(CURDIR)/$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl >extract.log 2>&1 \
+	  || (cat extract.log; exit 1)
+	$(PYTHON) layout/merge_fingers.py $(@D)/vga_core_flat.spice spice/vga_core.spice vga_core $@
 
 $(PACKAGES): requirements.txt
 	@mkdir -p $(@D)

@@ -37,10 +37,10 @@ def head(header, netlist, title):
     return "\n".join([f"* {title}", f".include {header}", f".include {netlist}", fixture, ""])
 
 
-def gain_law(header, netlist, folder):
-    """Forward gain at 5 MHz against vctl, and the output common mode."""
+def gain_law(header, netlist, folder, control=CONTROL, name="gain_law"):
+    """Forward gain at 5 MHz at the control voltages given, and the output common mode."""
     deck = head(header, netlist, "gain law at 5 MHz")
-    points = " ".join(f"{v:g}" for v in CONTROL)
+    points = " ".join(f"{v:g}" for v in control)
     deck += f""".param vctl_v={VCTL_HOLD}
 vsp src_p 0 dc 0.9 ac 0.5
 vsn src_n 0 dc 0.9 ac -0.5
@@ -58,11 +58,11 @@ end
 .endc
 .end
 """
-    spicerun.run(deck, folder, "gain_law")
-    text = (folder / "gain_law.log").read_text()
+    spicerun.run(deck, folder, name)
+    text = (folder / f"{name}.log").read_text()
     rows = [line.split()[1:3] for line in text.splitlines() if line.startswith("law ")]
-    if len(rows) != len(CONTROL):
-        raise spicerun.SimulationError(f"gain law: {len(rows)} of {len(CONTROL)} points printed")
+    if len(rows) != len(control):
+        raise spicerun.SimulationError(f"gain law: {len(rows)} of {len(control)} points printed")
     law = np.array(rows, float)
     common = [float(line.split("=")[1]) for line in text.splitlines() if line.strip().startswith(("v(outp) =", "v(outn) ="))]
     if len(common) != 2:
@@ -142,13 +142,15 @@ wrdata compression.wrdata v(outp) v(outn)
     return np.array(levels), np.array(outputs)
 
 
-def detector(header, netlist, folder, common):
+def detector(header, netlist, folder, common, levels=DETECTOR_LEVELS, with_steps=True):
     """vdet against output amplitude, and its time constants for a step down and back up.
 
     The detector is driven through the output stage's 2.5 kOhm load resistors with 0.5 pF of the
-    next stage, at the output's common mode, by an amplitude-stepped sine.
+    next stage, at the output's common mode, by an amplitude-stepped sine. Without the steps the
+    time constants come back as None.
     """
-    pwl, end = _staircase(DETECTOR_LEVELS + STEP_LEVELS, DETECTOR_US)
+    levels = tuple(levels)
+    pwl, end = _staircase(levels + (STEP_LEVELS if with_steps else ()), DETECTOR_US)
     deck = _bias_deck(header, netlist, "detector transfer and step", "ib_det") + f"""
 xdet vdd 0 outp outn vdet ib_det peak_det
 cwdet vdet 0 30f
@@ -171,13 +173,15 @@ wrdata detector.wrdata v(vdet)
     spicerun.run(deck, folder, "detector")
     time, (vdet,) = measure.read_wrdata(folder / "detector.wrdata", ["vdet"])
     settled = []
-    for k in range(len(DETECTOR_LEVELS)):
+    for k in range(len(levels)):
         stop = (k + 1) * DETECTOR_US * 1e-6
         settled.append(float(np.mean(vdet[(time > stop - 1e-6) & (time <= stop)])))
-    first = len(DETECTOR_LEVELS) * DETECTOR_US
+    if not with_steps:
+        return np.array(levels), np.array(settled), None, None
+    first = len(levels) * DETECTOR_US
     decay = _time_constant(time, vdet, first + DETECTOR_US, DETECTOR_US)
     attack = _time_constant(time, vdet, first + 2 * DETECTOR_US, DETECTOR_US)
-    return np.array(DETECTOR_LEVELS), np.array(settled), attack, decay
+    return np.array(levels), np.array(settled), attack, decay
 
 
 def _time_constant(time, v, start_us, length_us, least=1e-3):

@@ -2,10 +2,8 @@
 
 import csv
 import math
-import re
 import sys
 import time
-from pathlib import Path
 
 import numpy as np
 
@@ -73,31 +71,8 @@ def step_response(header, netlist, folder, first, second, vctl_start):
     return float(np.mean(before)), final, settle
 
 
-def schematic_core(netlist, folder):
-    """The cells' netlist with the hand-written vga_core over its leaf cells and its wire loads.
-
-    Four transistor runs of 114 us on the extracted core take most of an hour a corner, so this
-    bench takes the core as its schematic with the estimated wire loads of the leaf fixture (its
-    ib_gc is the core's ibias), and simulates the model's blocks from the same netlist.
-    """
-    text = Path(netlist).read_text()
-    if re.search(r"(?im)^\.subckt\s+vga_core\b", text):
-        raise spicerun.SimulationError(f"{netlist}: already holds vga_core; list its leaf cells only")
-    core = (blocks.ROOT / "spice/vga_core.spice").read_text()
-    wires = [line.replace(" ib_gc ", " ibias ")
-             for line in (blocks.ROOT / "benches/include/core_wires.sp").read_text().splitlines()
-             if line.strip() and not line.startswith("*")]
-    if not re.search(r"(?m)^\.ends vga_core\s*$", core) or len(wires) < 10:
-        raise spicerun.SimulationError("vga_core.spice or core_wires.sp not as expected")
-    core = re.sub(r"(?m)^\.ends vga_core\s*$", "* estimated wire loads\n" + "\n".join(wires) + "\n.ends vga_core", core)
-    combined = Path(folder) / "cells_schematic_core.spice"
-    combined.write_text(f"{text}\n{core}\n")
-    return combined
-
-
 def main():
     header, netlist, folder = spicerun.signoff_inputs()
-    netlist = schematic_core(netlist, folder)
     params = blocks.parameters(header, netlist, folder, with_noise=False)
 
     ratios, failed = [], 0
