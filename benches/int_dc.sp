@@ -18,9 +18,16 @@ Vheld vctl_held 0 1.05
 
 .control
 save vctl_open i(vheld)
-dc vdet 0.3 0.5 0.0001
+dc vdet 0.3 0.5 0.002
 meas dc int_low_v find v(vctl_open) at=0.45
 meas dc int_high_v find v(vctl_open) at=0.35
+
+* 0.1 mV steps about the balance, where the open output crosses its range
+let iout = i(vheld)
+meas dc vcoarse when iout=0
+let low = vcoarse - 0.005
+let high = vcoarse + 0.005
+dc vdet $&low $&high 0.0001
 
 * open-loop gain Gm Rout at mid-range
 let gain = -deriv(v(vctl_open))

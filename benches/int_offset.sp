@@ -14,7 +14,14 @@ Vheld vctl 0 1.05
 
 .control
 save i(vheld)
-dc vdet 0.3 0.5 0.0002
+
+* coarse sweep for the balance, then 0.2 mV steps about it
+dc vdet 0.3 0.5 0.002
+let iout = i(vheld)
+meas dc vcoarse when iout=0
+let low = vcoarse - 0.004
+let high = vcoarse + 0.004
+dc vdet $&low $&high 0.0002
 let iout = i(vheld)
 meas dc vzero when iout=0
 let int_offset_mv = (vzero - 0.4)*1000

@@ -68,6 +68,8 @@ def merge(flat, ports, cell):
         if kind == "X" and len(words) > 5 and MOS.match(words[5]):
             drain, gate, source, body = map(clean, words[1:5])
             values = parameters(words[6:])
+            if "w" not in values or "l" not in values:
+                raise SystemExit(f"merge_fingers: no w or l: {line}")
             key = (words[5], gate, body, frozenset((drain, source)), values["l"], values["w"])
             groups[key].append((drain, source, values))
             nodes_of_devices.update((drain, gate, source, body))

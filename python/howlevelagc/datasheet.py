@@ -619,7 +619,7 @@ limits, 2 dB either side of 200 mV.
 ![step responses]({pictures}/steps.png)
 
 Output amplitude after 20 dB input steps at tt, from the model bench (solid) and from the
-transistor loop of the steps bench, with the core as its schematic (dashed).
+transistor loop of the steps bench, on the extracted core (dashed).
 
 ### Closed loop on transistors
 

@@ -88,7 +88,7 @@ enters as a seeded complex envelope whose rms is the input-referred noise of `.n
 forward band. Every parameter comes from block simulations at the corner (`blocks.py`), made again
 by each bench that needs them. The `model` bench prints them, runs the four 20 dB steps between 0.5,
 5 and 50 mV and the 40 dB sweep over 21 levels with the noise. The `steps` bench runs the same four
-steps on the transistor loop, with the core as its schematic, and prints them beside the model's,
+steps on the transistor loop, on the extracted core, and prints them beside the model's,
 and the `loop` bench compares the model with the transistors after the same 30 us from the same
 start.
 
