@@ -49,12 +49,12 @@ $(PACKAGES): requirements.txt
 test: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
-# the headroom part reads the operating points of the headroom bench at ss_cold
-HEADROOM_LOG := build/signoff/agc.sim.headroom/spec/headroom/ss_cold/run.log
+# the budget reads the last whole run, whose commit make signoff recorded, and its headroom part
+# the operating points of the headroom bench at ss_cold in that run
+HEADROOM_LOG := build/signoff/agc/spec/headroom/ss_cold/run.log
 
-budget: netlists $(PACKAGES)
-	signoff sim signoff/agc.toml headroom --corner ss_cold
-	$(PYTHON) -m howlevelagc.budget --headroom $(HEADROOM_LOG)
+budget: $(PACKAGES)
+	$(PYTHON) -m howlevelagc.budget --run build/signoff --headroom $(HEADROOM_LOG)
 
 # every configuration runs even when one fails, and any failure fails the target
 signoff: netlists layout $(PACKAGES)
