@@ -112,6 +112,15 @@ def test_small_step_decays_with_tau():
     assert error[-1] == pytest.approx(start * math.exp(-3), rel=0.02)
 
 
+def test_error_is_taken_from_the_settled_level():
+    # kdet 5 % high settles 0.45 dB low, which the detector gain share holds, not the dynamics
+    loop = plain_loop(kdet=2.1)
+    _, error = loop_response(loop, 0.0, loop.vref, 20e-6)
+    assert abs(error).max() == pytest.approx(0.0, abs=1e-9)
+    _, error = loop_response(loop, 1.0, loop.vref, 200e-6)
+    assert abs(error[-1]) < 1e-3
+
+
 def test_slew_limit_by_direction():
     # a large step runs at the limit of its own side: sink for an output above target
     loop = plain_loop(attack=10e-9, decay=10e-9, gm=20e-6)
@@ -143,7 +152,7 @@ def test_figures_of_the_case():
     assert cold.gm.value == pytest.approx(0.8e-6) and cold.gain.value == 500
     assert cold.source_top.value == pytest.approx(350e-9)
     assert (cold.source.value, cold.sink.value) == pytest.approx((450e-9, 400e-9))
-    assert cold.cap.value == pytest.approx(200e-12)
+    assert cold.cap.value == pytest.approx(180e-12)
     assert (cold.attack.value, cold.vdet_top.value) == pytest.approx((2.5e-6, 1.4))
     assert tt.noise_rms.value == pytest.approx(50e-6) and tt.noise_band.value == pytest.approx(50e6)
 
@@ -193,7 +202,7 @@ def test_source_limit_is_the_smaller_of_two_benches(run):
     (lambda run: edit(run / SPEC / "model/tt/command.log", "C 250.00 pF", "C pF"), "unparsed line"),
     (lambda run: edit(run / SPEC / "model/tt/command.log", "noise: 50.0 uV", "nothing: 50.0 uV"), "'noise:'"),
     (lambda run: edit(run / SPEC / "model/tt/command.log", "law 1.050 V 45.00 dB", "law 1.050 V 15.00 dB"),
-     "not rising"),
+     "outside the gain range"),
     (lambda run: edit(run / SPEC / "offset/tt_sample_3/run.log", "out_offset_mv = 12", "out_offset_mv = 12\n"
                                                                   "out_offset_mv = 12"), "printed 2 times"),
 ])
@@ -238,7 +247,7 @@ def test_main_fails_on_large_offset(run, capsys):
 
 
 def test_main_fails_when_settling_leaves_window(run, capsys):
-    edit(run / SPEC / "model/ss_cold/command.log", "C 200.00 pF", "C 20.00 pF")
+    edit(run / SPEC / "model/ss_cold/command.log", "C 180.00 pF", "C 20.00 pF")
     assert main(["--run", str(run)]) == 1
     assert "OUTSIDE" in capsys.readouterr().out
 

@@ -26,10 +26,10 @@ START_ERROR_DB = 1.0           # specification: model agreement, so the transist
 MEASURE_TOLERANCE = 1e-3       # the amplitude measurement's tests hold the sine fit to 0.1 %
 RECHARGE_PERIOD = 1 / (2 * CARRIER)  # full-wave recharges at twice the carrier
 RECTIFIER_EXPONENT = 1         # peak_det averages a resistor-referred full-wave current, so it is linear in |v|
+DC_STEP = 30e-3                # differential DC that the det_offset bench applies, V
 
 SPEC = {
     "regulation_db": 2.0,
-    "input_span_db": 20 * math.log10(HIGH_INPUT / LOW_INPUT),
     "check_time": RUN_US * 1e-6,
     "measure_cycles": FIT_CYCLES,
     "step_db": 20.0,
@@ -122,6 +122,7 @@ class Loop(NamedTuple):
 
 
 def loop_of(corner):
+    # The source current falls as vctl nears its top, so the smaller of the two benches' is taken.
     return Loop(kdet=corner.kdet.value, vdet_top=corner.vdet_top.value, attack=corner.attack.value,
                 decay=corner.decay.value, gm=corner.gm.value,
                 source=min(corner.source.value, corner.source_top.value), sink=corner.sink.value,
@@ -232,8 +233,11 @@ def model_log(path):
 
 
 def operating_point(law, detector, amplitude, where):
+    # The law is printed to 0.01 dB, so its flat ends can repeat a value: keep the rising part,
+    # as the model does.
+    vctl, gain_db = model.rising_part(law[:, 0], law[:, 1])
     try:
-        return model.settle(law[:, 0], law[:, 1], detector[:, 0] * 1e-3, detector[:, 1], VREF, amplitude)[1]
+        return model.settle(vctl, gain_db, detector[:, 0] * 1e-3, detector[:, 1], VREF, amplitude)[1]
     except model.ModelError as error:
         raise BudgetError(f"{where}: {error}") from None
 
@@ -279,9 +283,9 @@ def read_run(run, name=CONFIG):
         raise BudgetError(str(error)) from None
     spec = run / name / "spec"
     corners, _ = bench_folders(spec, "model")
-    corners.sort(key=lambda corner: (corner != "tt", corner))
     if not corners:
         raise BudgetError(f"{spec / 'model'}: no corner folder")
+    corners.sort(key=lambda corner: (corner != "tt", corner))
 
     printed_figures = {
         "kdet": ("det_transfer", "run.log", "kdet", 1.0),
@@ -378,14 +382,16 @@ def loop_tau(loop):
 
 
 def loop_response(loop, start_db, vdet_start, duration, step=5e-9):
-    """Output error in dB against time for the log-domain loop.
+    """Output error in dB against time for the log-domain loop, from the level where it settles.
 
     x = ln(A / target) moves with kappa dvctl/dt, the OTA follows a tanh between its sink and
     source limits, and the detector is a first-order lag (attack rising, decay falling) that clips
-    at the top of its table.
+    at the top of its table. The loop settles where kdet A equals vref; the distance of that level
+    from the target is the detector gain's share, so it is left out here.
     """
+    settled = math.log(loop.vref / (loop.kdet * loop.target))
     count = int(round(duration / step))
-    x = start_db / NEPER_DB
+    x = settled + start_db / NEPER_DB
     vdet = vdet_start
     trace = np.empty(count + 1)
     trace[0] = x
@@ -397,12 +403,12 @@ def loop_response(loop, start_db, vdet_start, duration, step=5e-9):
         x -= loop.kappa * current / loop.cap * step
         vdet += (detected - vdet) / (loop.attack if detected > vdet else loop.decay) * step
         trace[n + 1] = x
-    return np.arange(count + 1) * step, trace * NEPER_DB
+    return np.arange(count + 1) * step, (trace - settled) * NEPER_DB
 
 
 def settle_time(loop, step_db, band_db, duration=300e-6):
     """Time to stay within band_db after the output steps by step_db from a settled detector."""
-    time, error = loop_response(loop, step_db, loop.kdet * loop.target, duration)
+    time, error = loop_response(loop, step_db, loop.vref, duration)
     outside = np.nonzero(np.abs(error) > band_db)[0]
     if len(outside) == 0:
         return 0.0
@@ -448,7 +454,7 @@ def shares(run, spec=SPEC):
     detector_sigma = loop.sigma / loop.mean * VREF
     offset_sigma = math.hypot(detector_sigma, run.int_offset.sigma)
 
-    dc_where, sensitivity = worst({name: corner.dc_rejection.value / 100 / 30e-3
+    dc_where, sensitivity = worst({name: corner.dc_rejection.value / 100 / DC_STEP
                                    for name, corner in corners.items()})
     return {
         "detector gain spread": at_worst(lambda corner: detector_gain_share(corner.kdet.value)),
