@@ -4,7 +4,7 @@ Common-mode current step into the last gain cell's outputs, at both control ends
 vsup vdd 0 {vdd}
 
 * the drawn core alone; its bias and its load come from the bench side
-xcore vdd 0 inp inn corep coren vctl ib_gc out_cm vga_core
+xcore vdd 0 inp inn corep coren vctl ib_gc out_cm vcref vga_core
 
 * gain_ctrl's bias input: the 25 uA that bias_cgm delivers, into the input's own diode
 ibias vdd ib_gc 25u

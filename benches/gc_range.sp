@@ -6,7 +6,7 @@ xbias vdd 0 ibias ib_out ib_det ib_int bias_cgm
 xoutin ib_out ib_out 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
 xdetin ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
 xintin ib_int ib_int 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
-xgc vdd 0 vctl ibias va vb vfix gain_ctrl
+xgc vdd 0 vctl ibias va vb vfix vcref gain_ctrl
 xcell vdd 0 inp inn outp outn va vb vfix cmo cmo rep vga_cell
 xnext vdd 0 outp outn nop non va vb vfix ncmo ncmo nrep vga_cell
 vctl vctl 0 {vctl_v}

@@ -475,7 +475,7 @@ proc draw_gain_ctrl {} {
     # port stubs in metal 4 beyond both rows, up to the top edge
     set xport [expr {max($nright, $pright + 1.0) + 2.0}]
     set ports {}
-    foreach net {vctl ibias vfix va vb} {
+    foreach net {vctl ibias vfix va vb vcref} {
         dict set ports $net $xport
         set xport [expr {$xport + 1.6}]
     }
@@ -1415,7 +1415,7 @@ proc draw_vga_core {} {
         vga_input [cell_info vga_input [concat $gain vctl]] \
         vga_cell [cell_info vga_cell $gain] \
         ac_couple [cell_info ac_couple {vss inp inn outp outn vb}] \
-        gain_ctrl [cell_info gain_ctrl {vdd vss vctl ibias va vb vfix}]]
+        gain_ctrl [cell_info gain_ctrl {vdd vss vctl ibias va vb vfix vcref}]]
     load vga_core
 
     # the gain cells and couplings in signal order, 8 um channels between them
@@ -1498,9 +1498,11 @@ proc draw_vga_core {} {
     set gx [expr {-$gx1}]
     put gain_ctrl xgc $gx $gy
     foreach net {va vb vfix vctl} { drop [at $gc $net $gx $gy] [dict get $lines $net] }
-    lassign [at $gc ibias $gx $gy] ix iy
-    rect m4 [expr {$ix - 0.3}] $iy [expr {$ix + 0.3}] -14.0
-    pin ibias m4 $ix -14.5
+    foreach net {ibias vcref} {
+        lassign [at $gc $net $gx $gy] ix iy
+        rect m4 [expr {$ix - 0.3}] $iy [expr {$ix + 0.3}] -14.0
+        pin $net m4 $ix -14.5
+    }
 
     # supplies: row vss rails joined, vdd rails up to a metal-4 line above the row
     rect m3 -12 0 [expr {$width + 12}] 2.0

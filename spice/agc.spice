@@ -1,7 +1,7 @@
 * agc: forward path, peak detector and integrator
 
 .subckt agc vdd vss inp inn outp outn vref vctl
-xfwd vdd vss inp inn outp outn vctl ib_det ib_int forward
+xfwd vdd vss inp inn outp outn vctl ib_det ib_int vcref forward
 xdet vdd vss outp outn vdet ib_det peak_det
 xint vdd vss vdet vref vctl ib_int integrator
 

@@ -1,7 +1,7 @@
 * vga_core: gain control, the input cell, three cells and two couplings
 
-.subckt vga_core vdd vss inp inn outp outn vctl ibias vcm
-xgc vdd vss vctl ibias va vb vfix gain_ctrl
+.subckt vga_core vdd vss inp inn outp outn vctl ibias vcm vcref
+xgc vdd vss vctl ibias va vb vfix vcref gain_ctrl
 
 x1 vdd vss inp inn o1p o1n va vb vfix cm1 cm1 rep1 vctl vga_input
 x2 vdd vss o1p o1n o2p o2n va vb vfix cm2 cm2 rep2 vga_cell

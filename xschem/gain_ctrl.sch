@@ -11,6 +11,7 @@ C {iopin.sym} -400 -340 0 0 {name=p4 lab=ibias}
 C {opin.sym} -400 -320 0 0 {name=p5 lab=va}
 C {opin.sym} -400 -300 0 0 {name=p6 lab=vb}
 C {opin.sym} -400 -280 0 0 {name=p7 lab=vfix}
+C {opin.sym} -400 -260 0 0 {name=p8 lab=vcref}
 T {gain_ctrl: vctl steers ig into ia and ib with fixed floors} -400 -500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 0 0 0 {name=M0 L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -180 -30 0 0 {name=l8 sig_type=std_logic lab=ibias}

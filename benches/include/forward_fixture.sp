@@ -3,7 +3,7 @@
 .include $ROOT/spice/forward.spice
 
 vsup vdd 0 {vdd}
-xfwd vdd 0 inp inn outp outn vctl ib_det ib_int forward
+xfwd vdd 0 inp inn outp outn vctl ib_det ib_int vcref forward
 xdet vdd 0 outp outn vdet ib_det peak_det
 
 * integrator's bias input, the receiving diode alone

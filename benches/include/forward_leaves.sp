@@ -4,7 +4,7 @@ vsup vdd 0 {vdd}
 
 * bias and gain control
 xbias vdd 0 ib_gc ib_out ib_det ib_int bias_cgm
-xgc vdd 0 vctl ib_gc va vb vfix gain_ctrl
+xgc vdd 0 vctl ib_gc va vb vfix vcref gain_ctrl
 
 * VGA core, connected as the vga_core subcircuit
 x1 vdd 0 inp inn o1p o1n va vb vfix cm1 cm1 rep1 vctl vga_input
@@ -28,6 +28,7 @@ cwon outn 0 30f
 cwgc ib_gc 0 30f
 cwout ib_out 0 30f
 cwctl vctl 0 30f
+cwcr vcref 0 30f
 
 * integrator's bias input, the receiving diode alone
 xintin ib_int ib_int 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4

@@ -93,7 +93,7 @@ def _forward_deck(header, netlist, title):
     return "\n".join([f"* {title}", f".include {header}", f".include {netlist}",
                       f".include {ROOT}/spice/forward.spice", f"""
 vsup vdd 0 {{vdd}}
-xfwd vdd 0 inp inn outp outn vctl ib_det ib_int forward
+xfwd vdd 0 inp inn outp outn vctl ib_det ib_int vcref forward
 xdet vdd 0 outp outn vdet ib_det peak_det
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
