@@ -159,7 +159,7 @@ cells), carries on when one of them fails, and fails if any did.
 Only a run whose last line is `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every
 failure is on the pending list. xschem, ngspice, Magic, KLayout and `signoff`, the sign-off tool,
 come with the machine and are not part of this repository. CI (`.ci/run`) installs make, runs these two
-commands and prints `signoff/pending`. `make budget` prints the error budget and the common-mode
+commands and `make budget`, and prints `signoff/pending`. `make budget` prints the error budget and the common-mode
 headroom at ss, -40 C, 1.62 V, with every figure read from the last whole run of `make signoff` and
 that run's commit. It simulates nothing, and fails when a figure is missing or the run did not finish.
 
