@@ -408,3 +408,30 @@ vctl for one and vss for the other (design review, N2).
 Cause: both units were placed with c0 on vctl, as a single MIM layer would be.
 Fix: C2 is turned over (``XC2 vss vctl``), so metal 4 is vctl for both. The kit's model of either
 capacitor is symmetric, so no figure moved; LVS will show it once the integrator is drawn.
+
+Verification time
+-----------------
+
+Sign-off past CI's limit on the per-finger extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The clean-clone ``.ci/run`` of 23abb74 ran for more than 100 minutes on eight cores, and
+``signoff run signoff/agc.toml`` alone took 5527 s for its rows and 631 s for its faults. Most of it
+was transients and gain laws on the extracted core: 29 law points take 24 s on the schematic core
+and 290 s on the extraction at ff_cold, and each of the 30 mismatch samples of loop_mid simulated
+the whole law only to choose its start.
+Cause: Magic writes every finger as a device of its own, 1023 MOS devices where the schematic has
+about 120 multi-finger instances, and every bench that instantiates the core simulated that netlist.
+Fix: ``make layout`` extracts the core itself (``layout/extract.tcl``, the same capacitance-only flat
+extraction) and ``layout/merge_fingers.py`` merges each group of parallel fingers into one device
+with the widths, junction areas and perimeters summed and nf set to the count, 109 devices in all.
+The kit scales mismatch with the whole width, so a merged device draws the schematic's sigma.
+Both configurations name it as the core's ``extracted`` netlist, and sign-off checks it against the
+schematic and against Magic's own capacitance. At tt the loop bench gave 197.82, 197.39 and 196.73 mV
+and agree_db 0.062 on the merged netlist, the figures of the per-finger run at 9082372 to the
+hundredth of a millivolt, and fwd_ac's bandwidth moved from 42.98 to 42.87 MHz. The steps bench
+now runs on this extraction rather than on the schematic core. loop_mid starts from an eight-point
+coarse law, the detector at five levels about 200 mV and the law again at 25 mV steps between the
+two coarse points that hold the operating point. int_dc and int_offset sweep vdet at 2 mV steps and
+then at their old step only about the balance (int_offset gave the same 30 samples to 0.01 mV, and
+int_dc's Gm Rout moved from 1195.9 to 1198.1 at tt). ``signoff run signoff/agc.toml`` at 25ebe24
+then took 16 min 15 s on eight cores with other simulations sharing them.

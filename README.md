@@ -116,6 +116,14 @@ PMOS mirrors of gain_ctrl as two-row or multi-device common-centroid groups) wit
 ends, and the input pairs sit in deep n-well islands whose p-well is their body. The sense devices are
 mirror-symmetric only (see `signoff/pending`).
 
+The benches of `agc.toml` and `agc_crossings.toml` simulate the core as `make layout` extracts it:
+Magic's flat extraction with its wiring capacitance (`layout/extract.tcl`), with the fingers of each
+device merged into one multi-finger device by `layout/merge_fingers.py`. Magic writes about a thousand
+single-finger devices where the schematic has about a hundred, and the merged netlist simulates five
+to twenty times faster with the same figures (design failures, "Verification time"). Sign-off checks
+it against the schematic and against Magic's own capacitance, and `vga_core.toml` still simulates
+Magic's netlist as it stands.
+
 ![layout](doc/plots/layout.png)
 
 | Cell | Area (um2) |
