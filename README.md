@@ -119,9 +119,9 @@ mirror-symmetric only (see `signoff/pending`).
 The benches of `agc.toml` and `agc_crossings.toml` simulate the core as `make layout` extracts it:
 Magic's flat extraction with its wiring capacitance (`layout/extract.tcl`), with the fingers of each
 device merged into one multi-finger device by `layout/merge_fingers.py`. Magic writes about a thousand
-single-finger devices where the schematic has about a hundred. On the merged netlist a 30 us closed
-loop at tt takes 17 to 19 s against 395 to 558 s, with the same figures (design failures,
-"Verification time"). Sign-off checks
+single-finger devices where the schematic has about a hundred. The loop bench's 30 us transients took
+17 to 19 s each at tt on the merged netlist, where the per-finger netlist took 395 to 558 s over the
+lock's corners, and the figures at tt came out the same (design failures, "Verification time"). Sign-off checks
 it against the schematic and against Magic's own capacitance, and `vga_core.toml` still simulates
 Magic's netlist as it stands.
 
