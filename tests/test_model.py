@@ -95,3 +95,25 @@ def test_zero_crossing_interpolates_and_needs_a_crossing():
     assert blocks._zero_crossing(x, np.array([-3.0, -1.0, 1.0, 3.0])) == pytest.approx(1.5)
     with pytest.raises(SimulationError, match="never reaches zero"):
         blocks._zero_crossing(x, np.array([3.0, 2.0, 1.0, 0.5]))
+
+
+# acquisition after silence
+
+def test_burst_slews_from_the_top_and_scales_with_the_capacitor():
+    times = []
+    for cap in (20e-12, 40e-12):
+        time, out, settle, final = dynamics.burst(straight_loop(cap=cap))
+        assert time[0] == pytest.approx(dynamics.DT)
+        assert final == pytest.approx(0.2, rel=0.01)
+        # the top of the range gives 60 dB, so the burst starts far above 200 mV
+        assert out[0] > 10 * final
+        times.append(settle)
+    assert 1.6 < times[1] / times[0] < 2.4
+
+
+def test_burst_that_never_regulates_fails():
+    # 0.05 uA of slew cannot bring vctl down in the record
+    delta = np.linspace(-2, 2, 401)
+    slow = straight_loop()._replace(int_current=-np.clip(delta * 1e-6, -0.05e-6, 0.05e-6), cap=400e-12)
+    with pytest.raises(ValueError):
+        dynamics.burst(slow)

@@ -17,6 +17,11 @@ SWEEP_WINDOW_US = 50
 SEED = 8
 FINAL_US = 5
 BAND_DB = 1.0
+# acquisition: silence, then a 50 mV burst, from the most-gain end of the control range
+SILENCE_US = 100
+BURST = 50e-3
+BURST_US = 500
+REGULATED_DB = 2.0
 
 
 def describe(params):
@@ -72,6 +77,22 @@ def sweep(params):
     return np.array(levels)
 
 
+def burst(params):
+    """Output over a 50 mV burst after SILENCE_US of silence from the most-gain end, time from the burst;
+    with its settling time to 1 dB and final amplitude."""
+    silence = int(SILENCE_US * 1e-6 / DT)
+    total = int((SILENCE_US + BURST_US) * 1e-6 / DT)
+    input_v = np.where(np.arange(total) < silence, 0.0, BURST)
+    out, _, _ = model.run(params, input_v, DT, params.vctl_max, 0.0)
+    time = (np.arange(1, total + 1) - silence) * DT
+    after = slice(silence, None)
+    settle, final = measure.settling_time(time[after], out[after], 0.0, FINAL_US * 1e-6, BAND_DB)
+    # a clipped output is flat while vctl still slews along the law's flat end
+    if abs(measure.db_error(final, TARGET)) > REGULATED_DB:
+        raise measure.MeasurementError(f"burst: {final * 1e3:.1f} mV at the end of {BURST_US} us, not regulated")
+    return time[after], out[after], settle, final
+
+
 def settling(params, first, second):
     """The model's step run and its settling time to 1 dB, with its final amplitude."""
     time, out = step(params, first, second)
@@ -94,6 +115,11 @@ def main():
     header_line = "time_us," + ",".join(columns)
     rows = np.column_stack([time[keep] * 1e6] + [columns[name][keep] * 1e3 for name in columns])
     np.savetxt(folder / "steps.csv", rows, delimiter=",", header=header_line, comments="", fmt="%.5g")
+
+    _, _, settle, final = burst(params)
+    print(f"burst {BURST * 1e3:g} mV after {SILENCE_US} us of silence: {final * 1e3:.1f} mV at the end, "
+          f"settled to 1 dB in {settle * 1e6:.1f} us")
+    print(f"acquire_us = {settle * 1e6:.2f}")
 
     levels = sweep(params)
     for amplitude, level in zip(SWEEP, levels):
