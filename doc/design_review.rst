@@ -280,5 +280,77 @@ of the ranges, at commit b11aecc.
        started from an unsettled loop (184.7 mV before the step at tt).
      - minor
      - The bench adds the core's wire loads of benches/include/core_wires.sp inside vga_core, and
-       starts each step from the model's rest at the first input, compression included.
+       starts each step from the model's rest at the first input, compression included. It has since
+       moved to the core's merged extraction, which carries the drawn wiring.
      - steps at every lock corner (row settle_ratio).
+
+The second revision makes the control range the integrator's reach, clamped to vcref - W and
+vcref + W, and asks for a law that is straight in dB across it. It was reviewed against the
+specification and the plan, with one operating-point run at ss, -40 C, 1.62 V and one run of the
+project's model. Its cases are below. None of the circuit fixes is built yet, and each open case
+stands on the pending list under its own key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - With staggered steering the cells leave most gain and reach least gain in the same order. With
+       ends at 57 and 7 dB the 50 mV point lies 40 % into the lowest quarter and the 0.5 mV point
+       60 % into the highest, so an input cell on an end quarter is mid-transition at one of them.
+     - serious
+     - If staggered steering is chosen, the input cell takes a middle quarter. Not built yet
+       (pending, law).
+     - fwd_law printing each cell's steering share; compression at the 50 mV point and noise at the
+       0.5 mV point.
+   * - L2
+     - At ss_cold MSH goes from 26.5 kOhm to 0.27 kOhm between vctl 0.70 and 1.00 V, set by the input
+       common mode and body effect, while the 50 mV point moves from 0.72 to 1.0 V with vcref. At
+       ss_cold it finds MSH near RS.
+     - serious
+     - MSH driven from a signal referred to vcref, at least 10 RS at the 50 mV point and at most
+       RS / 4 at the 0.5 mV point. Not built yet (pending, msh_drive).
+     - An operating-point bench printing MSH's resistance at both operating points, every corner and
+       crossing.
+   * - L3
+     - The model with tt blocks and a straight 7 to 59 dB law over 1.05 +- 0.25 V gives steps of 44/35,
+       55/55 and 51/79 us for 65, 100 and 140 pF, and bursts of 76, 102 and 118 us, so steps budgeted to
+       80 us acquire in about 120 us.
+     - serious
+     - Steps budgeted at 25 to 55 us, acquisition within 150 us. Not built yet (pending, acquisition
+       and loop_resize). The model bench already prints acquire_us, a 50 mV burst after 100 us of
+       silence from the top of the integrator's reach: 400.3 us at tt with today's rail.
+     - The model's burst at every corner and crossing, and the transistor burst at tt.
+   * - L4
+     - A true exponential with a fixed W spans 52 dB at ss_hot and needs 100:1 a cell at ss_cold, so it
+       runs into the floors about 75 mV inside each end. An unbuffered attenuator would need more than
+       58 MOhm of res_high_po.
+     - serious if chosen
+     - W and the attenuator's ratio PTAT, the attenuator buffered. Not built yet (pending, law).
+     - fwd_law at ss_cold, ff_cold, ss_hot and fs_hot over the whole clamp range.
+   * - L5
+     - The operating points sit 38 to 48 mV inside the clamp ends. A one-device clamp in weak
+       inversion needs 110 to 170 mV to fall from full current to 1.5 %, and at 85 C it carries 170 nA
+       at the 0.5 mV point, so the output falls to 151 mV.
+     - moderate
+     - A clamp that goes from 1 % to full current within about 30 mV, a clamp line in the budget and
+       the clamp's current in the model. Not built yet (pending, clamp). gain_ctrl and the core
+       already bring vcref out as a port for it.
+     - int_dc with vctl held 5 dB inside each end, clamp current at most 1 % of the slew current.
+   * - L6
+     - headroom, cmfb, offset, pwr, gc_range and int_headroom hold 0.8 and 1.3 V. Where vcref reads
+       1.158 V the most-gain end is 1.408 V, 11 to 14 dB above what they judge.
+     - moderate
+     - Every bench that sets vctl takes the clamp's ends at its corner. Not built yet (pending,
+       bench_ends).
+     - A whole run printing the vctl each bench used beside the clamp's ends.
+   * - L7
+     - 300/1 um bleeds gave gain_max 55.4 dB at ff, 85 C, 1.62 V.
+     - risk
+     - Any change to the bleeds is run at the hot crossings first.
+     - fwd_ac at the hot crossings of agc_crossings.toml.
