@@ -11,6 +11,7 @@ import numpy as np
 
 from . import model
 from .blocks import CARRIER, VREF
+from . import datasheet
 from .datasheet import DatasheetError, figure_values, read_commit, read_report
 from .headroom import CONTROL_ENDS, GROUPS, judge, read_log
 from .loop import FIT_CYCLES, RUN_US
@@ -142,12 +143,9 @@ SAMPLE_FOLDER = re.compile(r"^(\w+?)_sample_(\d+)$")
 
 def number(text, where):
     try:
-        value = float(text)
-    except ValueError:
-        raise BudgetError(f"{where}: not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise BudgetError(f"{where}: {text}")
-    return value
+        return datasheet.number(text, where)
+    except DatasheetError as error:
+        raise BudgetError(str(error)) from None
 
 
 def printed(folder, log, name):
