@@ -324,7 +324,8 @@ stands on the pending list under its own key.
      - serious
      - Steps budgeted at 25 to 55 us, acquisition within 150 us. Not built yet (pending, acquisition
        and loop_resize). The model bench already prints acquire_us, a 50 mV burst after 100 us of
-       silence from the top of the integrator's reach: 400.3 us at tt with today's rail.
+       silence from the top of the integrator's reach: 400.3 us at tt and 621.5 us at ss_cold with
+       today's rail.
      - The model's burst at every corner and crossing, and the transistor burst at tt.
    * - L4
      - A true exponential with a fixed W spans 52 dB at ss_hot and needs 100:1 a cell at ss_cold, so it

@@ -20,7 +20,7 @@ BAND_DB = 1.0
 # acquisition: silence, then a 50 mV burst, from the most-gain end of the control range
 SILENCE_US = 100
 BURST = 50e-3
-BURST_US = 500
+BURST_US = 1000
 REGULATED_DB = 2.0
 
 
@@ -86,10 +86,11 @@ def burst(params):
     out, _, _ = model.run(params, input_v, DT, params.vctl_max, 0.0)
     time = (np.arange(1, total + 1) - silence) * DT
     after = slice(silence, None)
-    settle, final = measure.settling_time(time[after], out[after], 0.0, FINAL_US * 1e-6, BAND_DB)
     # a clipped output is flat while vctl still slews along the law's flat end
-    if abs(measure.db_error(final, TARGET)) > REGULATED_DB:
-        raise measure.MeasurementError(f"burst: {final * 1e3:.1f} mV at the end of {BURST_US} us, not regulated")
+    end = float(np.mean(out[time > time[-1] - FINAL_US * 1e-6]))
+    if abs(measure.db_error(end, TARGET)) > REGULATED_DB:
+        raise measure.MeasurementError(f"burst: {end * 1e3:.1f} mV at the end of {BURST_US} us, not regulated")
+    settle, final = measure.settling_time(time[after], out[after], 0.0, FINAL_US * 1e-6, BAND_DB)
     return time[after], out[after], settle, final
 
 
@@ -116,10 +117,15 @@ def main():
     rows = np.column_stack([time[keep] * 1e6] + [columns[name][keep] * 1e3 for name in columns])
     np.savetxt(folder / "steps.csv", rows, delimiter=",", header=header_line, comments="", fmt="%.5g")
 
-    _, _, settle, final = burst(params)
-    print(f"burst {BURST * 1e3:g} mV after {SILENCE_US} us of silence: {final * 1e3:.1f} mV at the end, "
-          f"settled to 1 dB in {settle * 1e6:.1f} us")
-    print(f"acquire_us = {settle * 1e6:.2f}")
+    # no row judges acquisition until the clamp is built, so a burst that has not regulated is reported
+    # in words, without a figure
+    try:
+        _, _, settle, final = burst(params)
+        print(f"burst {BURST * 1e3:g} mV after {SILENCE_US} us of silence: {final * 1e3:.1f} mV at the end, "
+              f"settled to 1 dB in {settle * 1e6:.1f} us")
+        print(f"acquire_us = {settle * 1e6:.2f}")
+    except measure.MeasurementError as error:
+        print(f"{error}; no acquisition figure")
 
     levels = sweep(params)
     for amplitude, level in zip(SWEEP, levels):
