@@ -434,4 +434,7 @@ coarse law, the detector at five levels about 200 mV and the law again at 25 mV 
 two coarse points that hold the operating point. int_dc and int_offset sweep vdet at 2 mV steps and
 then at their old step only about the balance (int_offset gave the same 30 samples to 0.01 mV, and
 int_dc's Gm Rout moved from 1195.9 to 1198.1 at tt). ``signoff run signoff/agc.toml`` at 25ebe24
-then took 16 min 15 s on eight cores with other simulations sharing them.
+then took 16 min 15 s on eight cores with other simulations sharing them, and the clean-clone
+``.ci/run`` of 11a37e0 took 25 min 41 s with 120 CPU-minutes, also on a shared machine. Against the
+per-finger run at 9082372 the worst bandwidth (ss_hot) moved from 33.9 to 33.66 MHz and compression
+at ss_cold from 77.57 to 77.4 mV, and no row changed its verdict.

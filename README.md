@@ -22,38 +22,39 @@ agree.
 
 ## Results
 
-The figures below come from the `.ci/run` of commit 9082372 in a clean clone, which ran
+The figures below come from the `.ci/run` of commit 11a37e0 in a clean clone, which ran
 `signoff/agc.toml` (the lock's corners), `signoff/agc_crossings.toml` (the crossings) and
 `signoff/vga_core.toml` (the drawn core) whole. Every bench that instantiates vga_core (forward
-gain, bandwidth, compression, noise, power, the closed loop and the model) simulated the extraction
-that Magic wrote, with the other blocks as schematics. Benches built on the leaf cells (offset,
-cmfb, bias, headroom, gc_range, detector and integrator benches, and the transistor steps) stay on
-the schematics with estimated wire loads. The common-mode step rows run on the extracted core alone.
+gain, bandwidth, compression, noise, power, the closed loop, the transistor steps and the model)
+simulated the core's extraction with its fingers merged (see Layout), with the other blocks as
+schematics. Benches built on the leaf cells (offset, cmfb, bias, headroom, gc_range, detector and
+integrator benches) stay on the schematics with estimated wire loads. The common-mode step rows run
+on Magic's extraction of the core alone.
 
 | Row | Limit | Worst, lock corners | Worst, crossings | Source |
 |---|---|---|---|---|
-| Forward gain at 5 MHz, maximum-gain end | at least 55 dB | 61.2 dB (fs_hot) | 59.8 dB (ss, -40 C, low passives) | extracted core |
-| Forward gain at 5 MHz, minimum-gain end | at most 9 dB | -0.6 dB (fs_hot) | 0.7 dB (fs, 85 C, 1.98 V) | extracted core |
-| -3 dB bandwidth at maximum gain | at least 30 MHz | 33.9 MHz (ss_hot) | 33.4 MHz (sf, 85 C, 1.62 V) | extracted core |
-| Bandwidth, stretch | at least 70 MHz | 33.9 MHz, missed (ss_hot) | not run | extracted core |
-| Input 1 dB compression at minimum gain | at least 70 mV | 77.6 mV (ss_cold) | 75.5 mV (sf, -40 C, 1.62 V) | extracted core |
-| Input noise at 5 MHz, maximum gain | at most 15 nV/rtHz | 12.0 nV/rtHz (ss_hot) | not run | extracted core |
-| Closed loop, 0.5 mV input, after 30 us | 158.9 to 251.8 mV | 190.2 to 207.5 mV | not run | extracted core |
+| Forward gain at 5 MHz, maximum-gain end | at least 55 dB | 61.1 dB (fs_hot) | 59.9 dB (ss, -40 C, low passives) | extracted core |
+| Forward gain at 5 MHz, minimum-gain end | at most 9 dB | -0.3 dB (fs_hot) | 0.9 dB (fs, 85 C, 1.98 V) | extracted core |
+| -3 dB bandwidth at maximum gain | at least 30 MHz | 33.7 MHz (ss_hot) | 33.0 MHz (sf, 85 C, 1.62 V) | extracted core |
+| Bandwidth, stretch | at least 70 MHz | 33.7 MHz, missed (ss_hot) | not run | extracted core |
+| Input 1 dB compression at minimum gain | at least 70 mV | 77.4 mV (ss_cold) | 75.3 mV (sf, -40 C, 1.62 V) | extracted core |
+| Input noise at 5 MHz, maximum gain | at most 15 nV/rtHz | 12.1 nV/rtHz (ss_hot) | not run | extracted core |
+| Closed loop, 0.5 mV input, after 30 us | 158.9 to 251.8 mV | 190.2 to 207.0 mV | not run | extracted core |
 | Closed loop, 5 mV input, after 30 us | 158.9 to 251.8 mV | 197.4 mV (tt) | not run | extracted core |
-| Closed loop, 50 mV input, after 30 us | 158.9 to 251.8 mV | 189.4 to 207.4 mV | not run | extracted core |
-| Closed loop, 5 mV input, 30 mismatch samples | 158.9 to 251.8 mV | 183.4 to 211.4 mV | not run | extracted core |
-| Model against transistors at 5 mV, after the same 30 us | at most 1 dB | 0.086 dB (ss_cold) | not run | model and extracted core |
-| Settling to 1 dB after 20 dB steps up | 20 to 100 us | 32.9 to 80.9 us | 34.6 to 79.1 us | model (extracted core) |
-| Settling to 1 dB after 20 dB steps down | 20 to 100 us | 22.0 to 69.5 us | 27.5 to 71.7 us | model (extracted core) |
+| Closed loop, 50 mV input, after 30 us | 158.9 to 251.8 mV | 189.5 to 207.6 mV | not run | extracted core |
+| Closed loop, 5 mV input, 30 mismatch samples | 158.9 to 251.8 mV | 181.9 to 208.7 mV | not run | extracted core |
+| Model against transistors at 5 mV, after the same 30 us | at most 1 dB | 0.085 dB (ss_cold) | not run | model and extracted core |
+| Settling to 1 dB after 20 dB steps up | 20 to 100 us | 32.8 to 80.0 us | 34.9 to 78.9 us | model (extracted core) |
+| Settling to 1 dB after 20 dB steps down | 20 to 100 us | 22.0 to 69.1 us | 27.6 to 71.4 us | model (extracted core) |
 | 40 dB sweep with noise, largest error from 200 mV (own row) | at most 2 dB | 0.47 dB (fs_hot) | not run | model (extracted core) |
-| Transistor settling over the model's, worst of four steps (own row) | at most 1.25 | 1.10 (fs_hot) | not run | schematic core and model |
+| Transistor settling over the model's, worst of four steps (own row) | at most 1.25 | 1.10 (fs_hot) | not run | extracted core and model |
 | Supply power | at most 8 mW | 5.04 mW (tt) | not run | extracted core |
 | Output-stage offset, mean and 3 sigma | within 50 mV | 30.9 mV | not run | schematic |
 | Common-mode loop phase margin | at least 45 deg | 73.1 deg (ss_cold) | 70.1 deg (sf, -40 C, 1.62 V) | schematic |
 | Bias current 20 us after a 1 us or 100 us ramp | at least 12.5 uA | 15.9 uA (ss_cold) | 14.1 uA (sf, -40 C, 1.62 V) | schematic |
 | Core's output common mode after a 2 uA common-mode current step into the last cell's outputs, overshoot | at most 5 % | 0.003 % (fs_hot) | not run | extracted core alone |
 | The same, settling | at most 2000 ns | 965.2 ns (ss_cold) | not run | extracted core alone |
-| Gain-law fit to a straight dB line, stretch | at most 1.5 dB | 16.6 dB, missed (ss_cold) | not run | extracted core |
+| Gain-law fit to a straight dB line, stretch | at most 1.5 dB | 16.9 dB, missed (ss_cold) | not run | extracted core |
 
 The rows of the project's own from the design reviews (steering residue, headroom of every stack,
 detector gain and zero, integrator reach, headroom and offset, gain and load current under mismatch)
@@ -129,16 +130,15 @@ Magic's netlist as it stands.
 
 | Cell | Area (um2) |
 |---|---|
-| vga_core, bounding box 596.8 x 190.9 um | 113,940 |
+| vga_core, bounding box 596.8 x 190.9 um | 113,943 |
 | vga_cell | 9,875 |
 | vga_input | 8,342 |
-| gain_ctrl | 7,000 |
+| gain_ctrl | 7,082 |
 | ac_couple | 4,209 |
 | integrator capacitor, not drawn: 72 pairs of stacked 30 x 30 um MIM units at 30.84 um pitch (estimate) | about 68,700 |
 
 The areas are the `area_um2` figures of `signoff run signoff/vga_core.toml` in the `.ci/run` at
-e034fe9, which checks every
-cell with the PDK's KLayout deck and Magic's full rules, matches each against its schematic with
+11a37e0, which checks every cell with the PDK's KLayout deck and Magic's full rules, matches each against its schematic with
 netgen, and runs the core's common-mode step on its extraction. The picture is written by
 `layout/plot.py` (KLayout in batch) through `make plots`.
 

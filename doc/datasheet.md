@@ -6,7 +6,7 @@ howlevelagc is an automatic gain control loop for a 5 MHz low-IF receiver in SKY
 output at 200 mV peak differential while the input moves over 40 dB, from 0.5 mV to 50 mV peak, on
 the 1.8 V devices from a 1.62 V to 1.98 V supply and from -40 C to 85 C.
 
-Every figure and curve here comes from the whole sign-off run of commit `9082372` (9082372b3c0591e7021cf1f221f0ca084f8d8ee0), made from
+Every figure and curve here comes from the whole sign-off run of commit `11a37e0` (11a37e096fe7638f737a11bb74c96b6e8441f074), made from
 a clean working tree. In that run `signoff run` gave agc PASS, agc_crossings OPEN, vga_core PASS.
 
 ## Ports
@@ -82,20 +82,20 @@ rows on the loop model with block parameters from the same corner.
 
 | Row | Parameter | Limit | Least | Typical | Greatest | Unit | Source | Status | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| `gain_max` | Forward-path gain at 5 MHz, control at the maximum-gain end, core extracted | at least 55 | 61.18 | 63.47 | 63.47 | dB | extracted | pass | agc |
-| `gain_min` | Forward-path gain at 5 MHz, control at the minimum-gain end, core extracted | at most 9 | -10.98 | -5.54 | -0.5718 | dB | extracted | pass | agc |
-| `bandwidth` | Forward-path -3 dB bandwidth at maximum gain, core extracted | at least 30 | 33.9 | 42.98 | 59.19 | MHz | extracted | pass | agc |
-| `bandwidth_stretch` | Forward-path -3 dB bandwidth at maximum gain (stretch) | at least 70 | 33.9 | 42.98 | 59.19 | MHz | extracted | stretch, missed | agc |
-| `gain_law_fit` | Largest gain error from a straight dB-linear fit across the control range (stretch) | at most 1.5 | 12.47 | 14.8 | 16.61 | dB | extracted | stretch, missed | agc |
-| `p1db` | Input-referred 1 dB compression at minimum gain, peak differential, transistors | at least 70 | 77.57 | 88.65 | 95.89 | mV | extracted | pass | agc |
-| `noise` | Input-referred noise at 5 MHz, maximum gain, from .noise on the schematic | at most 15 | 7.349 | 9.751 | 12.04 | nV/rtHz | extracted | pass | agc |
+| `gain_max` | Forward-path gain at 5 MHz, control at the maximum-gain end, core extracted | at least 55 | 61.13 | 63.47 | 63.47 | dB | extracted | pass | agc |
+| `gain_min` | Forward-path gain at 5 MHz, control at the minimum-gain end, core extracted | at most 9 | -11.11 | -5.54 | -0.3473 | dB | extracted | pass | agc |
+| `bandwidth` | Forward-path -3 dB bandwidth at maximum gain, core extracted | at least 30 | 33.66 | 42.87 | 59.28 | MHz | extracted | pass | agc |
+| `bandwidth_stretch` | Forward-path -3 dB bandwidth at maximum gain (stretch) | at least 70 | 33.66 | 42.87 | 59.28 | MHz | extracted | stretch, missed | agc |
+| `gain_law_fit` | Largest gain error from a straight dB-linear fit across the control range (stretch) | at most 1.5 | 12.46 | 14.8 | 16.86 | dB | extracted | stretch, missed | agc |
+| `p1db` | Input-referred 1 dB compression at minimum gain, peak differential, transistors | at least 70 | 77.4 | 88.65 | 95.75 | mV | extracted | pass | agc |
+| `noise` | Input-referred noise at 5 MHz, maximum gain, from .noise on the schematic | at most 15 | 7.349 | 9.756 | 12.05 | nV/rtHz | extracted | pass | agc |
 | `loop_typical` | Closed loop, 5 mV peak input, output peak differential after 30 us (within 2 dB of 200 mV) | 158.9 to 251.8 | 197.4 | 197.4 | 197.4 | mV | extracted | pass | agc |
-| `loop_low` | Closed loop, 0.5 mV peak input, output peak differential after 30 us (within 2 dB of 200 mV) | 158.9 to 251.8 | 190.2 | 197.8 | 207.5 | mV | extracted | pass | agc |
-| `loop_high` | Closed loop, 50 mV peak input, output peak differential after 30 us (within 2 dB of 200 mV) | 158.9 to 251.8 | 189.4 | 196.7 | 207.4 | mV | extracted | pass | agc |
-| `model_agreement` | Model against transistors, output amplitude at 5 mV peak input, magnitude of the difference | at most 1 | 0.042 | 0.062 | 0.086 | dB | extracted | pass | agc |
-| `settle_up` | Settling to within 1 dB after a 20 dB input step up, model | 20 to 100 | 32.86 | 43.57 | 80.91 | us | model | pass | agc |
-| `settle_down` | Settling to within 1 dB after a 20 dB input step down, model | 20 to 100 | 22.01 | 32.72 | 69.46 | us | model | pass | agc |
-| `power` | Supply power at typical, highest over the control range, from a transient | at most 8 | 5.036 | 5.036 | 5.036 | mW | extracted | pass | agc |
+| `loop_low` | Closed loop, 0.5 mV peak input, output peak differential after 30 us (within 2 dB of 200 mV) | 158.9 to 251.8 | 190.2 | 197.8 | 207 | mV | extracted | pass | agc |
+| `loop_high` | Closed loop, 50 mV peak input, output peak differential after 30 us (within 2 dB of 200 mV) | 158.9 to 251.8 | 189.5 | 196.7 | 207.6 | mV | extracted | pass | agc |
+| `model_agreement` | Model against transistors, output amplitude at 5 mV peak input, magnitude of the difference | at most 1 | 0.042 | 0.062 | 0.085 | dB | extracted | pass | agc |
+| `settle_up` | Settling to within 1 dB after a 20 dB input step up, model | 20 to 100 | 32.82 | 43.57 | 79.97 | us | model | pass | agc |
+| `settle_down` | Settling to within 1 dB after a 20 dB input step down, model | 20 to 100 | 22.04 | 32.72 | 69.05 | us | model | pass | agc |
+| `power` | Supply power at typical, highest over the control range, from a transient | at most 8 | 5.035 | 5.035 | 5.035 | mW | extracted | pass | agc |
 | `output_offset` | Output-stage DC offset at maximum gain, mismatch, mean plus and minus three sigma | -50 to 50 | -30.27 | 0.2998 | 30.87 | mV | schematic | pass | agc |
 | `cmfb_stability` | Phase margin of the VGA cell common-mode feedback loop, worst over the control range | at least 45 | 73.07 | 80.34 | 82.27 | deg | schematic | pass | agc |
 | `bias_startup` | Bias reference current 20 us after a supply ramp of 1 us and of 100 us (half the 25 uA design value shows start-up) | at least 12.5 | 15.86 | 25.36 | 38.67 | uA | schematic | pass | agc |
@@ -109,7 +109,7 @@ rows on the loop model with block parameters from the same corner.
 | `headroom_out_pair` | Output-stage pair past Vdsat, so it stays saturated with 100 mV peak per side (DR2) | at least 100 | 359.6 | 850.2 | 1133 | mV | schematic | pass | agc |
 | `mismatch_gain` | Forward gain at 5 MHz at maximum gain in every mismatch sample (second review, case 1) | at least 55 | 61.06 | 63.15 | 65.26 | dB | schematic | pass | agc |
 | `mismatch_load` | Smallest VGA load current at maximum gain in every mismatch sample, so that no load is starved (second review, case 1) | at least 5 | 21.64 | 33.64 | 40.74 | uA | schematic | pass | agc |
-| `loop_mismatch` | Closed loop at 5 mV in every mismatch sample, the output stage's offset included (DR4) | 158.9 to 251.8 | 183.4 | 198.4 | 211.4 | mV | extracted | pass | agc |
+| `loop_mismatch` | Closed loop at 5 mV in every mismatch sample, the output stage's offset included (DR4) | 158.9 to 251.8 | 181.9 | 197.9 | 208.7 | mV | extracted | pass | agc |
 | `det_zero` | Detector output with no signal (DR5) | at most 20 | 0.02062 | 3.075 | 9.461 | mV | schematic | pass | agc |
 | `det_gain` | Detector gain vdet / A at 200 mV, within 0.5 dB of its design value 2 (DR5) | 1.888 to 2.119 | 1.92 | 2.015 | 2.107 |  | schematic | pass | agc |
 | `det_dc_rejection` | Detector output change with 30 mV of differential DC on its input (DR4) | at most 1 | 7.444e-05 | 7.444e-05 | 0.0001215 | % | schematic | pass | agc |
@@ -120,13 +120,13 @@ rows on the loop model with block parameters from the same corner.
 | `int_output_headroom` | Integrator output mirror and cascode past Vdsat with vctl at 1.3 V (second review, case 2) | at least 50 | 59.49 | 67.91 | 68.74 | mV | schematic | pass | agc |
 | `int_offset` | Integrator input offset, mean plus and minus three sigma (DR7) | -14 to 14 | -5.808 | 0.34 | 6.488 | mV | schematic | pass | agc |
 | `sweep_error` | Largest distance from 200 mV over the 40 dB sweep, 21 levels from 0.5 to 50 mV with the input noise, model | at most 2 | 0.089 | 0.089 | 0.472 | dB | model | pass | agc |
-| `settle_ratio` | Settling of the transistor loop over the model's, the worst of the four 20 dB steps taken either way (V2) | at most 1.25 | 1.016 | 1.018 | 1.1 |  | schematic | pass | agc |
-| `gain_max` | Forward-path gain at 5 MHz, control at the maximum-gain end | at least 55 | 59.8 | - | 65.1 | dB | extracted | pass | agc_crossings |
-| `gain_min` | Forward-path gain at 5 MHz, control at the minimum-gain end | at most 9 | -11.9 | - | 0.6689 | dB | extracted | pass | agc_crossings |
-| `bandwidth` | Forward-path -3 dB bandwidth at maximum gain | at least 30 | 33.36 | - | 52.44 | MHz | extracted | pass | agc_crossings |
-| `p1db` | Input-referred 1 dB compression at minimum gain, peak differential | at least 70 | 75.48 | - | 101.8 | mV | extracted | pass | agc_crossings |
-| `settle_up` | Settling to within 1 dB after a 20 dB input step up, model | 20 to 100 | 34.62 | - | 79.09 | us | model | pass | agc_crossings |
-| `settle_down` | Settling to within 1 dB after a 20 dB input step down, model | 20 to 100 | 27.46 | - | 71.67 | us | model | pass | agc_crossings |
+| `settle_ratio` | Settling of the transistor loop over the model's, the worst of the four 20 dB steps taken either way (V2) | at most 1.25 | 1.018 | 1.018 | 1.101 |  | extracted | pass | agc |
+| `gain_max` | Forward-path gain at 5 MHz, control at the maximum-gain end | at least 55 | 59.91 | - | 64.82 | dB | extracted | pass | agc_crossings |
+| `gain_min` | Forward-path gain at 5 MHz, control at the minimum-gain end | at most 9 | -12.35 | - | 0.8792 | dB | extracted | pass | agc_crossings |
+| `bandwidth` | Forward-path -3 dB bandwidth at maximum gain | at least 30 | 33.05 | - | 52.06 | MHz | extracted | pass | agc_crossings |
+| `p1db` | Input-referred 1 dB compression at minimum gain, peak differential | at least 70 | 75.33 | - | 101.8 | mV | extracted | pass | agc_crossings |
+| `settle_up` | Settling to within 1 dB after a 20 dB input step up, model | 20 to 100 | 34.91 | - | 78.93 | us | model | pass | agc_crossings |
+| `settle_down` | Settling to within 1 dB after a 20 dB input step down, model | 20 to 100 | 27.62 | - | 71.4 | us | model | pass | agc_crossings |
 | `cmfb_stability` | Phase margin of the VGA cell common-mode feedback loop, worst over the control range | at least 45 | 70.09 | - | 83.33 | deg | schematic | pass | agc_crossings |
 | `bias_startup` | Bias reference current 20 us after a supply ramp of 1 us and of 100 us | at least 12.5 | 14.11 | - | 42.04 | uA | schematic | pass | agc_crossings |
 | `gc_residue_low` | Steering share s of gain_ctrl at vctl 0.8 V, distance from 0 | at most 0.02 | 0 | - | 0.0009 |  | schematic | pass | agc_crossings |
@@ -190,7 +190,7 @@ limits, 2 dB either side of 200 mV.
 ![step responses](plots/steps.png)
 
 Output amplitude after 20 dB input steps at tt, from the model bench (solid) and from the
-transistor loop of the steps bench, with the core as its schematic (dashed).
+transistor loop of the steps bench, on the extracted core (dashed).
 
 ### Closed loop on transistors
 
@@ -215,7 +215,7 @@ The third harmonic of the differential output with 50 mV input is fitted over th
 
 ![supply power](plots/power.png)
 
-Supply power of the whole loop against vctl at tt, from the pwr bench's sweep. The highest supply power of the sweep is 5.04 mW at vctl 1.3 V, and the power row reads 5.036 mW from the two ends of the range.
+Supply power of the whole loop against vctl at tt, from the pwr bench's sweep. The highest supply power of the sweep is 5.04 mW at vctl 1.3 V, and the power row reads 5.035 mW from the two ends of the range.
 
 ### Layout
 
