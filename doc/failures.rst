@@ -438,3 +438,32 @@ then took 16 min 15 s on eight cores with other simulations sharing them, and th
 ``.ci/run`` of 11a37e0 took 25 min 41 s with 120 CPU-minutes, also on a shared machine. Against the
 per-finger run at 9082372 the worst bandwidth (ss_hot) moved from 33.9 to 33.66 MHz and compression
 at ss_cold from 77.57 to 77.4 mV, and no row changed its verdict.
+
+Straight gain law
+-----------------
+
+First study of a law over vcref +- W (not built)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A study on the schematic core with its wire loads, in scratch copies of both configurations outside
+this repository, tried the second revision's law with W = 0.25 V at the five lock corners and the
+twelve crossings. None of it is in the design yet.
+- Staggered steering with four weak-inversion pairs whose references are tapped on the vcref string,
+  the input cell second from the bottom: fit error 1.19 to 4.20 dB (against the 1.0 dB aimed at on the
+  schematic), worst at sf, -40 C, 1.62 V with high passives; ends -15.3 to 7.10 dB and 57.2 to 63.2 dB;
+  slope 106 to 157 dB/V, a spread of 1.47. MSH driven from the input cell's and cell 2's steering held
+  at least 20 RS at the 50 mV point and at most 0.15 RS at the 0.5 mV point everywhere. p1db at the
+  least-gain end 80.0 mV at ss_cold, noise at the most-gain end 11.5 nV/rtHz at ss_hot.
+- The same with folded-cascode pair outputs: the floors became differences of PMOS and NMOS mirror
+  currents and moved with the corner.
+- Tap positions fitted to the measured cell curves: 2.3 dB at worst with the input cell at the top
+  (which L1 rules out) and 2.9 dB with it second from the bottom.
+- A pseudo-exponential single pair, degenerated: the law bows, fit error 1.9 to 8.9 dB, slope spread
+  1.7 to 1.96.
+- MSH from the input cell's own steering share: only 2.0 RS at the 50 mV point at ss_cold, because
+  the input cell is mid-transition there.
+Cause: each cell's most-gain end holds within 13.2 to 14.1 dB at every corner, but its least-gain end
+moves about 4 dB a cell between fs hot and sf or ss cold, because the 32/0.5 um load diode at its
+least current runs near velocity saturation (gm3 0.70 to 1.02 mS), and the weak-inversion transition
+widens from 0.22 to 0.30 V with temperature. At the steep cold corners the law uses about 85 % of the
+span, so its ends bend. The remedy lies in the cell's load at least gain, or in a W that follows the
+law, and is still open (signoff/pending, law).
