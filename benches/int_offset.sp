@@ -8,8 +8,10 @@ xoutin ib_out ib_out 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
 xdetin ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
 Vref vref 0 0.4
 Vdet vdet 0 0.4
+Vcsrc vcsrc 0 1.05
+Rcref vcsrc vcref 100k
 
-Xdut vdd 0 vdet vref vctl ibias integrator
+Xdut vdd 0 vdet vref vctl ibias vcref integrator
 Vheld vctl 0 1.05
 
 .control

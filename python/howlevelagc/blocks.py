@@ -13,6 +13,9 @@ VREF = 0.40
 CONTROL = np.round(np.arange(0.70, 1.4001, 0.025), 4)
 # integrator output conductance is taken about this vctl
 VCTL_HOLD = 1.05
+# gain_ctrl's vcref for the integrator's clamp, from a source through the divider's resistance
+VCREF = 1.05
+VCREF_SOURCE = f"vcsrc vcsrc 0 {VCREF}\nrcref vcsrc vcref 100k\n"
 
 # compression: input levels in units of the input that settles at the control voltage
 STAIR = (0.5, 1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0, 11.3, 16.0)
@@ -206,8 +209,8 @@ def integrator(header, netlist, folder):
     forward path with the integrator, so that the core's control input and the wire count in it.
     """
     deck = _bias_deck(header, netlist, "integrator current, capacitance and limits", "ib_int") + f"""
-xint vdd 0 vdet_in vref vctl ib_int integrator
-cwib ib_int 0 30f
+xint vdd 0 vdet_in vref vctl ib_int vcref integrator
+{VCREF_SOURCE}cwib ib_int 0 30f
 cwref vref 0 20f
 vref vref 0 {VREF}
 vin vdet_in 0 {VREF}
@@ -234,8 +237,8 @@ wrdata integrator_low.wrdata out
 """
     spicerun.run(deck, folder, "integrator")
     deck = _forward_deck(header, netlist, "capacitance on vctl") + f"""
-xint vdd 0 vdet_in vref vctl ib_int integrator
-vref vref 0 {VREF}
+xint vdd 0 vdet_in vref vctl ib_int vcref integrator
+{VCREF_SOURCE}vref vref 0 {VREF}
 vin vdet_in 0 {VREF}
 vhold vctl 0 dc {VCTL_HOLD} ac 1
 vsp src_p 0 0.9
@@ -270,8 +273,8 @@ def _step_lags(header, netlist, folder):
     levels = (VREF, STEP_ABOVE, VREF, STEP_BELOW, VREF)
     pwl, end = _staircase(levels, STEP_US)
     deck = _bias_deck(header, netlist, "integrator current steps", "ib_int") + f"""
-xint vdd 0 vdet_in vref vctl ib_int integrator
-cwib ib_int 0 30f
+xint vdd 0 vdet_in vref vctl ib_int vcref integrator
+{VCREF_SOURCE}cwib ib_int 0 30f
 cwref vref 0 20f
 vref vref 0 {VREF}
 vin vdet_in 0 pwl({pwl})
