@@ -26,6 +26,10 @@ xnext2 vdd 0 outp2 outn2 nop2 non2 va2 vb2 vfix2 ncmo2 ncmo2 nrep2 vga_cell
 vcm2 inp2 0 0.9
 vdn2 inn2 inp2 0
 
+* control range from the integrator's clamp at this corner
+.include $ROOT/benches/include/clamp_probe.sp
+xends vcref1 top bottom clamp_probe
+
 * each loop broken between its error amplifier and the bleed gates, injected both ways
 vinj1 cmi1 cmo1 dc 0 ac {vinj}
 iinj1 0 cmi1 dc 0 ac {iinj}
@@ -33,9 +37,17 @@ vinj2 cmi2 cmo2 dc 0 ac {vinj}
 iinj2 0 cmi2 dc 0 ac {iinj}
 
 .control
-save cmo1 cmi1 vinj1#branch cmo2 cmi2 vinj2#branch
+save cmo1 cmi1 vinj1#branch cmo2 cmi2 vinj2#branch top bottom
+* control range from the clamp at this corner
+op
+let clamp_top_v = v(top)
+let clamp_bottom_v = v(bottom)
+print clamp_top_v clamp_bottom_v
+set top = "$&clamp_top_v"
+set bottom = "$&clamp_bottom_v"
+
 set worst = 360
-foreach end 1.3 0.8
+foreach end $top $bottom
   alterparam vctl_v=$end
   alterparam vinj=1
   alterparam iinj=0

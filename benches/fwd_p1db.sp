@@ -6,6 +6,15 @@ vsp src_p 0 sin(0.9 {amp/2} 5e6)
 vsn src_n 0 sin(0.9 {-amp/2} 5e6)
 
 .control
+* control range from the clamp at this corner
+op
+let clamp_top_v = v(top)
+let clamp_bottom_v = v(bottom)
+print clamp_top_v clamp_bottom_v
+set top = "$&clamp_top_v"
+set bottom = "$&clamp_bottom_v"
+alterparam vctl_v=$bottom
+
 save inp inn outp outn
 set wr_singlescale
 set wr_vecnames

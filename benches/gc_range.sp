@@ -10,11 +10,23 @@ xgc vdd 0 vctl ibias va vb vfix vcref gain_ctrl
 xcell vdd 0 inp inn outp outn va vb vfix cmo cmo rep vga_cell
 xnext vdd 0 outp outn nop non va vb vfix ncmo ncmo nrep vga_cell
 vctl vctl 0 {vctl_v}
+* control range from the integrator's clamp at this corner
+.include $ROOT/benches/include/clamp_probe.sp
+xends vcref top bottom clamp_probe
+
 vcm inp 0 0.9
 vdn inn inp 0
 
 .control
-foreach v 0.8 1.3
+* control range from the clamp at this corner
+op
+let clamp_top_v = v(top)
+let clamp_bottom_v = v(bottom)
+print clamp_top_v clamp_bottom_v
+set top = "$&clamp_top_v"
+set bottom = "$&clamp_bottom_v"
+
+foreach v $top $bottom
   alterparam vctl_v=$v
   reset
   op

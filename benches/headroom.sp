@@ -5,7 +5,15 @@ vsp src_p 0 dc 0.9
 vsn src_n 0 dc 0.9
 
 .control
-foreach end 1.3 0.8
+* control range from the clamp at this corner
+op
+let clamp_top_v = v(top)
+let clamp_bottom_v = v(bottom)
+print clamp_top_v clamp_bottom_v
+set top = "$&clamp_top_v"
+set bottom = "$&clamp_bottom_v"
+
+foreach end $top $bottom
   alterparam vctl_v=$end
   reset
   op

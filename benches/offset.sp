@@ -5,6 +5,16 @@ vsp src_p 0 dc 0.9 ac 0.5
 vsn src_n 0 dc 0.9 ac -0.5
 
 .control
+* control range from the clamp at this corner
+op
+let clamp_top_v = v(top)
+let clamp_bottom_v = v(bottom)
+print clamp_top_v clamp_bottom_v
+set top = "$&clamp_top_v"
+set bottom = "$&clamp_bottom_v"
+alterparam vctl_v=$top
+reset
+
 save outp outn
 + @m.x1.xm3a.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xm3b.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.x2.xm3a.msky130_fd_pr__pfet_01v8_lvt[id] @m.x2.xm3b.msky130_fd_pr__pfet_01v8_lvt[id]

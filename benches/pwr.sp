@@ -15,15 +15,34 @@ vsn src_n 0 sin(0.9 -2.5m 5e6)
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
+* control range from the integrator's clamp, with gain_ctrl's vcref copied out of the loop
+.include $ROOT/benches/include/clamp_probe.sp
+vcopy vcref_copy 0 1.05
+xends vcref_copy top bottom clamp_probe
+
 .control
+op
+let copy = v(xagc.vcref)
+set copy = "$&copy"
+alter vcopy dc = $copy
+* control range from the clamp at this corner
+op
+let clamp_top_v = v(top)
+let clamp_bottom_v = v(bottom)
+print clamp_top_v clamp_bottom_v
+set top = "$&clamp_top_v"
+set bottom = "$&clamp_bottom_v"
+let pitch = (clamp_top_v - clamp_bottom_v)/10
+set pitch = "$&pitch"
+
 save vdd vsup#branch
-alterparam vctl_v=1.3
+alterparam vctl_v=$top
 reset
 tran 2n 3u 0 4n
 let supply = -v(vdd)*vsup#branch
 meas tran power_max avg supply from=2u to=3u
 set first = "$&power_max"
-alterparam vctl_v=0.8
+alterparam vctl_v=$bottom
 reset
 tran 2n 3u 0 4n
 let supply = -v(vdd)*vsup#branch
@@ -34,7 +53,10 @@ print power_mw
 
 * supply power over the control range, a row per point in power_sweep.txt
 echo vctl_v power_mw > power_sweep.txt
-foreach v 0.8 0.85 0.9 0.95 1.0 1.05 1.1 1.15 1.2 1.25 1.3
+foreach k 0 1 2 3 4 5 6 7 8 9 10
+  setplot const
+  let point = $bottom + $k*$pitch
+  set v = "$&point"
   alterparam vctl_v=$v
   reset
   tran 2n 3u 0 4n

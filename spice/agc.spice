@@ -3,7 +3,7 @@
 .subckt agc vdd vss inp inn outp outn vref vctl
 xfwd vdd vss inp inn outp outn vctl ib_det ib_int vcref forward
 xdet vdd vss outp outn vdet ib_det peak_det
-xint vdd vss vdet vref vctl ib_int integrator
+xint vdd vss vdet vref vctl ib_int vcref integrator
 
 * estimated wire loads
 cwdet vdet vss 30f

@@ -201,6 +201,8 @@ def test_source_limit_is_the_smaller_of_two_benches(run):
     (lambda run: edit(run / SPEC / "int_headroom/tt/run.log", "5.5000000000e-01", "fifty"), "not a number"),
     (lambda run: edit(run / SPEC / "model/tt/command.log", "C 250.00 pF", "C pF"), "unparsed line"),
     (lambda run: edit(run / SPEC / "model/tt/command.log", "noise: 50.0 uV", "nothing: 50.0 uV"), "'noise:'"),
+    (lambda run: edit(run / SPEC / "model/tt/command.log", "clamp: 0.0200 nA", "clamped: 0.0200 nA"), "'clamp:'"),
+    (lambda run: edit(run / SPEC / "model/ss_cold/command.log", "1.5000 nA at", "1.5000 uA at"), "unparsed line"),
     (lambda run: edit(run / SPEC / "model/tt/command.log", "law 1.050 V 45.00 dB", "law 1.050 V 15.00 dB"),
      "outside the gain range"),
     (lambda run: edit(run / SPEC / "offset/tt_sample_3/run.log", "out_offset_mv = 12", "out_offset_mv = 12\n"
@@ -293,3 +295,11 @@ def test_headroom_needs_both_ends():
         read_log("\n".join(log_text().splitlines()[:10]))
     with pytest.raises(ValueError, match="before any control end"):
         read_log("@m.x.msky130_fd_pr__nfet_01v8_lvt[vds] = 0.1")
+
+
+def test_clamp_leakage_share_at_its_worst_corner(run):
+    table = budget.shares(read_run(run))
+    value, where = table["clamp leakage"]
+    gm = read_run(run).corners["ss_cold"].gm.value
+    assert where == "ss_cold"
+    assert value == pytest.approx(relative_share(1.5e-9 / gm, 0.40))

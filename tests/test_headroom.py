@@ -5,7 +5,7 @@ import pytest
 from howlevelagc import headroom
 from howlevelagc.headroom import DEVICES, GROUPS, judge, margins, read_log
 
-from headroom_logs import device_lines, log_text
+from headroom_logs import device_lines, end_lines, log_text
 
 CASES = Path(__file__).parent / "cases"
 
@@ -55,7 +55,7 @@ def test_worst_of_a_group_in_either_order_within_an_end(first, last):
     points = read_log(log_text(most={"x1.xm2a": first, "xout.xmt": last}))
     margin, (end, device) = margins(points)["sink"]
     assert margin == pytest.approx(min(first, last))
-    assert end == "1.3"
+    assert end == "top"
     assert device == ("x1.xm2a" if first < last else "xout.xmt")
 
 
@@ -65,7 +65,7 @@ def test_worst_of_a_group_in_either_order_across_the_ends(most, least):
     points = read_log(log_text(most={name: most}, least={name: least}))
     margin, (end, device) = margins(points)["bleed"]
     assert margin == pytest.approx(min(most, least))
-    assert end == ("1.3" if most < least else "0.8")
+    assert end == ("top" if most < least else "bottom")
     assert device == name
 
 
@@ -74,7 +74,7 @@ def test_out_stage_m2_is_held_as_the_output_pair(tmp_path, monkeypatch, capsys):
     points = read_log(log_text(least={"xout.xm2": 0.07}))
     found = margins(points)
     assert found["out_pair"][0] == pytest.approx(0.07)
-    assert found["out_pair"][1] == ("0.8", "xout.xm2")
+    assert found["out_pair"][1] == ("bottom", "xout.xm2")
     assert found["sink"][0] == pytest.approx(0.20)
 
     assert run_post(tmp_path, monkeypatch, log_text(least={"xout.xm2": 0.07})) == 0
@@ -87,7 +87,7 @@ def test_input_pair_is_judged(tmp_path, monkeypatch, capsys):
     assert run_post(tmp_path, monkeypatch, log_text(most={"x2.xm1b": 0.03})) == 0
     output = capsys.readouterr().out
     assert figures(output)["in_pair_margin_mv"] == pytest.approx(30.0)
-    assert "in_pair: 30 mV at vctl 1.3 V in x2.xm1b" in output
+    assert "in_pair: 30 mV at the top end in x2.xm1b" in output
 
 
 def test_every_group_is_printed_once(tmp_path, monkeypatch, capsys):
@@ -101,7 +101,7 @@ def test_every_device_is_judged_at_both_ends():
     found = judge(read_log(log_text()))
     assert len(found) == 2 * len(DEVICES)
     assert {(end, name) for _, _, end, name, _ in found} == {
-        (end, name) for end in ("0.8", "1.3") for name in DEVICES}
+        (end, name) for end in ("bottom", "top") for name in DEVICES}
 
 
 # a real log
@@ -109,9 +109,9 @@ def test_every_device_is_judged_at_both_ends():
 def test_log_of_the_bench_at_tt():
     found = margins(read_log((CASES / "headroom_tt.log").read_text()))
     assert found["sink"][0] == pytest.approx(2.0283419892e-01 - 7.6722417488e-02)
-    assert found["sink"][1] == ("1.3", "x1.xm2a")
+    assert found["sink"][1] == ("top", "x1.xm2a")
     assert found["in_pair"][0] == pytest.approx(5.1519413976e-01 - 6.4728199636e-02)
-    assert found["in_pair"][1] == ("0.8", "x2.xm1b")
+    assert found["in_pair"][1] == ("bottom", "x2.xm1b")
 
 
 # inputs that must fail
@@ -146,9 +146,16 @@ def test_missing_control_end_fails(keep, tmp_path, monkeypatch):
     assert run_post(tmp_path, monkeypatch, text) == 1
 
 
-@pytest.mark.parametrize("text", ["end 1.3\nend 1.3\n", "end 1.2\n"])
-def test_repeated_or_unknown_control_end_fails(text):
-    with pytest.raises(ValueError, match="unexpected control end"):
+@pytest.mark.parametrize("text, message", [("end 1.3\nend 1.3\n", "printed twice"),
+                                           ("end top\n", "unexpected control end")])
+def test_repeated_or_unreadable_control_end_fails(text, message):
+    with pytest.raises(ValueError, match=message):
+        read_log(text)
+
+
+def test_three_control_ends_fail():
+    text = log_text() + "\n".join(end_lines("1.05", {}, ())) + "\n"
+    with pytest.raises(ValueError, match="both control ends"):
         read_log(text)
 
 

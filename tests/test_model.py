@@ -15,8 +15,27 @@ def straight_loop(cap=20e-12, rise=0.5e-6, fall=0.5e-6, noise_rms=0.0):
         tau_attack=1e-6, tau_decay=1e-6,
         int_delta=delta, int_current=-np.clip(delta * 1e-6, -0.5e-6, 0.5e-6),
         int_rise_above=rise, int_fall_above=fall, int_rise_below=rise, int_fall_below=fall,
-        int_conductance=0.0, vctl_hold=1.0, cap=cap, vctl_min=0.0, vctl_max=2.0, vref=0.4,
-        noise_rms=noise_rms, noise_band=20e6)
+        int_conductance=0.0, vctl_hold=1.0, cap=cap,
+        clamp_vctl=np.array([-0.1, 0.0, 2.0, 2.1]), clamp_current=np.array([-10e-6, 0.0, 0.0, 10e-6]),
+        vctl_min=0.0, vctl_max=2.0, vref=0.4, noise_rms=noise_rms, noise_band=20e6)
+
+
+# clamp
+
+def test_clamp_holds_vctl_at_its_end_against_the_whole_slew_current():
+    loop = straight_loop()
+    # silence: vdet 0.4 V below vref sources 0.4 uA into a clamp of 100 uS past 2 V
+    _, ctl, _ = model.run(loop, np.zeros(20000), 10e-9, 1.9, 0.0)
+    assert ctl.max() == pytest.approx(2.004, abs=2e-4)
+    _, ctl, _ = model.run(loop, np.full(20000, 10.0), 10e-9, 0.1, 0.4)
+    assert ctl.min() == pytest.approx(-0.005, abs=5e-4)
+
+
+def test_clamp_leakage_inside_the_range_moves_the_settled_output():
+    # 0.1 uA taken at the operating point needs vdet 0.1 V below vref, so the output falls by a quarter
+    leaky = straight_loop()._replace(clamp_vctl=np.array([0.0, 2.0]), clamp_current=np.array([1e-7, 1e-7]))
+    out, _, _ = model.run(leaky, np.full(40000, 5e-3), 10e-9, 1.0, 0.4)
+    assert out[-1] == pytest.approx(0.15, rel=2e-3)
 
 
 # time-domain run
@@ -117,3 +136,14 @@ def test_burst_that_never_regulates_fails():
     slow = straight_loop()._replace(int_current=-np.clip(delta * 1e-6, -0.05e-6, 0.05e-6), cap=400e-12)
     with pytest.raises(ValueError):
         dynamics.burst(slow)
+
+
+def test_clamp_leakage_is_read_5_db_of_law_inside_each_end():
+    # 40 dB/V, so 5 dB lies 0.125 V inside each end; the clamp pulls inward on both sides
+    vctl = np.array([0.0, 0.125, 1.875, 2.0])
+    loop = straight_loop()._replace(clamp_vctl=vctl, clamp_current=np.array([-4e-9, -2e-9, 3e-9, 6e-9]))
+    (top, top_current), (bottom, bottom_current) = dynamics.clamp_leakage(loop)
+    assert top == pytest.approx(1.875, abs=1e-3)
+    assert bottom == pytest.approx(0.125, abs=1e-3)
+    assert top_current == pytest.approx(3e-9, rel=1e-2)
+    assert bottom_current == pytest.approx(2e-9, rel=1e-2)

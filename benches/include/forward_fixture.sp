@@ -9,6 +9,10 @@ xdet vdd 0 outp outn vdet ib_det peak_det
 * integrator's bias input, the receiving diode alone
 xintin ib_int ib_int 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
 
+* control range from the integrator's clamp at this corner
+.include $ROOT/benches/include/clamp_probe.sp
+xends vcref top bottom clamp_probe
+
 * sampling input of the next stage
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p

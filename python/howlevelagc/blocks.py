@@ -9,10 +9,14 @@ from . import measure, model, spicerun
 ROOT = Path(__file__).resolve().parents[2]
 CARRIER = 5e6
 VREF = 0.40
-# gain law: control voltages of the ac points
-CONTROL = np.round(np.arange(0.70, 1.4001, 0.025), 4)
-# integrator output conductance is taken about this vctl
-VCTL_HOLD = 1.05
+# gain law: ac points from the clamp's bottom end to its top end
+LAW_POINTS = 21
+# the integrator alone takes gain_ctrl's vcref at the corner from a source through the divider's resistance
+VCREF_SOURCE = "vcsrc vcsrc 0 {vcref:.5f}\nrcref vcsrc vcref 100k\n"
+# clamp current against vctl: held vctl from this far inside each clamp end to this far past it
+CLAMP_INSIDE = 0.15
+CLAMP_PAST = 0.05
+CLAMP_STEP = 0.001
 
 # compression: input levels in units of the input that settles at the control voltage
 STAIR = (0.5, 1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0, 11.3, 16.0)
@@ -37,18 +41,35 @@ def head(header, netlist, title):
     return "\n".join([f"* {title}", f".include {header}", f".include {netlist}", fixture, ""])
 
 
-def gain_law(header, netlist, folder, control=CONTROL, name="gain_law"):
-    """Forward gain at 5 MHz at the control voltages given, and the output common mode."""
+def gain_law(header, netlist, folder, control=None, name="gain_law"):
+    """Forward gain at 5 MHz, the output common mode, and the clamp's ends and vcref at the corner.
+
+    The gain is taken at the control voltages given, or at LAW_POINTS from the clamp's bottom end to
+    its top end. Returns (vctl, gain in dB, common mode, (bottom, top, vcref)).
+    """
     deck = head(header, netlist, "gain law at 5 MHz")
-    points = " ".join(f"{v:g}" for v in control)
-    deck += f""".param vctl_v={VCTL_HOLD}
+    if control is None:
+        points = " ".join(str(k) for k in range(LAW_POINTS))
+        place = '  setplot const\n  let point = $bottom + $k*$pitch\n  set v = "$&point"'
+    else:
+        points = " ".join(f"{v:g}" for v in control)
+        place = "  set v = $k"
+    deck += f""".param vctl_v=1.05
 vsp src_p 0 dc 0.9 ac 0.5
 vsn src_n 0 dc 0.9 ac -0.5
 .control
-save outp outn
+save outp outn top bottom vcref
 op
 print v(outp) v(outn)
-foreach v {points}
+let end_bottom = v(bottom)
+let end_top = v(top)
+let end_vcref = v(vcref)
+echo ends $&end_bottom $&end_top $&end_vcref
+let pitch = (end_top - end_bottom)/{LAW_POINTS - 1}
+set pitch = "$&pitch"
+set bottom = "$&end_bottom"
+foreach k {points}
+{place}
   alterparam vctl_v=$v
   reset
   ac lin 1 {CARRIER:g} {CARRIER:g}
@@ -60,14 +81,19 @@ end
 """
     spicerun.run(deck, folder, name)
     text = (folder / f"{name}.log").read_text()
+    expected = LAW_POINTS if control is None else len(control)
     rows = [line.split()[1:3] for line in text.splitlines() if line.startswith("law ")]
-    if len(rows) != len(control):
-        raise spicerun.SimulationError(f"gain law: {len(rows)} of {len(control)} points printed")
+    if len(rows) != expected:
+        raise spicerun.SimulationError(f"gain law: {len(rows)} of {expected} points printed")
     law = np.array(rows, float)
     common = [float(line.split("=")[1]) for line in text.splitlines() if line.strip().startswith(("v(outp) =", "v(outn) ="))]
     if len(common) != 2:
         raise spicerun.SimulationError("gain law: output common mode not printed")
-    return law[:, 0], law[:, 1], sum(common) / 2
+    ends = [line.split()[1:] for line in text.splitlines() if line.startswith("ends ")]
+    if len(ends) != 1 or len(ends[0]) != 3:
+        raise spicerun.SimulationError("gain law: clamp ends and vcref not printed")
+    bottom, top, vcref = (float(word) for word in ends[0])
+    return law[:, 0], law[:, 1], sum(common) / 2, (bottom, top, vcref)
 
 
 def _staircase(levels, length_us):
@@ -199,34 +225,38 @@ def _time_constant(time, v, start_us, length_us, least=1e-3):
     return float(t[crossed[0]])
 
 
-def integrator(header, netlist, folder):
-    """Output current against (vdet - vref) with vctl held mid-range, vctl's capacitance, its limits.
+def integrator(header, netlist, folder, vcref):
+    """Output current against (vdet - vref) with vctl held mid-range, vctl's capacitance, the clamp.
 
-    The currents come from the integrator on its bias alone; the capacitance on vctl from the whole
-    forward path with the integrator, so that the core's control input and the wire count in it.
+    The currents come from the integrator on its bias alone, with gain_ctrl's vcref at the corner; the
+    capacitance on vctl from the whole forward path with the integrator, so that the core's control
+    input and the wire count in it. The clamp's current against vctl is what the output loses, at
+    balance, to the straight line of its output conductance about vcref.
     """
-    deck = _bias_deck(header, netlist, "integrator current, capacitance and limits", "ib_int") + f"""
-xint vdd 0 vdet_in vref vctl ib_int integrator
-cwib ib_int 0 30f
+    source = VCREF_SOURCE.format(vcref=vcref)
+    low, high = vcref - 0.25 - CLAMP_PAST, vcref + 0.25 + CLAMP_PAST
+    deck = _bias_deck(header, netlist, "integrator current, capacitance and clamp", "ib_int") + f"""
+xint vdd 0 vdet_in vref vctl ib_int vcref integrator
+{source}cwib ib_int 0 30f
 cwref vref 0 20f
 vref vref 0 {VREF}
 vin vdet_in 0 {VREF}
-vhold vctl 0 dc {VCTL_HOLD}
+vhold vctl 0 dc {vcref:.5f}
 .control
 save i(vhold)
 set wr_vecnames
 dc vin 0 2.0 0.005
 let out = i(vhold)
 wrdata integrator_current.wrdata out
-dc vhold 0.4 1.6 0.01
+dc vhold {low:.4f} {high:.4f} {CLAMP_STEP}
 let out = i(vhold)
 wrdata integrator_output.wrdata out
 alter vin dc = 0.2
-dc vhold 0.0 2.0 0.005
+dc vhold {vcref + 0.25 - CLAMP_INSIDE:.4f} {high:.4f} {CLAMP_STEP}
 let out = i(vhold)
 wrdata integrator_high.wrdata out
 alter vin dc = 0.6
-dc vhold 0.0 2.0 0.005
+dc vhold {low:.4f} {vcref - 0.25 + CLAMP_INSIDE:.4f} {CLAMP_STEP}
 let out = i(vhold)
 wrdata integrator_low.wrdata out
 .endc
@@ -234,10 +264,10 @@ wrdata integrator_low.wrdata out
 """
     spicerun.run(deck, folder, "integrator")
     deck = _forward_deck(header, netlist, "capacitance on vctl") + f"""
-xint vdd 0 vdet_in vref vctl ib_int integrator
+xint vdd 0 vdet_in vref vctl ib_int vcref integrator
 vref vref 0 {VREF}
 vin vdet_in 0 {VREF}
-vhold vctl 0 dc {VCTL_HOLD} ac 1
+vhold vctl 0 dc {vcref:.5f} ac 1
 vsp src_p 0 0.9
 vsn src_n 0 0.9
 .control
@@ -252,15 +282,18 @@ print cap
         raise spicerun.SimulationError("integrator: capacitance not printed")
     vdet, current = _dc_table(folder / "integrator_current.wrdata")
     held, out_current = _dc_table(folder / "integrator_output.wrdata")
-    slope = np.gradient(out_current, held)[np.argmin(abs(held - VCTL_HOLD))]
-    lags = _step_lags(header, netlist, folder)
+    middle = np.argmin(abs(held - vcref))
+    slope = np.gradient(out_current, held)[middle]
+    clamp = out_current[middle] + slope * (held - vcref) - out_current
+    lags = _step_lags(header, netlist, folder, vcref)
     top = _zero_crossing(*_dc_table(folder / "integrator_high.wrdata"))
     bottom = _zero_crossing(*_dc_table(folder / "integrator_low.wrdata"))
     return {"delta": vdet - VREF, "current": current, "cap": values["cap"], "conductance": -slope,
+            "hold": vcref, "clamp_vctl": held, "clamp_current": clamp,
             "vctl_min": bottom, "vctl_max": top, **lags}
 
 
-def _step_lags(header, netlist, folder):
+def _step_lags(header, netlist, folder, vcref):
     """Rise and fall times (to 63 %) of the integrator's current for large steps of vdet.
 
     Driven far past full switching, the starved side of the input pair lets its mirror's gate
@@ -270,12 +303,12 @@ def _step_lags(header, netlist, folder):
     levels = (VREF, STEP_ABOVE, VREF, STEP_BELOW, VREF)
     pwl, end = _staircase(levels, STEP_US)
     deck = _bias_deck(header, netlist, "integrator current steps", "ib_int") + f"""
-xint vdd 0 vdet_in vref vctl ib_int integrator
-cwib ib_int 0 30f
+xint vdd 0 vdet_in vref vctl ib_int vcref integrator
+{VCREF_SOURCE.format(vcref=vcref)}cwib ib_int 0 30f
 cwref vref 0 20f
 vref vref 0 {VREF}
 vin vdet_in 0 pwl({pwl})
-vhold vctl 0 dc {VCTL_HOLD}
+vhold vctl 0 dc {vcref:.5f}
 .control
 save i(vhold)
 tran 10n {end:.2f}u 0 10n
@@ -338,14 +371,14 @@ def parameters(header, netlist, folder, with_noise=True):
 
     Without noise, the input noise is left out of the record (a deterministic run).
     """
-    law_vctl, law_db, common = gain_law(header, netlist, folder)
+    law_vctl, law_db, common, (_, _, vcref) = gain_law(header, netlist, folder)
     law_vctl, law_db = model.rising_part(law_vctl, law_db)
     det_amplitude, det_v, attack, decay = detector(header, netlist, folder, common)
     mid = 5e-3
     _, vctl_mid = model.settle(law_vctl, law_db, det_amplitude, det_v, VREF, mid)
     inputs, outputs = compression(header, netlist, folder, vctl_mid, mid)
     linear = inputs * 10 ** (np.interp(vctl_mid, law_vctl, law_db) / 20)
-    stage = integrator(header, netlist, folder)
+    stage = integrator(header, netlist, folder, vcref)
     density, rms = 0.0, 0.0
     if with_noise:
         _, vctl_low = model.settle(law_vctl, law_db, det_amplitude, det_v, VREF, 0.5e-3)
@@ -357,6 +390,7 @@ def parameters(header, netlist, folder, with_noise=True):
         int_delta=stage["delta"], int_current=stage["current"],
         int_rise_above=stage["rise_above"], int_fall_above=stage["fall_above"],
         int_rise_below=stage["rise_below"], int_fall_below=stage["fall_below"],
-        int_conductance=stage["conductance"], vctl_hold=VCTL_HOLD, cap=stage["cap"],
+        int_conductance=stage["conductance"], vctl_hold=stage["hold"], cap=stage["cap"],
+        clamp_vctl=stage["clamp_vctl"], clamp_current=stage["clamp_current"],
         vctl_min=stage["vctl_min"], vctl_max=stage["vctl_max"], vref=VREF,
         noise_rms=rms, noise_band=(rms / density) ** 2 if density > 0 else 0.0)

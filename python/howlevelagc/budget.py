@@ -48,6 +48,8 @@ ALLOWANCE_DB = {
     "output noise at 0.5 mV": 0.3,
     "residual settling at 30 us": 0.3,
     "amplitude measurement": 0.05,
+    # not in the plan: the clamp_leak row's 1 % of the slew current, through Gm at tt
+    "clamp leakage": 0.06,
 }
 
 
@@ -93,6 +95,7 @@ class Corner(NamedTuple):
     kappa: Figure           # gain-law slope between them, Np/V
     noise_rms: Figure       # input-referred over the forward band at the 0.5 mV point, V
     noise_band: Figure      # Hz
+    clamp_leak: Figure      # clamp current 5 dB of law inside the worse end, toward the range, A
 
 
 class Run(NamedTuple):
@@ -138,6 +141,7 @@ DETECTOR_TIMES = re.compile(r"^detector: attack (\S+) us, decay (\S+) us$")
 INTEGRATOR = re.compile(r"^integrator: Gm (\S+) uS, offset current (\S+) nA, slew limits (\S+) and (\S+) nA, "
                         r"C (\S+) pF, output conductance (\S+) nS, vctl (\S+) to (\S+) V$")
 NOISE = re.compile(r"^noise: (\S+) uV rms at the input over (\S+) MHz$")
+CLAMP = re.compile(r"^clamp: (\S+) nA at (\S+) V, (\S+) nA at (\S+) V, (\S+) dB inside the ends$")
 SAMPLE_FOLDER = re.compile(r"^(\w+?)_sample_(\d+)$")
 
 
@@ -208,7 +212,7 @@ def model_log(path):
             continue
         for prefix, pattern, table in (("law ", LAW, law), ("detector ", DETECTOR_ROW, detector),
                                        ("detector:", DETECTOR_TIMES, None), ("integrator:", INTEGRATOR, None),
-                                       ("noise:", NOISE, None)):
+                                       ("noise:", NOISE, None), ("clamp:", CLAMP, None)):
             if not line.startswith(prefix):
                 continue
             found = pattern.match(line)
@@ -224,7 +228,7 @@ def model_log(path):
     for what, rows in (("law", law), ("detector", detector)):
         if len(rows) < 2:
             raise BudgetError(f"{path}: {len(rows)} '{what}' lines, two or more needed")
-    missing = [prefix for prefix in ("detector:", "integrator:", "noise:") if prefix not in single]
+    missing = [prefix for prefix in ("detector:", "integrator:", "noise:", "clamp:") if prefix not in single]
     if missing:
         raise BudgetError(f"{path}: no {', '.join(repr(prefix) for prefix in missing)} line")
     return np.array(law), np.array(detector), single
@@ -246,6 +250,7 @@ def model_figures(spec, corner):
     attack, decay = single["detector:"]
     _, _, source, sink, cap, *_ = single["integrator:"]
     noise_rms, noise_band = single["noise:"]
+    top_leak, _, bottom_leak, _, _ = single["clamp:"]
     if source <= 0 or sink >= 0:
         raise BudgetError(f"{path}: slew limits {source:g} and {sink:g} nA, expected one of each sign")
 
@@ -268,6 +273,7 @@ def model_figures(spec, corner):
         "kappa": Figure(slope / NEPER_DB, "model law between the two points", corner),
         "noise_rms": Figure(noise_rms * 1e-6, "model noise", corner),
         "noise_band": Figure(noise_band * 1e6, "model noise", corner),
+        "clamp_leak": Figure(max(top_leak, bottom_leak) * 1e-9, "model clamp table", corner),
     }
 
 
@@ -469,6 +475,9 @@ def shares(run, spec=SPEC):
             TARGET, corner.noise_rms.value * TARGET / LOW_INPUT, RECTIFIER_EXPONENT)),
         "residual settling at 30 us": at_worst(lambda corner: residual(loop_of(corner), spec)),
         "amplitude measurement": (measurement_share(MEASURE_TOLERANCE), "-"),
+        # a clamp that pulls vctl inward must be matched by vdet off vref by I / Gm
+        "clamp leakage": at_worst(lambda corner: relative_share(
+            max(corner.clamp_leak.value, 0.0) / corner.gm.value, VREF)),
     }
 
 
@@ -485,7 +494,7 @@ RELIEFS = (
 def headroom_table(points):
     """Rows (stack, least-gain margin, most-gain margin, required) in volts, from the headroom bench.
 
-    points is what headroom.read_log gives: control ends 0.8 (least gain) and 1.3 (most gain).
+    points is what headroom.read_log gives: the clamp's bottom (least gain) and top (most gain) ends.
     """
     least, need = {}, {}
     for group, stack, end, _, margin in judge(points):
@@ -498,7 +507,7 @@ def headroom_table(points):
 def thresholds(points):
     """Cell 1 input-pair threshold and the cell output common modes at both ends, in volts."""
     found = {}
-    for end, label in (("0.8", "least"), ("1.3", "most")):
+    for end, label in (("bottom", "least"), ("top", "most")):
         pair = points[end]["x1.xm1a"]
         outputs = [points[end][node]["v"] for node in ("o1p", "o2p", "o3p", "o4p")]
         found[label] = (pair["vth"], min(outputs), max(outputs))

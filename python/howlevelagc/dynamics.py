@@ -22,6 +22,8 @@ SILENCE_US = 100
 BURST = 50e-3
 BURST_US = 1000
 REGULATED_DB = 2.0
+# the operating points sit about this far in law inside the clamp's ends
+INSIDE_DB = 5.0
 
 
 def describe(params):
@@ -44,6 +46,26 @@ def describe(params):
           f"fall {params.int_fall_above * 1e6:.2f} us; below: rise {params.int_rise_below * 1e6:.2f} us, "
           f"fall {params.int_fall_below * 1e6:.2f} us")
     print(f"noise: {params.noise_rms * 1e6:.1f} uV rms at the input over {params.noise_band / 1e6:.1f} MHz")
+    (top, top_current), (bottom, bottom_current) = clamp_leakage(params)
+    print(f"clamp: {top_current * 1e9:.4f} nA at {top:.4f} V, {bottom_current * 1e9:.4f} nA at {bottom:.4f} V, "
+          f"{INSIDE_DB:g} dB inside the ends")
+    source, sink = params.int_current.max(), -params.int_current.min()
+    print(f"clamp_leak_pct = {100 * max(top_current / source, bottom_current / sink):.4f}")
+
+
+def clamp_leakage(params):
+    """Clamp current INSIDE_DB of law inside each end of the clamp range, (top, bottom) in A.
+
+    Each is taken in the direction that pulls vctl back into the range, so a clamp that is off reads zero
+    or a few pA either way.
+    """
+    law = lambda v: np.interp(v, params.law_vctl, params.law_db)
+    grid = np.linspace(params.vctl_min, params.vctl_max, 2001)
+    gains = law(grid)
+    top = grid[np.flatnonzero(gains <= law(params.vctl_max) - INSIDE_DB)[-1]]
+    bottom = grid[np.flatnonzero(gains >= law(params.vctl_min) + INSIDE_DB)[0]]
+    clamp = lambda v: float(np.interp(v, params.clamp_vctl, params.clamp_current))
+    return (top, clamp(top)), (bottom, -clamp(bottom))
 
 
 def settled_state(params, amplitude):
@@ -78,7 +100,7 @@ def sweep(params):
 
 
 def burst(params):
-    """Output over a 50 mV burst after SILENCE_US of silence from the most-gain end, time from the burst;
+    """Output over a 50 mV burst after SILENCE_US of silence from the clamp's top end, time from the burst;
     with its settling time to 1 dB and final amplitude."""
     silence = int(SILENCE_US * 1e-6 / DT)
     total = int((SILENCE_US + BURST_US) * 1e-6 / DT)
@@ -117,8 +139,8 @@ def main():
     rows = np.column_stack([time[keep] * 1e6] + [columns[name][keep] * 1e3 for name in columns])
     np.savetxt(folder / "steps.csv", rows, delimiter=",", header=header_line, comments="", fmt="%.5g")
 
-    # no row judges acquisition until the clamp is built, so a burst that has not regulated is reported
-    # in words, without a figure
+    # a burst that has not regulated is reported in words, so its row reads as not measured while the
+    # settling rows are still judged
     try:
         _, _, settle, final = burst(params)
         print(f"burst {BURST * 1e3:g} mV after {SILENCE_US} us of silence: {final * 1e3:.1f} mV at the end, "

@@ -14,17 +14,18 @@ def read_points(text):
             if len(words) != 6:
                 raise ValueError(f"unreadable line: {line}")
             points[float(words[1])] = tuple(abs(float(word)) for word in words[2:])
-    if sorted(points) != [0.8, 1.3]:
-        raise ValueError(f"points at 0.8 and 1.3 V expected, found {sorted(points)}")
+    if len(points) != 2:
+        raise ValueError(f"points at the two clamp ends expected, found {sorted(points)}")
     return points
 
 
 def figures(points):
-    """Distance of s from 0 at 0.8 V and from 1 at 1.3 V, and the smaller bleed share of the two ends."""
+    """Distance of s from 0 at the bottom end and from 1 at the top end, and the smaller bleed share of the two."""
     share = {v: a / (a + b) for v, (a, b, _, _) in points.items()}
-    low = share[0.8]
-    high = 1 - share[1.3]
-    bleed = min(points[v][3] / points[v][2] for v in (0.8, 1.3))
+    bottom, top = sorted(points)
+    low = share[bottom]
+    high = 1 - share[top]
+    bleed = min(points[v][3] / points[v][2] for v in (bottom, top))
     return low, high, bleed
 
 

@@ -9,7 +9,8 @@ from pathlib import Path
 
 DEVICE_LINE = re.compile(r"@m\.(\S+?)\.msky130_fd_pr__\w+\[(vds|vdsat|vgs|vth)\]\s*=\s*(\S+)")
 NODE_LINE = re.compile(r"v\((\S+)\)\s*=\s*(\S+)")
-CONTROL_ENDS = ("0.8", "1.3")
+# the bench prints its two vctl ends, the clamp's at its corner, as numbers
+CONTROL_ENDS = ("bottom", "top")
 CELLS = ("x1", "x2", "x3", "x4")
 
 
@@ -76,14 +77,21 @@ DEVICES = device_table()
 
 
 def read_log(text):
-    """{control end: {device or node: {quantity: volts}}} from the printed operating points."""
+    """{'bottom' or 'top': {device or node: {quantity: volts}}} from the printed operating points.
+
+    The lower of the two printed control voltages is the bottom end (least gain).
+    """
     points, end = {}, None
     for line in text.splitlines():
         line = line.strip()
         if line.startswith("end "):
             end = line[4:].strip()
-            if end not in CONTROL_ENDS or end in points:
-                raise ValueError(f"unexpected control end: {line}")
+            try:
+                float(end)
+            except ValueError:
+                raise ValueError(f"unexpected control end: {line}") from None
+            if end in points:
+                raise ValueError(f"control end printed twice: {line}")
             points[end] = {}
             continue
         if not line.startswith(("@", "v(")):
@@ -106,10 +114,9 @@ def read_log(text):
             raise ValueError(f"{name} {quantity} printed twice at vctl {end} V")
         values[quantity] = value
 
-    missing = [end for end in CONTROL_ENDS if not points.get(end)]
-    if missing:
-        raise ValueError(f"operating points of both control ends expected, none at {', '.join(missing)}")
-    return points
+    if len(points) != 2 or not all(points.values()):
+        raise ValueError(f"operating points at both control ends expected, found {sorted(points)}")
+    return dict(zip(CONTROL_ENDS, (points[end] for end in sorted(points, key=float))))
 
 
 def judge(points):
@@ -119,16 +126,16 @@ def judge(points):
         devices = {name: values for name, values in points[end].items() if "v" not in values}
         unknown = sorted(set(devices) - set(DEVICES))
         if unknown:
-            raise ValueError(f"devices with no headroom group at vctl {end} V: {', '.join(unknown)}")
+            raise ValueError(f"devices with no headroom group at the {end} end: {', '.join(unknown)}")
         absent = [name for name in DEVICES if name not in devices]
         if absent:
-            raise ValueError(f"devices not printed at vctl {end} V: {', '.join(absent)}")
+            raise ValueError(f"devices not printed at the {end} end: {', '.join(absent)}")
 
         for name, (group, stack) in DEVICES.items():
             try:
                 margin = GROUPS[group].measure(devices[name])
             except KeyError as quantity:
-                raise ValueError(f"{name} has no {quantity.args[0]} at vctl {end} V") from None
+                raise ValueError(f"{name} has no {quantity.args[0]} at the {end} end") from None
             found.append((group, stack, end, name, margin))
     return found
 
@@ -151,7 +158,7 @@ def main():
         return 1
 
     for group, (margin, (end, device)) in found.items():
-        print(f"{group}: {margin * 1e3:.0f} mV at vctl {end} V in {device}")
+        print(f"{group}: {margin * 1e3:.0f} mV at the {end} end in {device}")
     for group, (margin, _) in found.items():
         print(f"{GROUPS[group].figure} = {margin * 1e3:.1f}")
     return 0

@@ -83,7 +83,9 @@ class Loop(NamedTuple):
     int_conductance: float    # output conductance about vctl_hold (S)
     vctl_hold: float
     cap: float                # capacitance on vctl (F)
-    vctl_min: float
+    clamp_vctl: np.ndarray    # clamp current against vctl, positive where it pulls vctl down (V, A)
+    clamp_current: np.ndarray
+    vctl_min: float           # clamp ends, where the clamp takes the whole slew current
     vctl_max: float
     vref: float
     noise_rms: float          # input-referred noise over the forward band (V rms)
@@ -135,10 +137,11 @@ def run(loop, input_v, dt, vctl, vdet, seed=None):
     The forward path carries the input to the output at the gain of the present vctl, clipping as
     its bench showed. The detector follows its settled transfer with its attack or decay time
     constant. The integrator's current follows its static current at vdet - vref, less the
-    output conductance's share, with the rise or fall time that its step bench gave for that side:
+    output conductance's share, with the rise or fall time that its step bench gave for that side.
+    The clamp acts on vctl directly with the current its bench gave at that vctl:
 
         tau di/dt = I(vdet - vref) - g_out (vctl - vctl_hold) - i
-        C dvctl/dt = i, within vctl_min and vctl_max.
+        C dvctl/dt = i - I_clamp(vctl)
 
     A run starts with the integrator's current at rest (zero).
     Returns output amplitude (V), vctl and vdet at every step.
@@ -155,7 +158,8 @@ def run(loop, input_v, dt, vctl, vdet, seed=None):
         static = np.interp(vdet - loop.vref, loop.int_delta, loop.int_current)
         static -= loop.int_conductance * (vctl - loop.vctl_hold)
         current += dt * (static - current) / _integrator_tau(loop, static, current)
-        vctl = min(max(vctl + dt * current / loop.cap, loop.vctl_min), loop.vctl_max)
+        clamp = np.interp(vctl, loop.clamp_vctl, loop.clamp_current)
+        vctl += dt * (current - clamp) / loop.cap
         out[k], ctl[k], det[k] = a_out, vctl, vdet
     return out, ctl, det
 

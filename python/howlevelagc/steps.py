@@ -2,6 +2,7 @@
 
 import csv
 import math
+import os
 import sys
 import time
 
@@ -16,6 +17,9 @@ EDGE_NS = 20
 FINAL_US = 5
 BAND_DB = 1.0
 STEP_MINUTES = 60
+# the burst after silence on transistors, at the typical and the slowest corner only (design review, L3)
+BURST_CORNERS = ("tt", "ss_cold")
+BURST_AFTER_US = 300
 
 
 def source(first, second):
@@ -71,9 +75,44 @@ def step_response(header, netlist, folder, first, second, vctl_start):
     return float(np.mean(before)), final, settle
 
 
+def burst_response(header, netlist, folder, vctl_start):
+    """The 50 mV burst after dynamics.SILENCE_US of silence; (final output, settling time) in V and s."""
+    name = "burst"
+    silence = dynamics.SILENCE_US
+    omega = 2 * math.pi * blocks.CARRIER
+    envelope = "\n".join([
+        "* silence, then the burst with a real edge",
+        f"venv env 0 pwl(0 0 {silence}u 0 {silence * 1000 + EDGE_NS}n {dynamics.BURST:g})",
+        f"bsp src_p 0 v=0.9+0.5*v(env)*sin({omega:.10g}*time)",
+        f"bsn src_n 0 v=0.9-0.5*v(env)*sin({omega:.10g}*time)"])
+    deck = loop.loop_deck(header, netlist, name, envelope, vctl_start, silence + BURST_AFTER_US)
+    spicerun.run(deck, folder, name, minutes=STEP_MINUTES)
+    record, (plus, minus) = measure.read_wrdata(folder / f"{name}.wrdata", ["outp", "outn"])
+    centres, amplitudes = measure.cycle_amplitudes(record, plus - minus, blocks.CARRIER)
+    since = centres - silence * 1e-6
+    write_record(folder / f"{name}.csv", since * 1e6, amplitudes * 1e3)
+    after = since > 0
+    final = float(np.mean(amplitudes[since > since[-1] - FINAL_US * 1e-6]))
+    if abs(measure.db_error(final, dynamics.TARGET)) > dynamics.REGULATED_DB:
+        raise measure.MeasurementError(f"burst: {final * 1e3:.1f} mV at the end of {BURST_AFTER_US} us, "
+                                       "not regulated")
+    settle, final = measure.settling_time(since[after], amplitudes[after], 0.0, FINAL_US * 1e-6, BAND_DB)
+    return final, settle
+
+
 def main():
     header, netlist, folder = spicerun.signoff_inputs()
     params = blocks.parameters(header, netlist, folder, with_noise=False)
+
+    if os.environ.get("SIGNOFF_CORNER") in BURST_CORNERS:
+        try:
+            _, _, modelled, _ = dynamics.burst(params)
+            final, settle = burst_response(header, netlist, folder, params.vctl_max)
+            print(f"burst {dynamics.BURST * 1e3:g} mV after {dynamics.SILENCE_US} us of silence: transistors "
+                  f"{final * 1e3:.1f} mV, settled in {settle * 1e6:.2f} us; model {modelled * 1e6:.2f} us")
+            print(f"tacquire_us = {settle * 1e6:.2f}")
+        except measure.MeasurementError as error:
+            print(f"{error}; no transistor acquisition figure")
 
     ratios, failed = [], 0
     for first, second in STEPS:
