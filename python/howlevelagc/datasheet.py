@@ -50,7 +50,7 @@ PORTS = """\
 | inp, inn | input | 0.5 mV to 50 mV peak differential at 5 MHz, DC coupled, common mode 0.9 V |
 | outp, outn | output | 200 mV peak differential into 0.5 pF per side |
 | vref | input | amplitude reference, 0.40 V |
-| vctl | analog | 0.8 V (least gain) to 1.3 V (most gain), the integrator's output |"""
+| vctl | analog | the integrator's output, clamped to vcref - 0.25 V (least gain) and vcref + 0.25 V (most gain); vcref is gain_ctrl's reference and moves with the corner; open-loop tests drive it through 10 kOhm |"""
 
 CONDITIONS = """\
 | Condition | Range |

@@ -88,7 +88,9 @@ def burst_response(header, netlist, folder, vctl_start):
     deck = loop.loop_deck(header, netlist, name, envelope, vctl_start, silence + BURST_AFTER_US)
     spicerun.run(deck, folder, name, minutes=STEP_MINUTES)
     record, (plus, minus) = measure.read_wrdata(folder / f"{name}.wrdata", ["outp", "outn"])
-    centres, amplitudes = measure.cycle_amplitudes(record, plus - minus, blocks.CARRIER)
+    # the silence has no carrier to fit, so the cycles are taken from the burst's edge on
+    burst = record >= silence * 1e-6
+    centres, amplitudes = measure.cycle_amplitudes(record[burst], (plus - minus)[burst], blocks.CARRIER)
     since = centres - silence * 1e-6
     write_record(folder / f"{name}.csv", since * 1e6, amplitudes * 1e3)
     after = since > 0
