@@ -9,9 +9,9 @@ xbias1 vdd 0 ibias1 ib_out1 ib_det1 ib_int1 bias_cgm
 xoutin1 ib_out1 ib_out1 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
 xdetin1 ib_det1 ib_det1 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
 xintin1 ib_int1 ib_int1 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
-xgc1 vdd 0 vctl ibias1 va1 vb1 vfix1 vcref1 gain_ctrl
-xcell1 vdd 0 inp1 inn1 outp1 outn1 va1 vb1 vfix1 cmo1 cmi1 rep1 vctl vga_input
-xnext1 vdd 0 outp1 outn1 nop1 non1 va1 vb1 vfix1 ncmo1 ncmo1 nrep1 vga_cell
+xgc1 vdd 0 vctl ibias1 va1 vb1 vfix1 vcref1 va21 vb21 va31 vb31 va41 vb41 vsh1 gain_ctrl
+xcell1 vdd 0 inp1 inn1 outp1 outn1 va1 vb1 vfix1 cmo1 cmi1 rep1 vsh1 vga_input
+xnext1 vdd 0 outp1 outn1 nop1 non1 va21 vb21 vfix1 ncmo1 ncmo1 nrep1 vga_cell
 vcm1 inp1 0 0.9
 vdn1 inn1 inp1 0
 
@@ -20,9 +20,9 @@ xbias2 vdd 0 ibias2 ib_out2 ib_det2 ib_int2 bias_cgm
 xoutin2 ib_out2 ib_out2 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
 xdetin2 ib_det2 ib_det2 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
 xintin2 ib_int2 ib_int2 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
-xgc2 vdd 0 vctl ibias2 va2 vb2 vfix2 vcref2 gain_ctrl
+xgc2 vdd 0 vctl ibias2 va12 vb12 vfix2 vcref2 va2 vb2 va32 vb32 va42 vb42 vsh2 gain_ctrl
 xcell2 vdd 0 inp2 inn2 outp2 outn2 va2 vb2 vfix2 cmo2 cmi2 rep2 vga_cell
-xnext2 vdd 0 outp2 outn2 nop2 non2 va2 vb2 vfix2 ncmo2 ncmo2 nrep2 vga_cell
+xnext2 vdd 0 outp2 outn2 nop2 non2 va32 vb32 vfix2 ncmo2 ncmo2 nrep2 vga_cell
 vcm2 inp2 0 0.9
 vdn2 inn2 inp2 0
 

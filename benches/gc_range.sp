@@ -6,7 +6,7 @@ xbias vdd 0 ibias ib_out ib_det ib_int bias_cgm
 xoutin ib_out ib_out 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
 xdetin ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
 xintin ib_int ib_int 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=4
-xgc vdd 0 vctl ibias va vb vfix vcref gain_ctrl
+xgc vdd 0 vctl ibias va vb vfix vcref va2 vb2 va3 vb3 va4 vb4 vsh gain_ctrl
 xcell vdd 0 inp inn outp outn va vb vfix cmo cmo rep vga_cell
 xnext vdd 0 outp outn nop non va vb vfix ncmo ncmo nrep vga_cell
 vctl vctl 0 {vctl_v}
@@ -18,10 +18,14 @@ foreach v 0.8 1.3
   alterparam vctl_v=$v
   reset
   op
-  let side_a = @m.xgc.xm5.msky130_fd_pr__pfet_01v8_lvt[id]
-  let side_b = @m.xgc.xm6.msky130_fd_pr__pfet_01v8_lvt[id]
+  set sides = ""
+  foreach pair 1 2 3 4
+    let side_a = @m.xgc.xm5_{$pair}.msky130_fd_pr__pfet_01v8_lvt[id]
+    let side_b = @m.xgc.xm6_{$pair}.msky130_fd_pr__pfet_01v8_lvt[id]
+    set sides = ( $sides $&side_a $&side_b )
+  end
   let input = @m.xcell.xm1a.msky130_fd_pr__nfet_01v8_lvt[id]
   let bleed = @m.xcell.xm4a.msky130_fd_pr__pfet_01v8_lvt[id]
-  echo point $v $&side_a $&side_b $&input $&bleed
+  echo point $v $sides $&input $&bleed
 end
 .endc

@@ -24,7 +24,7 @@ foreach end 1.3 0.8
       print @m.{$cell}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.{$cell}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vth]
     end
   end
-  foreach device xm3 xm4
+  foreach device xm3_1 xm4_1 xm3_2 xm4_2 xm3_3 xm4_3 xm3_4 xm4_4
     print @m.xgc.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xgc.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   end
   foreach device xm1 xm2 xmt

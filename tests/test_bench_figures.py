@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from howlevelagc import gc_range, law, model, p1db
+from howlevelagc import bypass, gc_range, law, model, p1db
 from howlevelagc.measure import MeasurementError
 
 
@@ -32,6 +32,96 @@ def test_law_log_must_have_points():
         law.read_law("law 0.8 -1.0\n")
     with pytest.raises(ValueError):
         law.read_law("law 0.8 -1.0\nlaw 0.9 nan\nlaw 1.0 2.0\n")
+
+
+def tracking_log(reference=1.04, half=0.25, slope=110.0, points=17, bend=None):
+    lines = [f"vcref {reference}", f"half {half}"]
+    for k, v in enumerate(np.linspace(reference - half, reference + half, points)):
+        gain = 32 + slope * (v - reference) + (bend if k == bend_at(points) and bend else 0)
+        lines.append(f"law {v:.6f} {gain:.6f}")
+    return "\n".join(lines) + "\n"
+
+
+def bend_at(points):
+    return points // 4
+
+
+def test_tracking_law_ends_and_slope():
+    figures = law.tracking_figures(tracking_log(slope=110.0))
+    assert figures["gain_low_db"] == pytest.approx(32 - 27.5, abs=1e-4)
+    assert figures["gain_high_db"] == pytest.approx(32 + 27.5, abs=1e-4)
+    assert figures["law_slope_db_per_v"] == pytest.approx(110.0, rel=1e-6)
+    assert figures["fit_err_db"] == pytest.approx(0, abs=1e-4)
+    assert figures["vcref_v"] == pytest.approx(1.04)
+
+
+def test_tracking_law_sees_a_bend_and_a_falling_law():
+    bent = law.tracking_figures(tracking_log(bend=2.0))
+    assert 1.0 < bent["fit_err_db"] < 2.0
+    falling = law.tracking_figures(tracking_log(slope=-110.0))
+    assert falling["law_slope_db_per_v"] == pytest.approx(-110.0, rel=1e-6)
+    assert falling["gain_low_db"] > falling["gain_high_db"]
+
+
+def test_tracking_law_in_either_order():
+    text = tracking_log()
+    header, rows = text.splitlines()[:2], text.splitlines()[2:]
+    reversed_text = "\n".join(header + rows[::-1]) + "\n"
+    assert law.tracking_figures(reversed_text) == law.tracking_figures(text)
+
+
+def test_tracking_law_must_cover_its_range():
+    with pytest.raises(ValueError):
+        law.tracking_figures(tracking_log().replace("vcref 1.04", "vcref 1.10"))
+    with pytest.raises(ValueError):
+        law.tracking_figures(tracking_log().replace("half 0.25", "half 0.125"))
+    short = "\n".join(tracking_log().splitlines()[:-3]) + "\n"
+    with pytest.raises(ValueError):
+        law.tracking_figures(short)
+    with pytest.raises(ValueError):
+        law.tracking_figures(tracking_log().replace("vcref 1.04\n", ""))
+    with pytest.raises(ValueError):
+        law.tracking_figures(tracking_log().replace("half 0.25", "half nan"))
+
+
+# input cell bypass
+
+def bypass_log(rs=900.0, points=17):
+    lines = ["vcref 1.0", "half 0.25", f"rs_ohm {rs}"]
+    for v in np.linspace(0.75, 1.25, points):
+        gain = 4 + 110 * (v - 0.75)
+        ohm = 20000 * np.exp(-(v - 0.75) / 0.05)
+        lines.append(f"bypass {v:.6f} {gain:.6f} {ohm:.6f}")
+    return "\n".join(lines) + "\n"
+
+
+def test_bypass_reads_msh_at_both_operating_points():
+    found = bypass.figures(bypass_log())
+    low_at = 0.75 + (20 * math.log10(4) - 4) / 110
+    high_at = 0.75 + (20 * math.log10(400) - 4) / 110
+    assert found["vctl_50mv_v"] == pytest.approx(low_at, abs=1e-6)
+    assert found["vctl_0p5mv_v"] == pytest.approx(high_at, abs=1e-6)
+    assert found["msh_over_rs_50mv"] == pytest.approx(20000 * math.exp(-(low_at - 0.75) / 0.05) / 900, rel=1e-3)
+    assert found["msh_over_rs_0p5mv"] == pytest.approx(20000 * math.exp(-(high_at - 0.75) / 0.05) / 900, rel=1e-3)
+    assert bypass.figures(bypass_log(rs=1800.0))["msh_over_rs_50mv"] == pytest.approx(found["msh_over_rs_50mv"] / 2)
+
+
+def test_bypass_in_either_order():
+    text = bypass_log()
+    lines = text.splitlines()
+    assert bypass.figures("\n".join(lines[:3] + lines[3:][::-1]) + "\n") == bypass.figures(text)
+
+
+def test_bypass_fails_without_its_inputs():
+    with pytest.raises(ValueError):
+        bypass.figures(bypass_log().replace("rs_ohm 900.0\n", ""))
+    with pytest.raises(ValueError):
+        bypass.figures("\n".join(bypass_log().splitlines()[:5]) + "\n")
+    narrow = "\n".join(line for line in bypass_log().splitlines() if not line.startswith(("bypass 1.1", "bypass 1.2"))) + "\n"
+    with pytest.raises(ValueError):
+        bypass.figures(narrow)
+    with pytest.raises(ValueError):
+        bypass.figures(bypass_log().replace("bypass 0.750000 4.000000", "bypass 0.750000 nan"))
 
 
 # compression point
@@ -68,21 +158,38 @@ def test_compression_from_sine_records(tmp_path):
 
 # gain-control ends
 
+def gc_line(v, sides, input, bleed):
+    return f"point {v} " + " ".join(f"{a} {b}" for a, b in sides) + f" {input} {bleed}\n"
+
+
 def test_gc_range_figures_pick_the_smaller_bleed_in_either_order():
+    settled_low, settled_high = [(1e-6, 99e-6)] * 4, [(98e-6, 2e-6)] * 4
     for low_bleed, high_bleed in ((5e-6, 20e-6), (20e-6, 5e-6)):
-        text = (f"point 0.8 1e-6 99e-6 50e-6 {low_bleed}\n"
-                f"point 1.3 98e-6 2e-6 200e-6 {high_bleed * 4}\n")
+        text = gc_line(0.8, settled_low, 50e-6, low_bleed) + gc_line(1.3, settled_high, 200e-6, high_bleed * 4)
         low, high, bleed = gc_range.figures(gc_range.read_points(text))
         assert low == pytest.approx(0.01)
         assert high == pytest.approx(0.02)
         assert bleed == pytest.approx(min(low_bleed / 50e-6, high_bleed * 4 / 200e-6))
 
 
-def test_gc_range_needs_both_ends():
+def test_gc_range_takes_the_worst_pair_wherever_it_sits():
+    for worst in range(4):
+        low_sides = [(1e-6, 99e-6)] * 4
+        high_sides = [(99e-6, 1e-6)] * 4
+        low_sides[worst] = (10e-6, 90e-6)
+        high_sides[3 - worst] = (80e-6, 20e-6)
+        text = gc_line(0.8, low_sides, 50e-6, 10e-6) + gc_line(1.3, high_sides, 50e-6, 10e-6)
+        low, high, _ = gc_range.figures(gc_range.read_points(text))
+        assert low == pytest.approx(0.10)
+        assert high == pytest.approx(0.20)
+
+
+def test_gc_range_needs_both_ends_and_every_pair():
     with pytest.raises(ValueError):
-        gc_range.read_points("point 0.8 1e-6 99e-6 50e-6 5e-6\n")
+        gc_range.read_points(gc_line(0.8, [(1e-6, 99e-6)] * 4, 50e-6, 5e-6))
     with pytest.raises(ValueError):
-        gc_range.read_points("point 0.8 1e-6 99e-6 50e-6\npoint 1.3 1 2 3 4\n")
+        gc_range.read_points(gc_line(0.8, [(1e-6, 99e-6)] * 3, 50e-6, 5e-6)
+                             + gc_line(1.3, [(1e-6, 99e-6)] * 3, 50e-6, 5e-6))
 
 
 # static loop model

@@ -61,7 +61,7 @@ def test_core_wire_loads_sit_on_nets_of_the_cells():
     leaves = elements((INCLUDE / "forward_leaves.sp").read_text())
     nets = {node for kind, _, nodes, _ in leaves if kind == "x" for node in nodes}
     wires = elements((INCLUDE / "core_wires.sp").read_text())
-    assert len(wires) == 14
+    assert len(wires) == 22
     for kind, name, (node, ground), _ in wires:
         assert kind == "c" and ground == "0"
         assert node in nets, f"{name} loads {node}, which no cell of the fixture connects"

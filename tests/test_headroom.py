@@ -26,15 +26,15 @@ def figures(output):
 def test_every_device_is_filed_by_its_full_path():
     assert DEVICES["x1.xm2a"] == ("sink", "tails of the input cell (input at 0.9 V)")
     assert DEVICES["x3.xm2"] == ("sink", "tails of cells 2 to 4")
-    assert DEVICES["xgc.xm3"] == ("sink", "gain_ctrl tails")
-    assert DEVICES["xgc.xm4"] == ("sink", "gain_ctrl tails")
+    assert DEVICES["xgc.xm3_1"] == ("sink", "gain_ctrl tails")
+    assert DEVICES["xgc.xm4_4"] == ("sink", "gain_ctrl tails")
     assert DEVICES["xout.xmt"] == ("sink", "output-stage tail")
     assert DEVICES["xout.xm1"] == ("out_pair", "output-stage pair")
     assert DEVICES["xout.xm2"] == ("out_pair", "output-stage pair")
     assert DEVICES["x4.xm1b"] == ("in_pair", "input pairs")
     assert DEVICES["x2.xm4a"][0] == "bleed"
     assert DEVICES["x2.xm8a"][0] == "sense"
-    assert len(DEVICES) == 4 * 8 + 1 + 6
+    assert len(DEVICES) == 4 * 8 + 1 + 12
     assert {group for group, _ in DEVICES.values()} == set(GROUPS)
 
 
@@ -108,10 +108,10 @@ def test_every_device_is_judged_at_both_ends():
 
 def test_log_of_the_bench_at_tt():
     found = margins(read_log((CASES / "headroom_tt.log").read_text()))
-    assert found["sink"][0] == pytest.approx(2.0283419892e-01 - 7.6722417488e-02)
+    assert found["sink"][0] == pytest.approx(2.0146697751e-01 - 7.7096700896e-02)
     assert found["sink"][1] == ("1.3", "x1.xm2a")
-    assert found["in_pair"][0] == pytest.approx(5.1519413976e-01 - 6.4728199636e-02)
-    assert found["in_pair"][1] == ("0.8", "x2.xm1b")
+    assert found["in_pair"][0] == pytest.approx(4.9787592347e-01 - 6.0336401496e-02)
+    assert found["in_pair"][1] == ("0.8", "x2.xm1a")
 
 
 # inputs that must fail

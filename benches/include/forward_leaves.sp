@@ -4,14 +4,14 @@ vsup vdd 0 {vdd}
 
 * bias and gain control
 xbias vdd 0 ib_gc ib_out ib_det ib_int bias_cgm
-xgc vdd 0 vctl ib_gc va vb vfix vcref gain_ctrl
+xgc vdd 0 vctl ib_gc va vb vfix vcref va2 vb2 va3 vb3 va4 vb4 vsh gain_ctrl
 
 * VGA core, connected as the vga_core subcircuit
-x1 vdd 0 inp inn o1p o1n va vb vfix cm1 cm1 rep1 vctl vga_input
-x2 vdd 0 o1p o1n o2p o2n va vb vfix cm2 cm2 rep2 vga_cell
+x1 vdd 0 inp inn o1p o1n va vb vfix cm1 cm1 rep1 vsh vga_input
+x2 vdd 0 o1p o1n o2p o2n va2 vb2 vfix cm2 cm2 rep2 vga_cell
 xk1 0 o2p o2n i3p i3n rep2 ac_couple
-x3 vdd 0 i3p i3n o3p o3n va vb vfix cm3 cm3 rep3 vga_cell
-x4 vdd 0 o3p o3n o4p o4n va vb vfix cm4 cm4 rep4 vga_cell
+x3 vdd 0 i3p i3n o3p o3n va3 vb3 vfix cm3 cm3 rep3 vga_cell
+x4 vdd 0 o3p o3n o4p o4n va4 vb4 vfix cm4 cm4 rep4 vga_cell
 xk2 0 o4p o4n corep coren out_cm ac_couple
 .include $ROOT/benches/include/core_wires.sp
 

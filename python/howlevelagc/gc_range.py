@@ -1,30 +1,36 @@
-"""Gain-control end figures from the gc_range bench: how fully the pair steers ig, and the bleed share."""
+"""Gain-control end figures from the gc_range bench: how fully each pair steers ig, and the bleed share."""
 
 import os
 import sys
 from pathlib import Path
 
 
+PAIRS = 4
+
+
 def read_points(text):
-    """{vctl: (side a, side b, input, bleed currents)} from the bench's 'point' lines."""
+    """{vctl: (((side a, side b) of each pair), input, bleed currents)} from the bench's 'point' lines."""
     points = {}
     for line in text.splitlines():
         if line.startswith("point "):
             words = line.split()
-            if len(words) != 6:
+            if len(words) != 2 * PAIRS + 4:
                 raise ValueError(f"unreadable line: {line}")
-            points[float(words[1])] = tuple(abs(float(word)) for word in words[2:])
+            currents = [abs(float(word)) for word in words[2:]]
+            sides = tuple(zip(currents[0:2 * PAIRS:2], currents[1:2 * PAIRS:2]))
+            points[float(words[1])] = (sides, currents[-2], currents[-1])
     if sorted(points) != [0.8, 1.3]:
         raise ValueError(f"points at 0.8 and 1.3 V expected, found {sorted(points)}")
     return points
 
 
 def figures(points):
-    """Distance of s from 0 at 0.8 V and from 1 at 1.3 V, and the smaller bleed share of the two ends."""
-    share = {v: a / (a + b) for v, (a, b, _, _) in points.items()}
-    low = share[0.8]
-    high = 1 - share[1.3]
-    bleed = min(points[v][3] / points[v][2] for v in (0.8, 1.3))
+    """Largest distance of any pair's s from 0 at 0.8 V and from 1 at 1.3 V, and the smaller bleed share."""
+    def shares(v):
+        return [a / (a + b) for a, b in points[v][0]]
+    low = max(shares(0.8))
+    high = max(1 - share for share in shares(1.3))
+    bleed = min(points[v][2] / points[v][1] for v in (0.8, 1.3))
     return low, high, bleed
 
 

@@ -1,4 +1,4 @@
-"""Gain-law figures from the fwd_law bench: the largest error from a straight dB-linear fit."""
+"""Gain-law figures from the fwd_law and law_track benches: the largest error from a straight dB-linear fit."""
 
 import os
 import sys
@@ -23,16 +23,57 @@ def fit_error_db(vctl, gain_db):
     return float(np.max(np.abs(gain_db - (slope * vctl + offset)))), float(slope)
 
 
-def main():
+PLACES = {"vcref_v": 4, "law_slope_db_per_v": 2}
+
+
+def read_value(text, name):
+    """The number on the one line that starts with name."""
+    found = [line.split()[1:] for line in text.splitlines() if line.split()[:1] == [name]]
+    if len(found) != 1 or len(found[0]) != 1:
+        raise ValueError(f"one '{name} V' line expected, found {len(found)}")
+    value = float(found[0][0])
+    if not np.isfinite(value):
+        raise ValueError(f"{name} is not a number")
+    return value
+
+
+def tracking_figures(text, tolerance=1e-3):
+    """Gain at both ends, fit error and slope of a law swept over vcref - W to vcref + W.
+
+    The sweep must start and end within tolerance of the range that the log's vcref and half
+    lines give, so that a run which stopped early or drove the wrong range cannot pass.
+    """
+    reference = read_value(text, "vcref")
+    half = read_value(text, "half")
+    if half <= 0:
+        raise ValueError(f"half width {half} V is not positive")
+    vctl, gain_db = read_law(text)
+    order = np.argsort(vctl)
+    vctl, gain_db = vctl[order], gain_db[order]
+    if abs(vctl[0] - (reference - half)) > tolerance or abs(vctl[-1] - (reference + half)) > tolerance:
+        raise ValueError(f"law from {vctl[0]:.4f} to {vctl[-1]:.4f} V does not cover "
+                         f"{reference - half:.4f} to {reference + half:.4f} V")
+    error, slope = fit_error_db(vctl, gain_db)
+    return {"vcref_v": reference, "gain_low_db": float(gain_db[0]), "gain_high_db": float(gain_db[-1]),
+            "fit_err_db": error, "law_slope_db_per_v": slope}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
     log = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
     try:
-        vctl, gain_db = read_law(log.read_text())
+        text = log.read_text()
+        if argv == ["--track"]:
+            figures = tracking_figures(text)
+        else:
+            vctl, gain_db = read_law(text)
+            error, slope = fit_error_db(vctl, gain_db)
+            figures = {"law_slope_db_per_v": slope, "fit_err_db": error}
     except (OSError, ValueError) as error:
         print(f"law: {log}: {error}", file=sys.stderr)
         return 1
-    error, slope = fit_error_db(vctl, gain_db)
-    print(f"law_slope_db_per_v = {slope:.2f}")
-    print(f"fit_err_db = {error:.3f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.{PLACES.get(name, 3)}f}")
     return 0
 
 
