@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from howlevelagc import bypass, gc_range, law, model, p1db
+from howlevelagc import gc_range, law, model, operating, p1db
 from howlevelagc.measure import MeasurementError
 
 
@@ -84,44 +84,122 @@ def test_tracking_law_must_cover_its_range():
         law.tracking_figures(tracking_log().replace("half 0.25", "half nan"))
 
 
-# input cell bypass
-
-def bypass_log(rs=900.0, points=17):
-    lines = ["vcref 1.0", "half 0.25", f"rs_ohm {rs}"]
-    for v in np.linspace(0.75, 1.25, points):
-        gain = 4 + 110 * (v - 0.75)
-        ohm = 20000 * np.exp(-(v - 0.75) / 0.05)
-        lines.append(f"bypass {v:.6f} {gain:.6f} {ohm:.6f}")
+def shares_log(centres=(-0.15, -0.115, 0.13, 0.195), reference=1.04, half=0.25, points=17):
+    lines = []
+    for v in np.linspace(reference - half, reference + half, points):
+        shares = [1 / (1 + np.exp(-(v - reference - centre) / 0.04)) for centre in centres]
+        lines.append(f"share {v:.6f} " + " ".join(f"{share:.6g}" for share in shares))
     return "\n".join(lines) + "\n"
 
 
-def test_bypass_reads_msh_at_both_operating_points():
-    found = bypass.figures(bypass_log())
-    low_at = 0.75 + (20 * math.log10(4) - 4) / 110
-    high_at = 0.75 + (20 * math.log10(400) - 4) / 110
-    assert found["vctl_50mv_v"] == pytest.approx(low_at, abs=1e-6)
-    assert found["vctl_0p5mv_v"] == pytest.approx(high_at, abs=1e-6)
-    assert found["msh_over_rs_50mv"] == pytest.approx(20000 * math.exp(-(low_at - 0.75) / 0.05) / 900, rel=1e-3)
-    assert found["msh_over_rs_0p5mv"] == pytest.approx(20000 * math.exp(-(high_at - 0.75) / 0.05) / 900, rel=1e-3)
-    assert bypass.figures(bypass_log(rs=1800.0))["msh_over_rs_50mv"] == pytest.approx(found["msh_over_rs_50mv"] / 2)
+def test_share_centres_name_each_cell_in_either_order():
+    vctl, shares = law.read_shares(shares_log())
+    centres = law.share_centres(vctl, shares)
+    assert [centre - 1.04 for centre in centres] == pytest.approx([-0.15, -0.115, 0.13, 0.195], abs=2e-3)
+    lines = shares_log().splitlines()
+    assert law.read_shares("\n".join(lines[::-1]) + "\n")[1] == pytest.approx(shares)
 
 
-def test_bypass_in_either_order():
-    text = bypass_log()
-    lines = text.splitlines()
-    assert bypass.figures("\n".join(lines[:3] + lines[3:][::-1]) + "\n") == bypass.figures(text)
+def test_share_centre_is_none_where_a_pair_never_crosses_half():
+    vctl, shares = law.read_shares(shares_log(centres=(-0.15, -0.115, 0.13, 0.40)))
+    assert law.share_centres(vctl, shares)[3] is None
+
+
+def test_shares_must_be_whole_and_rising():
+    with pytest.raises(ValueError):
+        law.read_shares(shares_log().replace("share", "shared"))
+    short = "\n".join(line.rsplit(" ", 1)[0] for line in shares_log().splitlines()) + "\n"
+    with pytest.raises(ValueError):
+        law.read_shares(short)
+    with pytest.raises(ValueError):
+        law.read_shares(shares_log().replace("share 0.790000 ", "share 0.790000 1.5 "))
+    vctl, shares = law.read_shares(shares_log())
+    with pytest.raises(ValueError):
+        law.share_centres(vctl, shares[::-1])
+
+
+# operating points
+
+def test_operating_targets_are_200_mv_out():
+    assert operating.TARGETS["50mv"] == pytest.approx(12.0412, abs=1e-4)
+    assert operating.TARGETS["0p5mv"] == pytest.approx(52.0412, abs=1e-4)
+
+
+def bypass_log(rs=900.0, low=(0.92, 12.03, 540000.0), high=(1.2, 52.05, 90.0)):
+    return (f"rs_ohm {rs}\nvcref 1.036\n"
+            f"operating 50mv {low[0]} {low[1]} {low[2]}\n"
+            f"operating 0p5mv {high[0]} {high[1]} {high[2]}\n")
+
+
+def test_bypass_reads_msh_over_rs_at_both_points():
+    found = operating.bypass_figures(bypass_log())
+    assert found["msh_over_rs_50mv"] == pytest.approx(600.0)
+    assert found["msh_over_rs_0p5mv"] == pytest.approx(0.1)
+    assert found["vctl_50mv_v"] == pytest.approx(0.92)
+    assert found["vctl_0p5mv_v"] == pytest.approx(1.2)
+    halved = operating.bypass_figures(bypass_log(rs=1800.0))
+    assert halved["msh_over_rs_50mv"] == pytest.approx(300.0)
+    swapped = "\n".join(bypass_log().splitlines()[::-1]) + "\n"
+    assert operating.bypass_figures(swapped) == found
 
 
 def test_bypass_fails_without_its_inputs():
     with pytest.raises(ValueError):
-        bypass.figures(bypass_log().replace("rs_ohm 900.0\n", ""))
+        operating.bypass_figures(bypass_log().replace("rs_ohm 900.0\n", ""))
     with pytest.raises(ValueError):
-        bypass.figures("\n".join(bypass_log().splitlines()[:5]) + "\n")
-    narrow = "\n".join(line for line in bypass_log().splitlines() if not line.startswith(("bypass 1.1", "bypass 1.2"))) + "\n"
+        operating.bypass_figures(bypass_log().replace("operating 0p5mv", "operating 5mv"))
     with pytest.raises(ValueError):
-        bypass.figures(narrow)
+        operating.bypass_figures(bypass_log(low=(0.92, 12.03, "nan")))
     with pytest.raises(ValueError):
-        bypass.figures(bypass_log().replace("bypass 0.750000 4.000000", "bypass 0.750000 nan"))
+        operating.bypass_figures(bypass_log(high=(1.2, 52.05, -90.0)))
+    with pytest.raises(ValueError):
+        operating.bypass_figures(bypass_log() + "operating 50mv 0.93 12.04 500000.0\n")
+
+
+def test_a_search_that_missed_its_gain_fails():
+    # ran out of range: ends at vcref + W short of 52 dB
+    with pytest.raises(ValueError):
+        operating.bypass_figures(bypass_log(high=(1.286, 49.8, 80.0)))
+    with pytest.raises(ValueError):
+        operating.bypass_figures(bypass_log(low=(0.786, 12.3, 900000.0)))
+
+
+def test_noise_at_the_operating_point():
+    text = "vcref 1.036\noperating 0p5mv 1.2006 52.048\nnoise_nv 9.53\n"
+    assert operating.noise_figures(text) == {"vctl_0p5mv_v": pytest.approx(1.2006), "noise_in_nv": pytest.approx(9.53)}
+    with pytest.raises(ValueError):
+        operating.noise_figures(text.replace("noise_nv 9.53\n", ""))
+    with pytest.raises(ValueError):
+        operating.noise_figures(text.replace("52.048", "40.0"))
+
+
+def write_staircase(folder, gain_db=12.0, compress=0.0, hd3=0.01, amplitudes=(0.01, 0.05, 0.08, 0.12)):
+    """Records of a staircase whose output gain falls by compress dB per 10 mV past 10 mV."""
+    time = np.arange(0, 3e-6, 1e-9)
+    omega = 2 * np.pi * 5e6
+    for applied in amplitudes:
+        gain = 10 ** ((gain_db - compress * (applied - 0.01) / 0.01) / 20)
+        out = applied * gain * (np.sin(omega * time) + hd3 * np.sin(3 * omega * time))
+        rows = np.column_stack([time, 0.9 + applied / 2 * np.sin(omega * time), 0.9 - applied / 2 * np.sin(omega * time),
+                                0.9 + out / 2, 0.9 - out / 2])
+        np.savetxt(folder / f"p1db_{applied}.wrdata", rows, header="time v(inp) v(inn) v(outp) v(outn)", comments="")
+
+
+def test_compression_and_third_harmonic(tmp_path):
+    write_staircase(tmp_path, compress=0.25, hd3=0.01)
+    found = operating.compression_figures("operating 50mv 0.92 12.04\n", tmp_path)
+    # 1 dB down at 50 mV, where the staircase holds a run
+    assert found["p1db_in_mv"] == pytest.approx(50.0, abs=0.5)
+    assert found["hd3_50mv_dbc"] == pytest.approx(-40.0, abs=0.1)
+    assert found["vctl_50mv_v"] == pytest.approx(0.92)
+
+
+def test_compression_needs_a_run_at_50_mv(tmp_path):
+    write_staircase(tmp_path, amplitudes=(0.01, 0.04, 0.08, 0.12))
+    with pytest.raises(ValueError):
+        operating.compression_figures("operating 50mv 0.92 12.04\n", tmp_path)
+    with pytest.raises(ValueError):
+        operating.compression_figures("", tmp_path)
 
 
 # compression point

@@ -1,10 +1,14 @@
-"""Gain-law figures from the fwd_law and law_track benches: the largest error from a straight dB-linear fit."""
+"""Gain-law figures from the fwd_law bench: both ends, the slope and the largest error from a straight
+dB-linear fit over vcref - W to vcref + W, and where each cell's steering pair crosses half way."""
 
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
+
+CELLS = 4
+PLACES = {"vcref_v": 4, "law_slope_db_per_v": 2}
 
 
 def read_law(text):
@@ -23,14 +27,11 @@ def fit_error_db(vctl, gain_db):
     return float(np.max(np.abs(gain_db - (slope * vctl + offset)))), float(slope)
 
 
-PLACES = {"vcref_v": 4, "law_slope_db_per_v": 2}
-
-
 def read_value(text, name):
     """The number on the one line that starts with name."""
     found = [line.split()[1:] for line in text.splitlines() if line.split()[:1] == [name]]
     if len(found) != 1 or len(found[0]) != 1:
-        raise ValueError(f"one '{name} V' line expected, found {len(found)}")
+        raise ValueError(f"one '{name}' line with one number expected, found {len(found)}")
     value = float(found[0][0])
     if not np.isfinite(value):
         raise ValueError(f"{name} is not a number")
@@ -58,22 +59,51 @@ def tracking_figures(text, tolerance=1e-3):
             "fit_err_db": error, "law_slope_db_per_v": slope}
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+def read_shares(text):
+    """(vctl, shares) from the 'share' lines, shares[:, k] being cell k + 1's side-a share, in order of vctl."""
+    rows = [line.split()[1:] for line in text.splitlines() if line.startswith("share ")]
+    if len(rows) < 3 or any(len(row) != CELLS + 1 for row in rows):
+        raise ValueError(f"{len(rows)} readable share lines found, 3 or more of {CELLS} cells needed")
+    points = np.array(rows, float)
+    if not np.all(np.isfinite(points)) or np.any((points[:, 1:] < 0) | (points[:, 1:] > 1)):
+        raise ValueError("a steering share is not a number between 0 and 1")
+    points = points[np.argsort(points[:, 0])]
+    return points[:, 0], points[:, 1:]
+
+
+def share_centres(vctl, shares):
+    """vctl at which each cell's share crosses one half, or None where it stays on one side."""
+    centres = []
+    for share in shares.T:
+        if np.any(np.diff(share) < 0):
+            raise ValueError("a steering share falls as vctl rises")
+        if not share[0] <= 0.5 <= share[-1]:
+            centres.append(None)
+            continue
+        centres.append(float(np.interp(0.5, share, vctl)))
+    return centres
+
+
+def main():
     log = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
     try:
         text = log.read_text()
-        if argv == ["--track"]:
-            figures = tracking_figures(text)
-        else:
-            vctl, gain_db = read_law(text)
-            error, slope = fit_error_db(vctl, gain_db)
-            figures = {"law_slope_db_per_v": slope, "fit_err_db": error}
+        figures = tracking_figures(text)
+        vctl, shares = read_shares(text)
+        centres = share_centres(vctl, shares)
     except (OSError, ValueError) as error:
         print(f"law: {log}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.{PLACES.get(name, 3)}f}")
+
+    # each cell's steering centre from vcref, which shows the order in which the cells steer
+    for cell, centre in enumerate(centres, 1):
+        if centre is None:
+            print(f"law: cell {cell}'s share stays on one side of one half, "
+                  f"{shares[0, cell - 1]:.3f} to {shares[-1, cell - 1]:.3f}", file=sys.stderr)
+        else:
+            print(f"centre_cell{cell}_mv = {(centre - figures['vcref_v']) * 1e3:.1f}")
     return 0
 
 
