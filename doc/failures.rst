@@ -467,3 +467,35 @@ least current runs near velocity saturation (gm3 0.70 to 1.02 mS), and the weak-
 widens from 0.22 to 0.30 V with temperature. At the steep cold corners the law uses about 85 % of the
 span, so its ends bend. The remedy lies in the cell's load at least gain, or in a W that follows the
 law, and is still open (signoff/pending, law).
+
+Compression at the 50 mV operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the study's stagger (from the bottom: cell 4, the input cell, cell 2, cell 3) the op_p1db bench,
+which finds the vctl that holds 200 mV out for 50 mV in, read 57.3 mV at tt and 40.6 mV at ss_cold,
+with a third harmonic of -31.7 and -27.0 dBc (schematic core). The taps of cell 4 and the input cell
+sat only 37 mV apart, so at the 50 mV point the input cell was half steered (share 0.49 at tt) and
+passed 55 mV on to cell 2. Cell 2 sat at least gain, its pair on the 0.1875 ig floor, and its own
+output already carried -33.5 dBc of third harmonic. The attempts, all on the schematic core:
+
+- The input cell's and cell 2's taps swapped: 71.3 mV at tt and 56.9 mV at ss_cold, noise at the
+  0.5 mV point 11.6 nV/rtHz at tt.
+- Cells steered from the back of the chain (cell 4, cell 3, the input cell, cell 2) with MSH still
+  fed from cell 2's ib: 86.1 and 70.9 mV, but MSH read 0.62 RS at the 0.5 mV point at tt, because
+  cell 2 is only partly steered there.
+- The same order with MSH fed from cell 3's ib and the input cell's tap lowered to vcref (1 + 26/308):
+  every row met at the five lock corners, but the least-gain end read 9.12 dB at fs, 85 C, 1.98 V
+  with low passives, where cells 3 and 4 still hold shares of 0.11 and 0.21 at vcref - W.
+- Moving the two lower taps up lowers that end but steepens the cold law (slope 155.5, 160.8 and
+  165.8 dB/V at sf, -40 C, 1.62 V with high passives for 0, 4 and 8 um); doubling the control pairs'
+  degeneration widened their tails and raised the hot end to 10.9 dB.
+
+The taps were then placed with a sum of per-cell laws. Each cell's gain was simulated against its own
+pair's control with the other pairs held at least gain, at the five lock corners and the twelve
+crossings, and the sum reproduced the simulated law within 0.15 dB for four tap moves at three
+crossings once the bypass, which needs two cells steered at once, was added as a correction. The taps
+that leave the most margin on the span and slope rows with the input cell's tap no higher than
+vcref (1 + 34/308) are r1 = vcref (1 - 52/308), r2 = vcref (1 - 8/308) and r3 = vcref (1 + 34/308),
+and they hold every row with little to spare: span 6.83 dB at fs, 85 C, 1.98 V, slope 159.1 dB/V at
+sf, -40 C, 1.62 V, compression 71.6 mV at ss_cold and noise 14.5 nV/rtHz at ss_hot. Raising the input
+cell's tap further widens the law's margins but costs noise at the 0.5 mV point. The third harmonic
+at 50 mV in is -35.9 to -40.3 dBc, short of the -40 dBc aimed at except at ss_hot.

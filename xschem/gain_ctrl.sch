@@ -98,27 +98,28 @@ C {lab_pin.sym} 600 1170 0 0 {name=l44 sig_type=std_logic lab=vcg}
 C {lab_pin.sym} 600 1230 0 0 {name=l45 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 1200 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {vcref = Vgs14 (R3 + 108 um) / R3, near 1.03 V} 690 1180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 600 800 0 0 {name=RL1 W=0.35 L=64 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 800 0 0 {name=RL1 W=0.35 L=56 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 770 0 0 {name=l47 sig_type=std_logic lab=r1}
 C {lab_pin.sym} 600 830 0 0 {name=l48 sig_type=std_logic lab=vcg}
 C {lab_pin.sym} 580 800 0 0 {name=l49 sig_type=std_logic lab=vss}
 T {string below vcref: 108 um in all, as the former R2} 690 780 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 600 500 0 0 {name=RL2 W=0.35 L=10.2 model=res_high_po spiceprefix=X mult=1}
+T {taps placed so that the span holds at fs, 85 C, 1.98 V and the slope at sf, -40 C, 1.62 V, both crossings} 690 820 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 600 500 0 0 {name=RL2 W=0.35 L=44 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 470 0 0 {name=l50 sig_type=std_logic lab=r2}
 C {lab_pin.sym} 600 530 0 0 {name=l51 sig_type=std_logic lab=r1}
 C {lab_pin.sym} 580 500 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {r1 = vcref (1 - 44 / 308), cell 4's reference} 690 480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=RL3 W=0.35 L=33.8 model=res_high_po spiceprefix=X mult=1}
+T {r1 = vcref (1 - 52 / 308), cell 4's reference} 690 480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=RL3 W=0.35 L=8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 170 0 0 {name=l53 sig_type=std_logic lab=vcref}
 C {lab_pin.sym} 600 230 0 0 {name=l54 sig_type=std_logic lab=r2}
 C {lab_pin.sym} 580 200 0 0 {name=l55 sig_type=std_logic lab=vss}
-T {r2 = vcref (1 - 33.8 / 308), cell 3's reference} 690 180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 600 -800 0 0 {name=RL4 W=0.35 L=26 model=res_high_po spiceprefix=X mult=1}
+T {r2 = vcref (1 - 8 / 308), cell 3's reference} 690 180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 600 -800 0 0 {name=RL4 W=0.35 L=34 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 -830 0 0 {name=l56 sig_type=std_logic lab=r3}
 C {lab_pin.sym} 600 -770 0 0 {name=l57 sig_type=std_logic lab=vcref}
 C {lab_pin.sym} 580 -800 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {r3 = vcref (1 + 26 / 308), the input cell's reference} 690 -820 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 600 -1100 0 0 {name=RL5 W=0.35 L=30.7 model=res_high_po spiceprefix=X mult=1}
+T {r3 = vcref (1 + 34 / 308), the input cell's reference} 690 -820 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 600 -1100 0 0 {name=RL5 W=0.35 L=22.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 -1130 0 0 {name=l59 sig_type=std_logic lab=r4}
 C {lab_pin.sym} 600 -1070 0 0 {name=l60 sig_type=std_logic lab=r3}
 C {lab_pin.sym} 580 -1100 0 0 {name=l61 sig_type=std_logic lab=vss}
