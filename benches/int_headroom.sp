@@ -7,7 +7,7 @@ vref vref 0 0.4
 vdet vdet 0 0.04
 
 * vcref from gain_ctrl at this corner, so the end is where the loop's clamp puts it
-xgc vdd 0 vgc ib_gc va vb vfix vcref gain_ctrl
+xgc vdd 0 vgc ib_gc va vb vfix vcref va2 vb2 va3 vb3 va4 vb4 vsh gain_ctrl
 vgc vgc 0 1.05
 xint vdd 0 vdet vref vctl ibias vcref integrator
 cgate vctl 0 10f
