@@ -16,7 +16,7 @@ C {ipin.sym} -600 -440 0 0 {name=p9 lab=vfix}
 C {opin.sym} -600 -420 0 0 {name=p10 lab=cmo}
 C {ipin.sym} -600 -400 0 0 {name=p11 lab=cmi}
 C {opin.sym} -600 -380 0 0 {name=p12 lab=vrep}
-C {ipin.sym} -600 -360 0 0 {name=p13 lab=vctl}
+C {ipin.sym} -600 -360 0 0 {name=p13 lab=vsh}
 T {vga_input: the first VGA cell, its pair degenerated at least gain for compression and shunted at most gain for noise} -600 -700 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1A L=0.5 W=17 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l13 sig_type=std_logic lab=outn}
@@ -137,10 +137,10 @@ C {lab_pin.sym} 600 220 0 0 {name=l93 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 600 280 0 0 {name=l94 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 580 250 0 0 {name=l95 sig_type=std_logic lab=vss}
 T {degeneration about 0.9 kOhm (heads near 280 Ohm, 230 Ohm per um at 1.41 um), for p1db with fast NMOS cold} 690 230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 150 0 0 {name=MSH L=0.5 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 150 0 0 {name=MSH L=0.5 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 120 0 0 {name=l96 sig_type=std_logic lab=ta}
-C {lab_pin.sym} 280 150 0 0 {name=l97 sig_type=std_logic lab=vctl}
+C {lab_pin.sym} 280 150 0 0 {name=l97 sig_type=std_logic lab=vsh}
 C {lab_pin.sym} 320 180 0 0 {name=l98 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 320 150 0 0 {name=l99 sig_type=std_logic lab=vss}
-T {shunt across RS: off at vctl 0.8 V, about 0.2 kOhm at 1.3 V, so the tails' noise is common mode at most gain} 390 130 0 0 0.25 0.25 {}
+T {shunt across RS, gate on gain_ctrl's vsh: above 10 RS at the 50 mV operating point and under RS / 4 at the 0.5 mV point, so the tails' noise is common mode at most gain; 48 um for that margin at fast NMOS hot} 390 130 0 0 0.25 0.25 {}
 T {no compensation capacitor: the bleed gates, about 10 pF a side, set the dominant pole at cmo} 4200 -520 0 0 0.25 0.25 {}
