@@ -340,46 +340,133 @@ proc gain_ctrl_res_end {res which net} {
     if {$net eq "vss"} { gain_ctrl_tie vss $x $y } else { gain_ctrl_drop $net $x $y }
 }
 
-proc draw_gain_ctrl {} {
+# Track order for the channel. Where a line from below and a line from above share a column, the
+# net from below takes the lower track; nets whose spans are apart share a track (left edge first).
+proc gain_ctrl_tracks {drops ports yc} {
+    set spans [dict create]
+    set points $drops
+    dict for {net x} $ports { lappend points [list $net $x 1e6] }
+    foreach point $points {
+        lassign $point net x
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] x1 x2
+            dict set spans $net [list [expr {min($x1, $x)}] [expr {max($x2, $x)}] [expr {[lindex [dict get $spans $net] 2] + 1}]]
+        } else {
+            dict set spans $net [list $x $x 1]
+        }
+    }
+    dict for {net span} $spans {
+        if {[lindex $span 2] < 2} { error "gain_ctrl: net $net has a single terminal" }
+    }
+
+    set below [dict create]
+    foreach net [dict keys $spans] { dict set below $net {} }
+    foreach a $drops {
+        foreach b $drops {
+            lassign $a na xa ya
+            lassign $b nb xb yb
+            if {$na eq $nb || abs($xa - $xb) >= 0.75} { continue }
+            if {$ya < $yc && $yb > $yc} {
+                dict lappend below $nb $na
+            } elseif {($ya < $yc) == ($yb < $yc) && $na < $nb} {
+                error "gain_ctrl: $na at $xa $ya and $nb at $xb $yb share a column"
+            }
+        }
+    }
+
+    # a port's stack needs its column clear of every other net's line
+    dict for {net xp} $ports {
+        foreach d $drops {
+            lassign $d nd xd
+            if {$nd ne $net && abs($xd - $xp) < 0.9} { error "gain_ctrl: port $net at $xp meets $nd at $xd" }
+        }
+    }
+
+    set left {}
+    foreach item [lsort -real -index 1 [lmap net [dict keys $spans] {list $net [lindex [dict get $spans $net] 0]}]] {
+        lappend left [lindex $item 0]
+    }
+    set track [dict create]
+    set k 0
+    while {[llength $left]} {
+        set end -1e9
+        set placed {}
+        foreach net $left {
+            lassign [dict get $spans $net] x1 x2
+            if {$x1 < $end + 1.2} { continue }
+            set ready 1
+            foreach lower [dict get $below $net] {
+                if {![dict exists $track $lower] || [dict get $track $lower] >= $k} { set ready 0; break }
+            }
+            if {!$ready} { continue }
+            dict set track $net $k
+            lappend placed $net
+            set end $x2
+        }
+        if {![llength $placed]} { error "gain_ctrl: no track order for $left" }
+        set left [lmap net $left { if {$net in $placed} continue; set net }]
+        incr k
+    }
+    return $track
+}
+
+proc gain_ctrl_top {devs} {
+    set top 0
+    dict for {name dev} $devs { set top [expr {max($top, [lindex [dict get $dev bbox] 3])}] }
+    return $top
+}
+
+# Both rows, the channel and the rails, with the pmos row's bottom at yp; tracks is the channel's
+# assignment, or empty for a planning pass that only collects the columns.
+proc gain_ctrl_body {yp tracks} {
     global gain_ctrl_drops gain_ctrl_rail
     set gain_ctrl_drops {}
-    set gain_ctrl_rail [dict create vss 1.0]
-    set y0 2.6
-
+    set band 6.0
+    set pitch 0.8
+    set ring_top [expr {$yp + $band + 0.8}]
+    set height [expr {$ring_top + 1.3}]
+    set gain_ctrl_rail [dict create vss 1.0 vdd [expr {$height - 1.0}]]
     set n nfet_01v8_lvt
-    set dn [list $n 8 0.5 1 vss vss vss]
-    set dt [list $n 9.6 1 1 vss vss vss]
-    set dd [list $n 10 1 1 vss vss vss]
+    set p pfet_01v8_lvt
+    set y0 2.6
+    set ports [dict create]
+    set ntop 0
+    set ptop 0
 
-    # ibias and vfix diodes with the start-up sink
-    set x [lindex [gain_ctrl_row 1.5 $y0 [list \
+    # shared ports at the left end
+    set x 2.0
+    foreach net {vctl vcref ibias vfix vsh} {
+        dict set ports $net $x
+        set x [expr {$x + 1.2}]
+    }
+    set start [expr {$x + 0.4}]
+
+    # bias diodes and the bypass sinks
+    lassign [gain_ctrl_row $start $y0 [list \
         [list m0 $n 8 1 4 vss ibias ibias] [list m11 $n 4 1 1 vss pf ibias] {gap 0.6} \
-        [list m20 $n 8 1 4 vss vfix vfix]]] 1]
+        [list m20 $n 8 1 4 vss vfix vfix] {gap 0.6} \
+        [list ms2 $n 10 1 2 vss vsh vb] [list ms3 $n 10 1 2 vss vsh vb2]]] devs x
+    set ntop [expr {max($ntop, [gain_ctrl_top $devs])}]
+    set rsh [gain_ctrl_res rsh 0p35 12.4 10 [expr {$x + 1.2}] $y0]
+    gain_ctrl_res_end $rsh first vsh
+    gain_ctrl_res_end $rsh last vss
+    set x [dict get $rsh right]
 
-    # tail sinks, ABBA between dummies, and the degeneration resistor
-    set x [lindex [gain_ctrl_row [expr {$x + 1.2}] $y0 [list \
-        [list dt1 {*}$dt] [list m3a $n 9.6 1 1 vss sa vfix] [list m4a $n 9.6 1 1 vss sb vfix] \
-        [list m4b $n 9.6 1 1 vss sb vfix] [list m3b $n 9.6 1 1 vss sa vfix] [list dt2 {*}$dt]]] 1]
-    set r1 [gain_ctrl_res r1 1p41 3.25 2 [expr {$x + 1.2}] $y0]
-    gain_ctrl_res_end $r1 first sa
-    gain_ctrl_res_end $r1 last sb
+    # vcref string, one width and segments near 12 um, in series from vss up to r4
+    lassign [gain_ctrl_row [expr {$x + 1.2}] $y0 [list [list m14 $n 2 1 1 vss r4 vcg]]] devs x
+    set x [expr {$x + 0.2}]
+    foreach {name l nx a b} {r3 12.5 16 vss vcg rl1 12.8 5 vcg r1 rl2 5.1 2 r1 r2 \
+            rl3 11.265 3 r2 vcref rl4 13.035 3 vcref r3 rl5 8.8 2 r3 r4} {
+        set res [gain_ctrl_res $name 0p35 $l $nx [expr {$x + 1.0}] $y0]
+        gain_ctrl_res_end $res first $a
+        gain_ctrl_res_end $res last $b
+        set x [dict get $res right]
+        set ntop [expr {max($ntop, [dict get $res top])}]
+    }
 
-    # control pair, ABBA between dummies
-    set x [lindex [gain_ctrl_row [expr {[dict get $r1 right] + 1.2}] $y0 [list \
-        [list dp1 {*}$dn] [list m1a $n 8 0.5 6 sa da vctl] [list m2a $n 8 0.5 6 sb db vcref] \
-        [list m2b $n 8 0.5 6 sb db vcref] [list m1b $n 8 0.5 6 sa da vctl] [list dp2 {*}$dn]]] 1]
-
-    # ia and ib diodes, ABBA between dummies
-    set x [lindex [gain_ctrl_row [expr {$x + 1.2}] $y0 [list \
-        [list dd1 {*}$dd] [list m16a $n 10 1 4 vss va va] [list m17a $n 10 1 4 vss vb vb] \
-        [list m17b $n 10 1 4 vss vb vb] [list m16b $n 10 1 4 vss va va] [list dd2 {*}$dd]]] 1]
-
-    # Vgs multiplier and follower
-    lassign [gain_ctrl_row [expr {$x + 1.2}] $y0 [list \
-        [list m14 $n 2 1 1 vss vcref vcg] [list m15 $n 6 1 1 - pg vcref]]] devs x
+    # follower and its source resistor, reached from the source strap
+    lassign [gain_ctrl_row [expr {$x + 1.2}] $y0 [list [list m15 $n 6 1 1 - pg vcref]]] devs x
     set m15 [dict get $devs m15]
-
-    # multiplier resistors, R4 reached from the follower's source strap
     set r4 [gain_ctrl_res r4 1p41 11 5 [expr {$x + 1.2}] $y0]
     lassign [dict get $r4 first] xt yt
     set ys [dict get $m15 ys]
@@ -388,101 +475,66 @@ proc draw_gain_ctrl {} {
     gain_ctrl_line $xt $ys $yt
     stack $xt $yt m1 m3
     gain_ctrl_res_end $r4 last vss
+    set nright [dict get $r4 right]
 
-    set r2 [gain_ctrl_res r2 0p35 13.5 8 [expr {[dict get $r4 right] + 1.2}] $y0]
-    set r3 [gain_ctrl_res r3 0p35 12.5 16 [expr {[dict get $r2 right] + 1.0}] $y0]
-    gain_ctrl_res_end $r2 first vcref
-    lassign [dict get $r2 last] xa ya
-    lassign [dict get $r3 first] xb yb
-    set yl [expr {($ya + $yb) / 2.0}]
-    rect m1 [expr {$xa - 0.125}] [expr {$yl - 0.3}] [expr {$xb + 0.125}] [expr {$yl + 0.3}]
-    via via1 $xb $yl
-    gain_ctrl_drop vcg $xb $yl
-    gain_ctrl_res_end $r3 last vss
-    set nright [dict get $r3 right]
-    set ntop [dict get $r2 top]
+    # multiplier feed, ig diode and vfix feed between dummies, bypass source
+    set dg [list $p 2 1 1 vdd vdd vdd]
+    lassign [gain_ctrl_row $start $yp [list \
+        [list m12 $p 4 1 1 vdd pf pf] [list m13 $p 4 1 1 vdd r4 pf] [list m21 $p 2 1 6 vdd r4 pg] {gap 0.6} \
+        [list dg1 {*}$dg] [list m18a $p 2 1 8 vdd pg pg] [list m19a $p 2 1 8 vdd vfix pg] \
+        [list m19b $p 2 1 8 vdd vfix pg] [list m18b $p 2 1 8 vdd pg pg] [list dg2 {*}$dg] {gap 0.6} \
+        [list ms1 $p 2 1 13 vdd vsh pg]]] devs pright
+    set ptop [expr {max($ptop, [gain_ctrl_top $devs])}]
 
-    # channel of metal-2 tracks, one a net
-    set nets {vctl vcref vcg da db sa sb pg pf ibias vfix va vb}
-    set pitch 0.8
+    # one slice for each cell: its control pair, tails, degeneration, mirrors and output diodes
+    set x [expr {max($nright, $pright) + 1.2}]
+    foreach k {1 2 3 4} a {va va2 va3 va4} b {vb vb2 vb3 vb4} ref {r2 r3 r4 r1} \
+            w7 {3.965 3.9375 3.9375 3.9375} nf9 {4 3 3 3} {
+        dict set ports $a [expr {$x + 0.9}]
+        dict set ports $b [expr {$x + 2.1}]
+        set x [expr {$x + 3.0}]
+        set sa sa$k; set sb sb$k; set da da$k; set db db$k
+
+        set dt [list $n 8 1 1 vss vss vss]
+        lassign [gain_ctrl_row $x $y0 [list \
+            [list dt${k}a {*}$dt] [list m3_$k $n 8 1 1 vss $sa vfix] [list m4_$k $n 8 1 1 vss $sb vfix] \
+            [list dt${k}b {*}$dt]]] devs xn
+        set ntop [expr {max($ntop, [gain_ctrl_top $devs])}]
+        set r1 [gain_ctrl_res r1_$k 1p41 5.3 2 [expr {$xn + 1.2}] $y0]
+        gain_ctrl_res_end $r1 first $sa
+        gain_ctrl_res_end $r1 last $sb
+        set dp [list $n 8 0.5 1 vss vss vss]
+        set dd [list $n 10 1 1 vss vss vss]
+        lassign [gain_ctrl_row [expr {[dict get $r1 right] + 1.2}] $y0 [list \
+            [list dp${k}a {*}$dp] [list m1_${k}a $n 8 0.5 3 $sa $da vctl] [list m2_${k}a $n 8 0.5 3 $sb $db $ref] \
+            [list m2_${k}b $n 8 0.5 3 $sb $db $ref] [list m1_${k}b $n 8 0.5 3 $sa $da vctl] [list dp${k}b {*}$dp] \
+            {gap 0.6} \
+            [list dd${k}a {*}$dd] [list m16_${k}a $n 10 1 4 vss $a $a] [list m17_${k}a $n 10 1 4 vss $b $b] \
+            [list m17_${k}b $n 10 1 4 vss $b $b] [list m16_${k}b $n 10 1 4 vss $a $a] [list dd${k}b {*}$dd]]] devs xn
+        set ntop [expr {max($ntop, [gain_ctrl_top $devs])}]
+
+        # M7 has 23 fingers, split 12 and 11 about the diodes
+        set ds [list $p 4 1 1 vdd vdd vdd]
+        lassign [gain_ctrl_row $x $yp [list \
+            [list ds${k}a {*}$ds] [list m7_${k}a $p $w7 1 12 vdd $a $da] [list m5_${k}a $p 4 1 4 vdd $da $da] \
+            [list m6_${k}a $p 4 1 4 vdd $db $db] [list m8_${k}a $p 4.115 1 7 vdd $b $db] \
+            [list m8_${k}b $p 4.115 1 7 vdd $b $db] [list m6_${k}b $p 4 1 4 vdd $db $db] \
+            [list m5_${k}b $p 4 1 4 vdd $da $da] [list m7_${k}b $p $w7 1 11 vdd $a $da] [list ds${k}b {*}$ds] \
+            {gap 0.6} [list m9_$k $p 2 1 $nf9 vdd $a pg] [list m10_$k $p 2 1 8 vdd $b pg]]] devs xp
+        set ptop [expr {max($ptop, [gain_ctrl_top $devs])}]
+        set x [expr {max($xn, $xp) + 1.2}]
+    }
+    set right [expr {$x - 1.2}]
+    set width [expr {$right + 1.5}]
+    if {$ptop > $yp + $band} { error "gain_ctrl: pmos row taller than its band" }
+
+    # channel
     set yc [expr {$ntop + 0.8}]
-    set yc_top [expr {$yc + [llength $nets] * $pitch + 0.4}]
-
-    set p pfet_01v8_lvt
-    set ring_bot [expr {$yc_top + 0.6}]
-    set yp [expr {$ring_bot + 0.8}]
-    set ring_top [expr {$yp + 16.0 + 0.8}]
-    set height [expr {$ring_top + 1.3}]
-    dict set gain_ctrl_rail vdd [expr {$height - 1.0}]
-    set dg [list $p 8.8 1 1 vdd vdd vdd]
-    set ds [list $p 15 1 1 vdd vdd vdd]
-
-    # multiplier feed
-    set x [lindex [gain_ctrl_row 2.5 $yp [list \
-        [list m12 $p 4 1 1 vdd pf pf] [list m13 $p 4 1 1 vdd vcref pf] \
-        [list m21 $p 12 1 1 vdd vcref pg]]] 1]
-
-    # ig diode, vfix feed, floors and injection, common-centroid between dummies
-    set x [lindex [gain_ctrl_row [expr {$x + 1.2}] $yp [list \
-        [list dg1 {*}$dg] [list m10a $p 8.8 1 1 vdd vb pg] [list m22 $p 8 1 1 vdd da pg] \
-        [list m18a $p 8 1 2 vdd pg pg] [list m19a $p 8 1 2 vdd vfix pg] [list m9 $p 8 1 1 vdd va pg] \
-        [list m19b $p 8 1 2 vdd vfix pg] [list m18b $p 8 1 2 vdd pg pg] [list m23 $p 8 1 1 vdd db pg] \
-        [list m10b $p 8.8 1 1 vdd vb pg] [list dg2 {*}$dg]]] 1]
-
-    # steering mirrors, common-centroid between dummies
-    set pright [lindex [gain_ctrl_row [expr {$x + 1.2}] $yp [list \
-        [list ds1 {*}$ds] [list m7a $p 15 1 1 vdd va da] [list m5a $p 10 1 1 vdd da da] \
-        [list m6a $p 10 1 1 vdd db db] [list m8a $p 9 1 1 vdd vb db] [list m8b $p 9 1 1 vdd vb db] \
-        [list m6b $p 10 1 1 vdd db db] [list m5b $p 10 1 1 vdd da da] [list m7b $p 15 1 1 vdd va da] \
-        [list ds2 {*}$ds]]] 1]
-
-    # one n-well with its tap ring on vdd
-    box [u 1.5] [u $ring_bot] [u [expr {$pright + 1.0}]] [u $ring_top]
-    sky130::nwell_draw
-    for {set x 2.0} {$x < $pright + 0.6} {set x [expr {$x + 4.0}]} { stack $x $ring_top li m3 }
-
-    # track order: where a line from below and a line from above share a column, the net
-    # from below takes the lower track
-    set lower {}
-    foreach a $gain_ctrl_drops {
-        foreach b $gain_ctrl_drops {
-            lassign $a na xa ya
-            lassign $b nb xb yb
-            if {$na eq $nb || abs($xa - $xb) >= 0.75} { continue }
-            if {$ya < $yc && $yb > $yc} {
-                lappend lower [list $na $nb]
-            } elseif {($ya < $yc) == ($yb < $yc) && $na < $nb} {
-                error "gain_ctrl: $na at $xa $ya and $nb at $xb $yb share a column"
-            }
-        }
-    }
-    set order {}
-    set left $nets
-    while {[llength $left]} {
-        set pick ""
-        foreach net $left {
-            set free 1
-            foreach pair $lower {
-                if {[lindex $pair 1] eq $net && [lsearch $left [lindex $pair 0]] >= 0} { set free 0; break }
-            }
-            if {$free} { set pick $net; break }
-        }
-        if {$pick eq ""} { error "gain_ctrl: no track order for $left" }
-        lappend order $pick
-        set left [lsearch -all -inline -not -exact $left $pick]
-    }
-
-    # port stubs in metal 4 beyond both rows, up to the top edge
-    set xport [expr {max($nright, $pright + 1.0) + 2.0}]
-    set ports {}
-    foreach net {vctl ibias vfix va vb vcref} {
-        dict set ports $net $xport
-        set xport [expr {$xport + 1.6}]
-    }
-    set width [expr {$xport + 0.4}]
-
-    set k 0
-    foreach net $order {
+    if {![llength $tracks]} { return [list [gain_ctrl_tracks $gain_ctrl_drops $ports $yc] $ntop] }
+    set count [expr {[tcl::mathfunc::max {*}[dict values $tracks]] + 1}]
+    set yc_top [expr {$yc + $count * $pitch + 0.4}]
+    if {$yc_top + 1.4 > $yp} { error "gain_ctrl: channel of $count tracks does not fit under the pmos row" }
+    dict for {net k} $tracks {
         set y [expr {$yc + 0.4 + $k * $pitch}]
         set xs {}
         foreach d $gain_ctrl_drops {
@@ -499,11 +551,15 @@ proc draw_gain_ctrl {} {
             pin $net m4 $x [expr {$height - 0.5}]
             lappend xs $x
         }
-        if {[llength $xs] < 2} { error "gain_ctrl: net $net has a single terminal" }
         set xs [lsort -real $xs]
         rect m2 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.2}]
-        incr k
     }
+
+    # one n-well with its tap ring on vdd
+    set ring_bot [expr {$yp - 0.8}]
+    box [u [expr {$start - 1.0}]] [u $ring_bot] [u [expr {$right + 0.5}]] [u $ring_top]
+    sky130::nwell_draw
+    for {set x [expr {$start - 0.5}]} {$x < $right} {set x [expr {$x + 4.0}]} { stack $x $ring_top li m3 }
 
     # rails, and the substrate ring tied to vss along the bottom
     rect m3 0 0 $width 2.0
@@ -513,7 +569,18 @@ proc draw_gain_ctrl {} {
     box [u 0.4] [u 0.4] [u [expr {$width - 0.4}]] [u [expr {$height - 0.4}]]
     sky130::subconn_guard_draw
     for {set x 1.0} {$x < $width - 0.6} {set x [expr {$x + 4.0}]} { stack $x 0.4 li m3 }
-    puts [format "gain_ctrl: %.2f x %.2f um, tracks %s, ports %s" $width $height $order $ports]
+    puts [format "gain_ctrl: %.2f x %.2f um, %d tracks, ports %s" $width $height $count $ports]
+}
+
+# A planning pass in a scratch cell finds the channel's tracks, so that the pmos row can sit
+# right above the channel in the real pass.
+proc draw_gain_ctrl {} {
+    load gain_ctrl_plan
+    lassign [gain_ctrl_body 200.0 {}] tracks ntop
+    set count [expr {[tcl::mathfunc::max {*}[dict values $tracks]] + 1}]
+    load gain_ctrl
+    cellname delete gain_ctrl_plan
+    gain_ctrl_body [expr {$ntop + 0.8 + $count * 0.8 + 0.4 + 1.4}] $tracks
 }
 
 # vga_cell helpers
@@ -1051,8 +1118,8 @@ proc draw_vga_input {} {
     set x_outp 30.48
     set x_vdd {21.44 45.0 80.0}
     set x_vss {9.0 48.9 76.0}
-    set x_ea 54.0
-    set x_cmo 59.2
+    set x_ea 55.4
+    set x_cmo 60.6
     set x_cmi 70.0
 
     # tails, ABBA with dummies
@@ -1151,17 +1218,17 @@ proc draw_vga_input {} {
     via via1 [expr {$xr + 0.705}] $n3_ta
     via via1 [expr {$xr + 0.705}] $n3_tb
     set ysm [expr {$yi + 1.5}]
-    set msh [mos MSH $nf 6 0.5 4 [expr {$xr + 2.6}] $ysm]
+    set msh [mos MSH $nf 6 0.5 8 [expr {$xr + 2.6}] $ysm]
     vga_input_taps $msh 0 $n3_ta
     vga_input_taps $msh 1 $n3_tb
     vga_input_track $n3_ta [expr {[lindex $box_a1 0] + 2.0}] [expr {[vga_input_x2 $msh] + 0.05}]
     vga_input_track $n3_tb [expr {[lindex $box_b 0] + 2.0}] [expr {[vga_input_x2 $msh] + 0.05}]
-    set g_vctl [dict get $msh gate_bot]
-    set x_vctl [expr {[vga_input_x1 $msh] - 0.4}]
-    rect m1 [expr {$x_vctl - 0.16}] [expr {$g_vctl - 0.115}] [expr {[vga_input_gate $msh end] + 0.23}] [expr {$g_vctl + 0.115}]
-    stack $x_vctl $g_vctl m1 m4
-    vga_input_stub $x_vctl $g_vctl
-    pin vctl m4 $x_vctl 0.3
+    set g_vsh [dict get $msh gate_bot]
+    set x_vsh [expr {[vga_input_x1 $msh] - 0.4}]
+    rect m1 [expr {$x_vsh - 0.16}] [expr {$g_vsh - 0.115}] [expr {[vga_input_gate $msh end] + 0.23}] [expr {$g_vsh + 0.115}]
+    stack $x_vsh $g_vsh m1 m4
+    vga_input_stub $x_vsh $g_vsh
+    pin vsh m4 $x_vsh 0.3
 
     # tail to pair links
     vga_input_trunk $x_ta $n1_ta $n3_ta
@@ -1172,7 +1239,7 @@ proc draw_vga_input {} {
     via via2 $x_tb $n3_tb
 
     # error amplifier tail and pair
-    set x11 [expr {[lindex $x_vss 1] + 1.3}]
+    set x11 [expr {[lindex $x_vss 1] + 2.7}]
     lassign [vga_input_row [list [list M11 $nf 6.4 1 2]] $x11 $ysm] m11
     lassign [vga_input_row [list [list M9A $nf 4 1 1] [list M9B $nf 4 1 1]] [expr {$x_ea + 0.8}] $ysm] m9a m9b
     set r_vss [expr {$yi + 2.6}]
@@ -1412,10 +1479,10 @@ proc drop {point y} {
 proc draw_vga_core {} {
     set gain {vdd vss inp inn outp outn va vb vfix cmo cmi vrep}
     set cells [dict create \
-        vga_input [cell_info vga_input [concat $gain vctl]] \
+        vga_input [cell_info vga_input [concat $gain vsh]] \
         vga_cell [cell_info vga_cell $gain] \
         ac_couple [cell_info ac_couple {vss inp inn outp outn vb}] \
-        gain_ctrl [cell_info gain_ctrl {vdd vss vctl ibias va vb vfix vcref}]]
+        gain_ctrl [cell_info gain_ctrl {vdd vss vctl ibias vfix vcref vsh va vb va2 vb2 va3 vb3 va4 vb4}]]
     load vga_core
 
     # the gain cells and couplings in signal order, 8 um channels between them
@@ -1458,20 +1525,8 @@ proc draw_vga_core {} {
         hop [pt $a outn] [pt $b inn] $xn ${net}n
     }
 
-    # bias lines under the row
-    set lines {va -4 vb -6 vfix -8 vctl -10 vcm -12}
-    foreach {net y} $lines {
-        rect m3 -12 [expr {$y - 0.4}] [expr {$width + 12}] [expr {$y + 0.4}]
-        if {$net in {vctl vcm}} {
-            pin $net m3 -11 $y
-        } else {
-            box [u -11] [u $y] [u -11] [u $y]
-            label $net c m3
-        }
-    }
+    # common-mode loops closed at each cell
     foreach name {x1 x2 x3 x4} k {1 2 3 4} {
-        foreach net {va vb vfix} { drop [pt $name $net] [dict get $lines $net] }
-        # common-mode loop closed at the cell
         set a [pt $name cmo]
         set b [pt $name cmi]
         drop $a -2.2
@@ -1481,27 +1536,78 @@ proc draw_vga_core {} {
         box [u $xl] [u -2.2] [u $xl] [u -2.2]
         label cm$k c m3
     }
-    drop [pt x1 vctl] -10
 
-    # replica of cell 2 biases the first coupling, vcm the last
+    # replica of cell 2 biases the first coupling
     set a [pt x2 vrep]
     set b [pt xk1 vb]
     drop $a -2.9
     drop $b -2.9
     rect m3 [lindex $a 0] -3.3 [lindex $b 0] -2.5
-    drop [pt xk2 vb] -12
 
-    # gain control under the bias lines
+    # gain control under the bias lines, each cell's ia and ib from its own slice
     set gc [dict get $cells gain_ctrl]
     lassign [dict get $gc bbox] gx1 gy1 gx2 gy2
-    set gy [expr {-16.0 - $gy2}]
+    set gy [expr {-22.0 - $gy2}]
     set gx [expr {-$gx1}]
     put gain_ctrl xgc $gx $gy
-    foreach net {va vb vfix vctl} { drop [at $gc $net $gx $gy] [dict get $lines $net] }
+
+    # Bias lines in metal 3, each as long as its ends need. Nets whose ends lie apart share a
+    # height, and metal-4 drops from the cells above and from gain_ctrl below land on them.
+    set lines {va -4 va3 -4 vb -6 vb3 -6 va2 -8 va4 -8 vb2 -10 vb4 -10 vfix -12 vsh -14 vctl -16 vcm -18}
+    set ends [dict create]
+    foreach name {x1 x2 x3 x4} suffix {"" 2 3 4} {
+        dict lappend ends va$suffix [list [pt $name va] down]
+        dict lappend ends vb$suffix [list [pt $name vb] down]
+        dict lappend ends vfix [list [pt $name vfix] down]
+    }
+    dict lappend ends vsh [list [pt x1 vsh] down]
+    dict lappend ends vcm [list [pt xk2 vb] down]
+    foreach net {va vb va2 vb2 va3 vb3 va4 vb4 vfix vsh vctl} {
+        dict lappend ends $net [list [at $gc $net $gx $gy] up]
+    }
+    set spans {}
+    set risers {}
+    foreach {net y} $lines {
+        set xs {}
+        foreach end [dict get $ends $net] {
+            lassign $end point way
+            drop $point $y
+            lassign $point x y0
+            lappend xs $x
+            lappend risers [list $net $x [expr {min($y, $y0)}] [expr {max($y, $y0)}]]
+        }
+        if {$net in {vctl vcm}} { lappend xs -12.0 }
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.4}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.4}]
+        foreach span $spans {
+            lassign $span other y_other a b
+            if {$y == $y_other && $x1 < $b + 1.0 && $a < $x2 + 1.0} { error "vga_core: lines $net and $other overlap" }
+        }
+        lappend spans [list $net $y $x1 $x2]
+        rect m3 $x1 [expr {$y - 0.4}] $x2 [expr {$y + 0.4}]
+        if {$net in {vctl vcm}} {
+            pin $net m3 -11 $y
+        } else {
+            box [u [expr {$x1 + 0.4}]] [u $y] [u [expr {$x1 + 0.4}]] [u $y]
+            label $net c m3
+        }
+    }
     foreach net {ibias vcref} {
         lassign [at $gc $net $gx $gy] ix iy
-        rect m4 [expr {$ix - 0.3}] $iy [expr {$ix + 0.3}] -14.0
-        pin $net m4 $ix -14.5
+        rect m4 [expr {$ix - 0.3}] $iy [expr {$ix + 0.3}] -20.0
+        pin $net m4 $ix -20.5
+        lappend risers [list $net $ix $iy -20.0]
+    }
+
+    # metal-4 drops of different nets must not meet
+    foreach a $risers {
+        foreach b $risers {
+            lassign $a na xa a1 a2
+            lassign $b nb xb b1 b2
+            if {$na < $nb && abs($xa - $xb) < 1.0 && $a1 < $b2 + 0.5 && $b1 < $a2 + 0.5} {
+                error "vga_core: drops of $na at $xa and $nb at $xb meet"
+            }
+        }
     }
 
     # supplies: row vss rails joined, vdd rails up to a metal-4 line above the row
