@@ -334,9 +334,41 @@ proc gain_ctrl_res {name width l nx x y} {
         right [expr {[lindex $xs end] + $w / 2.0}] top [expr {$y + $l + 4.16}]]
 }
 
-proc gain_ctrl_res_end {res which net} {
+# the same turned to lie flat, lower-left at x y: rows from the bottom, joined at alternate ends,
+# with the first end on the left of the bottom row
+proc gain_ctrl_res_flat {name width l nx x y} {
+    box [u $x] [u $y] [u $x] [u $y]
+    magic::gencell sky130::sky130_fd_pr__res_high_po_$width $name l $l nx $nx snake 0 guard 0
+    select cell $name
+    rotate 90
+    place $name $x $y
+    select clear
+    set w [dict get {0p35 0.35 1p41 1.41} $width]
+    set pitch [dict get {0p35 0.83 1p41 1.89} $width]
+    set metal [expr {$w / 2.0 - 0.05}]
+    set ys {}
+    for {set k 0} {$k < $nx} {incr k} { lappend ys [expr {$y + $w / 2.0 + $k * $pitch}] }
+    set xl [expr {$x + 1.08}]
+    set xr [expr {$x + $l + 3.08}]
+    for {set k 0} {$k < $nx - 1} {incr k} {
+        set xh [expr {$k % 2 == 0 ? $xr : $xl}]
+        rect m1 [expr {$xh - 0.3}] [expr {[lindex $ys $k] - $metal}] [expr {$xh + 0.3}] [expr {[lindex $ys $k+1] + $metal}]
+    }
+    set xend [expr {$nx % 2 == 0 ? $xl : $xr}]
+    return [dict create first [list $xl [lindex $ys 0]] last [list $xend [lindex $ys end]] \
+        right [expr {$x + $l + 4.16}] top [expr {[lindex $ys end] + $w / 2.0}]]
+}
+
+proc gain_ctrl_res_end {res which net {jog 0}} {
     lassign [dict get $res $which] x y
     via via1 $x $y
+    # a single segment's far end leaves sideways, as its own column is taken by the near end
+    if {$jog != 0} {
+        set xj [expr {$x + $jog}]
+        rect m1 [expr {min($x, $xj) - 0.15}] [expr {$y - 0.15}] [expr {max($x, $xj) + 0.15}] [expr {$y + 0.15}]
+        via via1 $xj $y
+        set x $xj
+    }
     if {$net eq "vss"} { gain_ctrl_tie vss $x $y } else { gain_ctrl_drop $net $x $y }
 }
 
@@ -447,35 +479,21 @@ proc gain_ctrl_body {yp tracks} {
         [list m20 $n 8 1 4 vss vfix vfix] {gap 0.6} \
         [list ms2 $n 10 1 2 vss vsh vb] [list ms3 $n 10 1 2 vss vsh vb2]]] devs x
     set ntop [expr {max($ntop, [gain_ctrl_top $devs])}]
-    set rsh [gain_ctrl_res rsh 0p35 12.4 10 [expr {$x + 1.2}] $y0]
-    gain_ctrl_res_end $rsh first vsh
-    gain_ctrl_res_end $rsh last vss
-    set x [dict get $rsh right]
 
-    # vcref string, one width and segments near 12 um, in series from vss up to r4
+    # Vcref string, one width, in series from vss up to r4. Every segment adds a head that the
+    # schematic counts once a resistor, so the segment counts follow the lengths: the heads then
+    # scale each resistor alike and leave the tap ratios as drawn in the schematic.
     lassign [gain_ctrl_row [expr {$x + 1.2}] $y0 [list [list m14 $n 2 1 1 vss r4 vcg]]] devs x
     set x [expr {$x + 0.2}]
-    foreach {name l nx a b} {r3 12.5 16 vss vcg rl1 12.8 5 vcg r1 rl2 5.1 2 r1 r2 \
-            rl3 11.265 3 r2 vcref rl4 13.035 3 vcref r3 rl5 8.8 2 r3 r4} {
+    foreach {name l nx a b} {r3 12.5 16 vss vcg rl1 10.665 6 vcg r1 rl2 5.1 2 r1 r2 \
+            rl3 8.45 4 r2 vcref rl4 9.775 4 vcref r3 rl5 8.8 2 r3 r4} {
         set res [gain_ctrl_res $name 0p35 $l $nx [expr {$x + 1.0}] $y0]
         gain_ctrl_res_end $res first $a
         gain_ctrl_res_end $res last $b
         set x [dict get $res right]
         set ntop [expr {max($ntop, [dict get $res top])}]
     }
-
-    # follower and its source resistor, reached from the source strap
-    lassign [gain_ctrl_row [expr {$x + 1.2}] $y0 [list [list m15 $n 6 1 1 - pg vcref]]] devs x
-    set m15 [dict get $devs m15]
-    set r4 [gain_ctrl_res r4 1p41 11 5 [expr {$x + 1.2}] $y0]
-    lassign [dict get $r4 first] xt yt
-    set ys [dict get $m15 ys]
-    rect m2 [lindex [dict get $m15 strips] 0] [expr {$ys - 0.2}] [expr {$xt + 0.2}] [expr {$ys + 0.2}]
-    via via2 $xt $ys
-    gain_ctrl_line $xt $ys $yt
-    stack $xt $yt m1 m3
-    gain_ctrl_res_end $r4 last vss
-    set nright [dict get $r4 right]
+    set nright $x
 
     # multiplier feed, ig diode and vfix feed between dummies, bypass source
     set dg [list $p 2 1 1 vdd vdd vdd]
@@ -500,9 +518,9 @@ proc gain_ctrl_body {yp tracks} {
             [list dt${k}a {*}$dt] [list m3_$k $n 8 1 1 vss $sa vfix] [list m4_$k $n 8 1 1 vss $sb vfix] \
             [list dt${k}b {*}$dt]]] devs xn
         set ntop [expr {max($ntop, [gain_ctrl_top $devs])}]
-        set r1 [gain_ctrl_res r1_$k 1p41 5.3 2 [expr {$xn + 1.2}] $y0]
+        set r1 [gain_ctrl_res r1_$k 1p41 10.6 1 [expr {$xn + 1.2}] $y0]
         gain_ctrl_res_end $r1 first $sa
-        gain_ctrl_res_end $r1 last $sb
+        gain_ctrl_res_end $r1 last $sb 1.0
         set dp [list $n 8 0.5 1 vss vss vss]
         set dd [list $n 10 1 1 vss vss vss]
         lassign [gain_ctrl_row [expr {[dict get $r1 right] + 1.2}] $y0 [list \
@@ -512,6 +530,27 @@ proc gain_ctrl_body {yp tracks} {
             [list dd${k}a {*}$dd] [list m16_${k}a $n 10 1 4 vss $a $a] [list m17_${k}a $n 10 1 4 vss $b $b] \
             [list m17_${k}b $n 10 1 4 vss $b $b] [list m16_${k}b $n 10 1 4 vss $a $a] [list dd${k}b {*}$dd]]] devs xn
         set ntop [expr {max($ntop, [gain_ctrl_top $devs])}]
+
+        # R4 and RSH lie flat in the room that the pmos row leaves, in long segments, since
+        # every segment's head adds to what the schematic gives them
+        if {$k == 1} {
+            lassign [gain_ctrl_row [expr {$xn + 1.2}] $y0 [list [list m15 $n 6 1 1 - pg vcref]]] devs xn
+            set m15 [dict get $devs m15]
+            set r4 [gain_ctrl_res_flat r4 1p41 27.5 2 [expr {$xn + 1.2}] $y0]
+            lassign [dict get $r4 first] xt yt
+            set ys [dict get $m15 ys]
+            rect m2 [lindex [dict get $m15 strips] 0] [expr {$ys - 0.2}] [expr {$xt + 0.2}] [expr {$ys + 0.2}]
+            via via2 $xt $ys
+            gain_ctrl_line $xt $ys $yt
+            stack $xt $yt m1 m3
+            gain_ctrl_res_end $r4 last vss -1.0
+            set xn [dict get $r4 right]
+        } elseif {$k == 2} {
+            set rsh [gain_ctrl_res_flat rsh 0p35 31 4 [expr {$xn + 1.2}] $y0]
+            gain_ctrl_res_end $rsh first vss
+            gain_ctrl_res_end $rsh last vsh
+            set xn [dict get $rsh right]
+        }
 
         # M7 has 23 fingers, split 12 and 11 about the diodes
         set ds [list $p 4 1 1 vdd vdd vdd]

@@ -112,15 +112,25 @@ Rows that are not met, and parts of the specification that are not built yet, ar
 The VGA core (gain_ctrl, the input cell, three gain cells and two coupling networks) is drawn by
 one Magic script, `layout/vga_core.tcl`, from the PDK's device generators. The gain cells and
 couplings sit in signal order in one row, with gain_ctrl under the bias lines that feed them. Every
-matched pair is split into halves placed A B B A (the bleeds and sinks of the gain cells and the
-PMOS mirrors of gain_ctrl as two-row or multi-device common-centroid groups) with dummies at the row
-ends, and the input pairs sit in deep n-well islands whose p-well is their body. The sense devices are
-mirror-symmetric only (see `signoff/pending`).
+matched pair is split into halves placed A B B A (the bleeds and sinks of the gain cells as two-row
+common-centroid groups) with dummies at the row ends, and the input pairs sit in deep n-well islands
+whose p-well is their body. The sense devices are mirror-symmetric only (see `signoff/pending`).
+
+gain_ctrl is one NMOS row and one PMOS row with a metal-2 channel between them. The shared part sits at
+the left end: the ibias and vfix diodes, the bypass driver, the vcref multiplier and its string, and
+the ig diode and the vfix feed placed A B B A. The four control slices follow in the order of the
+cells they feed. In each slice the control pair and the ia and ib diodes are placed A B B A between
+dummies, the two tail halves sit side by side, and the PMOS diodes sit between the halves of the
+mirrors that copy them. The six resistors of the vcref string are 0.35 um res_high_po in one group,
+in segments of 5 to 13 um. Note that every segment adds its own head resistance (about 0.7 kOhm at
+this width), which the schematic counts once for each resistor. Each cell's ia and ib reach it on a
+metal-3 line that runs only from its slice to the cell, so the lines of cells that lie far apart share
+a height.
 
 The benches of `agc.toml` and `agc_crossings.toml` simulate the core as `make layout` extracts it:
 Magic's flat extraction with its wiring capacitance (`layout/extract.tcl`), with the fingers of each
-device merged into one multi-finger device by `layout/merge_fingers.py`. Magic writes about a thousand
-single-finger devices where the schematic has about a hundred. The loop bench's 30 us transients took
+device merged into one multi-finger device by `layout/merge_fingers.py`. Magic writes about 1,350
+single-finger devices where the schematic has 135 MOS instances. The loop bench's 30 us transients took
 17 to 19 s each at tt on the merged netlist, where the per-finger netlist took 395 to 558 s over the
 lock's corners, and the figures at tt came out the same (design failures, "Verification time"). Sign-off checks
 it against the schematic and against Magic's own capacitance, and `vga_core.toml` still simulates
@@ -130,15 +140,14 @@ Magic's netlist as it stands.
 
 | Cell | Area (um2) |
 |---|---|
-| vga_core, bounding box 596.8 x 190.9 um | 113,943 |
+| vga_core, bounding box 597.2 x 187.3 um | 111,831 |
+| gain_ctrl, 512.6 x 41.7 um | 21,373 |
 | vga_cell | 9,875 |
 | vga_input | 8,342 |
-| gain_ctrl | 7,082 |
 | ac_couple | 4,209 |
 | integrator capacitor, not drawn: 72 pairs of stacked 30 x 30 um MIM units at 30.84 um pitch (estimate) | about 68,700 |
 
-The areas are the `area_um2` figures of `signoff run signoff/vga_core.toml` in the `.ci/run` at
-11a37e0, which checks every cell with the PDK's KLayout deck and Magic's full rules, matches each against its schematic with
+The areas are the `area_um2` figures of `signoff run signoff/vga_core.toml` at 493dbd4, which checks every cell with the PDK's KLayout deck and Magic's full rules, matches each against its schematic with
 netgen, and runs the core's common-mode step on its extraction. The picture is written by
 `layout/plot.py` (KLayout in batch) through `make plots`.
 
