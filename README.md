@@ -121,11 +121,13 @@ the left end: the ibias and vfix diodes, the bypass driver, the vcref multiplier
 the ig diode and the vfix feed placed A B B A. The four control slices follow in the order of the
 cells they feed. In each slice the control pair and the ia and ib diodes are placed A B B A between
 dummies, the two tail halves sit side by side, and the PMOS diodes sit between the halves of the
-mirrors that copy them. The six resistors of the vcref string are 0.35 um res_high_po in one group,
-in segments of 5 to 13 um. Note that every segment adds its own head resistance (about 0.7 kOhm at
-this width), which the schematic counts once for each resistor. Each cell's ia and ib reach it on a
-metal-3 line that runs only from its slice to the cell, so the lines of cells that lie far apart share
-a height.
+mirrors that copy them. The six resistors of the vcref string are 0.35 um res_high_po in one group.
+Note that every segment adds its own head resistance (about 0.7 kOhm at 0.35 um and 0.2 kOhm at
+1.41 um), which the schematic counts once for each resistor. The string's segment counts therefore
+follow the resistors' lengths, so that the taps keep their ratios, and R4 and RSH lie flat in long
+segments in the room that the PMOS row leaves in the first two slices. Each cell's ia and ib reach it
+on a metal-3 line that runs only from its slice to the cell, so the lines of cells that lie far apart
+share a height.
 
 The benches of `agc.toml` and `agc_crossings.toml` simulate the core as `make layout` extracts it:
 Magic's flat extraction with its wiring capacitance (`layout/extract.tcl`), with the fingers of each
@@ -140,14 +142,14 @@ Magic's netlist as it stands.
 
 | Cell | Area (um2) |
 |---|---|
-| vga_core, bounding box 597.2 x 187.3 um | 111,831 |
-| gain_ctrl, 512.6 x 41.7 um | 21,373 |
+| vga_core, bounding box 597.2 x 188.3 um | 112,467 |
+| gain_ctrl, 512.6 x 42.8 um | 21,919 |
 | vga_cell | 9,875 |
 | vga_input | 8,342 |
 | ac_couple | 4,209 |
 | integrator capacitor, not drawn: 72 pairs of stacked 30 x 30 um MIM units at 30.84 um pitch (estimate) | about 68,700 |
 
-The areas are the `area_um2` figures of `signoff run signoff/vga_core.toml` at 493dbd4, which checks every cell with the PDK's KLayout deck and Magic's full rules, matches each against its schematic with
+The areas are the `area_um2` figures of `signoff run signoff/vga_core.toml` at 68f28c2, which checks every cell with the PDK's KLayout deck and Magic's full rules, matches each against its schematic with
 netgen, and runs the core's common-mode step on its extraction. The picture is written by
 `layout/plot.py` (KLayout in batch) through `make plots`.
 
