@@ -23,10 +23,11 @@ T {gain_ctrl: four control pairs with references staggered about vcref, one pair
 T {A pair in weak inversion steers exp(dv / n Vt), so each cell's law is exponential near its own reference and the} -400 -730 0 0 0.25 0.25 {}
 T {four laws add to a straight dB line; the span and the slope come from mirror ratios and the tap spacing,} -400 -710 0 0 0.25 0.25 {}
 T {not from Vt, which a single exponential pair would need a PTAT attenuator for. A pseudo-exponential pair} -400 -690 0 0 0.25 0.25 {}
-T {bows by several dB over 50 dB. The input cell takes the second reference from the bottom, and its bypass} -400 -670 0 0 0.25 0.25 {}
-T {follows its own ib and cell 2's, so both move with vcref. The taps sit on the vcref multiplier's own string.} -400 -650 0 0 0.25 0.25 {}
-T {Limit: a cell's least gain moves by about 4 dB over process and temperature while its most gain holds, so the} -400 -630 0 0 0.25 0.25 {}
-T {slope moves with the corner and the sum bends where the stagger cannot follow; see the law_track bench.} -400 -610 0 0 0.25 0.25 {}
+T {bows by several dB over 50 dB. The cells steer from the back of the chain (cell 4, cell 3, the input cell, cell 2),} -400 -670 0 0 0.25 0.25 {}
+T {so at the 50 mV operating point the cells ahead of the steering one sit at least gain with small signals; the input} -400 -650 0 0 0.25 0.25 {}
+T {cell still reaches most gain before the 0.5 mV point. Its bypass follows its own ib and cell 3's, so both move with vcref.} -400 -630 0 0 0.25 0.25 {}
+T {Limit: a cell's least gain moves by about 4 dB over process and temperature while its most gain holds, so the} -400 -610 0 0 0.25 0.25 {}
+T {slope moves with the corner and the sum bends where the stagger cannot follow; see the fwd_law bench.} -400 -590 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 0 0 0 {name=M0 L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -180 -30 0 0 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -220 0 0 0 {name=l2 sig_type=std_logic lab=ibias}
@@ -97,32 +98,33 @@ C {lab_pin.sym} 600 1170 0 0 {name=l44 sig_type=std_logic lab=vcg}
 C {lab_pin.sym} 600 1230 0 0 {name=l45 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 1200 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {vcref = Vgs14 (R3 + 108 um) / R3, near 1.03 V} 690 1180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 600 800 0 0 {name=RL1 W=0.35 L=64 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 800 0 0 {name=RL1 W=0.35 L=56 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 770 0 0 {name=l47 sig_type=std_logic lab=r1}
 C {lab_pin.sym} 600 830 0 0 {name=l48 sig_type=std_logic lab=vcg}
 C {lab_pin.sym} 580 800 0 0 {name=l49 sig_type=std_logic lab=vss}
 T {string below vcref: 108 um in all, as the former R2} 690 780 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 600 500 0 0 {name=RL2 W=0.35 L=10.2 model=res_high_po spiceprefix=X mult=1}
+T {taps placed so that the span holds at fs, 85 C, 1.98 V and the slope at sf, -40 C, 1.62 V, both crossings} 690 820 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 600 500 0 0 {name=RL2 W=0.35 L=44 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 470 0 0 {name=l50 sig_type=std_logic lab=r2}
 C {lab_pin.sym} 600 530 0 0 {name=l51 sig_type=std_logic lab=r1}
 C {lab_pin.sym} 580 500 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {r1 = vcref (1 - 44 / 308), cell 4's reference} 690 480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=RL3 W=0.35 L=33.8 model=res_high_po spiceprefix=X mult=1}
+T {r1 = vcref (1 - 52 / 308), cell 4's reference} 690 480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=RL3 W=0.35 L=8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 170 0 0 {name=l53 sig_type=std_logic lab=vcref}
 C {lab_pin.sym} 600 230 0 0 {name=l54 sig_type=std_logic lab=r2}
 C {lab_pin.sym} 580 200 0 0 {name=l55 sig_type=std_logic lab=vss}
-T {r2 = vcref (1 - 33.8 / 308), the input cell's reference} 690 180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 600 -800 0 0 {name=RL4 W=0.35 L=39.1 model=res_high_po spiceprefix=X mult=1}
+T {r2 = vcref (1 - 8 / 308), cell 3's reference} 690 180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 600 -800 0 0 {name=RL4 W=0.35 L=34 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 -830 0 0 {name=l56 sig_type=std_logic lab=r3}
 C {lab_pin.sym} 600 -770 0 0 {name=l57 sig_type=std_logic lab=vcref}
 C {lab_pin.sym} 580 -800 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {r3 = vcref (1 + 39.1 / 308), cell 2's reference} 690 -820 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 600 -1100 0 0 {name=RL5 W=0.35 L=17.6 model=res_high_po spiceprefix=X mult=1}
+T {r3 = vcref (1 + 34 / 308), the input cell's reference} 690 -820 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 600 -1100 0 0 {name=RL5 W=0.35 L=22.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 -1130 0 0 {name=l59 sig_type=std_logic lab=r4}
 C {lab_pin.sym} 600 -1070 0 0 {name=l60 sig_type=std_logic lab=r3}
 C {lab_pin.sym} 580 -1100 0 0 {name=l61 sig_type=std_logic lab=vss}
-T {r4 = vcref (1 + 56.7 / 308), cell 3's reference and the multiplier's drain} 690 -1120 0 0 0.25 0.25 {}
-T {pair for the input cell, reference r2} 1900 -1250 0 0 0.25 0.25 {}
+T {r4 = vcref (1 + 56.7 / 308), cell 2's reference and the multiplier's drain} 690 -1120 0 0 0.25 0.25 {}
+T {pair for the input cell, reference r3} 1900 -1250 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 0 0 0 {name=M1_1 L=0.5 W=48 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l62 sig_type=std_logic lab=da1}
 C {lab_pin.sym} 1980 0 0 0 {name=l63 sig_type=std_logic lab=vctl}
@@ -131,7 +133,7 @@ C {lab_pin.sym} 2020 0 0 0 {name=l65 sig_type=std_logic lab=vss}
 T {weak inversion at ig / 2, so the split follows exp(dv / n Vt)} 2090 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 0 0 0 {name=M2_1 L=0.5 W=48 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2620 -30 0 0 {name=l66 sig_type=std_logic lab=db1}
-C {lab_pin.sym} 2580 0 0 0 {name=l67 sig_type=std_logic lab=r2}
+C {lab_pin.sym} 2580 0 0 0 {name=l67 sig_type=std_logic lab=r3}
 C {lab_pin.sym} 2620 30 0 0 {name=l68 sig_type=std_logic lab=sb1}
 C {lab_pin.sym} 2620 0 0 0 {name=l69 sig_type=std_logic lab=vss}
 T {reference side, matched to its pair} 2690 -20 0 0 0.25 0.25 {}
@@ -200,7 +202,7 @@ C {lab_pin.sym} 3780 0 0 0 {name=l110 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 3820 30 0 0 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3820 0 0 0 {name=l112 sig_type=std_logic lab=vss}
 T {ib diode, unit of the cell's sinks and replica} 3890 -20 0 0 0.25 0.25 {}
-T {pair for cell 2, reference r3} 4500 -1250 0 0 0.25 0.25 {}
+T {pair for cell 2, reference r4} 4500 -1250 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 4600 0 0 0 {name=M1_2 L=0.5 W=48 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4620 -30 0 0 {name=l113 sig_type=std_logic lab=da2}
 C {lab_pin.sym} 4580 0 0 0 {name=l114 sig_type=std_logic lab=vctl}
@@ -209,7 +211,7 @@ C {lab_pin.sym} 4620 0 0 0 {name=l116 sig_type=std_logic lab=vss}
 T {weak inversion at ig / 2, so the split follows exp(dv / n Vt)} 4690 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 5200 0 0 0 {name=M2_2 L=0.5 W=48 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 5220 -30 0 0 {name=l117 sig_type=std_logic lab=db2}
-C {lab_pin.sym} 5180 0 0 0 {name=l118 sig_type=std_logic lab=r3}
+C {lab_pin.sym} 5180 0 0 0 {name=l118 sig_type=std_logic lab=r4}
 C {lab_pin.sym} 5220 30 0 0 {name=l119 sig_type=std_logic lab=sb2}
 C {lab_pin.sym} 5220 0 0 0 {name=l120 sig_type=std_logic lab=vss}
 T {reference side, matched to its pair} 5290 -20 0 0 0.25 0.25 {}
@@ -278,7 +280,7 @@ C {lab_pin.sym} 6380 0 0 0 {name=l161 sig_type=std_logic lab=vb2}
 C {lab_pin.sym} 6420 30 0 0 {name=l162 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 6420 0 0 0 {name=l163 sig_type=std_logic lab=vss}
 T {ib diode, unit of the cell's sinks and replica} 6490 -20 0 0 0.25 0.25 {}
-T {pair for cell 3, reference r4} 7100 -1250 0 0 0.25 0.25 {}
+T {pair for cell 3, reference r2} 7100 -1250 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 7200 0 0 0 {name=M1_3 L=0.5 W=48 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 7220 -30 0 0 {name=l164 sig_type=std_logic lab=da3}
 C {lab_pin.sym} 7180 0 0 0 {name=l165 sig_type=std_logic lab=vctl}
@@ -287,7 +289,7 @@ C {lab_pin.sym} 7220 0 0 0 {name=l167 sig_type=std_logic lab=vss}
 T {weak inversion at ig / 2, so the split follows exp(dv / n Vt)} 7290 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 7800 0 0 0 {name=M2_3 L=0.5 W=48 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 7820 -30 0 0 {name=l168 sig_type=std_logic lab=db3}
-C {lab_pin.sym} 7780 0 0 0 {name=l169 sig_type=std_logic lab=r4}
+C {lab_pin.sym} 7780 0 0 0 {name=l169 sig_type=std_logic lab=r2}
 C {lab_pin.sym} 7820 30 0 0 {name=l170 sig_type=std_logic lab=sb3}
 C {lab_pin.sym} 7820 0 0 0 {name=l171 sig_type=std_logic lab=vss}
 T {reference side, matched to its pair} 7890 -20 0 0 0.25 0.25 {}
@@ -448,10 +450,10 @@ C {lab_pin.sym} 1320 1200 0 0 {name=l273 sig_type=std_logic lab=vss}
 T {a quarter of the input cell's ib out of vsh} 1390 1180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1600 0 0 {name=MS3 L=1 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 1570 0 0 {name=l274 sig_type=std_logic lab=vsh}
-C {lab_pin.sym} 1780 1600 0 0 {name=l275 sig_type=std_logic lab=vb2}
+C {lab_pin.sym} 1780 1600 0 0 {name=l275 sig_type=std_logic lab=vb3}
 C {lab_pin.sym} 1820 1630 0 0 {name=l276 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 1600 0 0 {name=l277 sig_type=std_logic lab=vss}
-T {and a quarter of cell 2's, so MSH switches between the two references, clear of both operating points} 1890 1580 0 0 0.25 0.25 {}
+T {and a quarter of cell 3's, so MSH switches between the two references, clear of both operating points} 1890 1580 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 1200 0 0 {name=RSH W=0.35 L=124 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 1170 0 0 {name=l278 sig_type=std_logic lab=vsh}
 C {lab_pin.sym} 1800 1230 0 0 {name=l279 sig_type=std_logic lab=vss}
