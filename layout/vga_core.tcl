@@ -477,7 +477,7 @@ proc gain_ctrl_body {yp tracks} {
     lassign [gain_ctrl_row $start $y0 [list \
         [list m0 $n 8 1 4 vss ibias ibias] [list m11 $n 4 1 1 vss pf ibias] {gap 0.6} \
         [list m20 $n 8 1 4 vss vfix vfix] {gap 0.6} \
-        [list ms2 $n 10 1 2 vss vsh vb] [list ms3 $n 10 1 2 vss vsh vb2]]] devs x
+        [list ms2 $n 10 1 2 vss vsh vb] [list ms3 $n 10 1 2 vss vsh vb3]]] devs x
     set ntop [expr {max($ntop, [gain_ctrl_top $devs])}]
 
     # Vcref string, one width, in series from vss up to r4. Every segment adds a head that the
@@ -485,8 +485,8 @@ proc gain_ctrl_body {yp tracks} {
     # scale each resistor alike and leave the tap ratios as drawn in the schematic.
     lassign [gain_ctrl_row [expr {$x + 1.2}] $y0 [list [list m14 $n 2 1 1 vss r4 vcg]]] devs x
     set x [expr {$x + 0.2}]
-    foreach {name l nx a b} {r3 12.5 16 vss vcg rl1 10.665 6 vcg r1 rl2 5.1 2 r1 r2 \
-            rl3 8.45 4 r2 vcref rl4 9.775 4 vcref r3 rl5 8.8 2 r3 r4} {
+    foreach {name l nx a b} {r3 8.76 23 vss vcg rl1 7.04 8 vcg r1 rl2 6.3 7 r1 r2 \
+            rl3 2.65 3 r2 vcref rl4 5.67 6 vcref r3 rl5 4.51 5 r3 r4} {
         set res [gain_ctrl_res $name 0p35 $l $nx [expr {$x + 1.0}] $y0]
         gain_ctrl_res_end $res first $a
         gain_ctrl_res_end $res last $b
@@ -506,7 +506,7 @@ proc gain_ctrl_body {yp tracks} {
 
     # one slice for each cell: its control pair, tails, degeneration, mirrors and output diodes
     set x [expr {max($nright, $pright) + 1.2}]
-    foreach k {1 2 3 4} a {va va2 va3 va4} b {vb vb2 vb3 vb4} ref {r2 r3 r4 r1} \
+    foreach k {1 2 3 4} a {va va2 va3 va4} b {vb vb2 vb3 vb4} ref {r3 r4 r2 r1} \
             w7 {3.965 3.9375 3.9375 3.9375} nf9 {4 3 3 3} {
         dict set ports $a [expr {$x + 0.9}]
         dict set ports $b [expr {$x + 2.1}]
@@ -521,6 +521,7 @@ proc gain_ctrl_body {yp tracks} {
         set r1 [gain_ctrl_res r1_$k 1p41 10.6 1 [expr {$xn + 1.2}] $y0]
         gain_ctrl_res_end $r1 first $sa
         gain_ctrl_res_end $r1 last $sb 1.0
+        set ntop [expr {max($ntop, [dict get $r1 top])}]
         set dp [list $n 8 0.5 1 vss vss vss]
         set dd [list $n 10 1 1 vss vss vss]
         lassign [gain_ctrl_row [expr {[dict get $r1 right] + 1.2}] $y0 [list \
@@ -546,7 +547,7 @@ proc gain_ctrl_body {yp tracks} {
             gain_ctrl_res_end $r4 last vss -1.0
             set xn [dict get $r4 right]
         } elseif {$k == 2} {
-            set rsh [gain_ctrl_res_flat rsh 0p35 31 4 [expr {$xn + 1.2}] $y0]
+            set rsh [gain_ctrl_res_flat rsh 0p35 41.05 3 [expr {$xn + 1.2}] $y0]
             gain_ctrl_res_end $rsh first vss
             gain_ctrl_res_end $rsh last vsh
             set xn [dict get $rsh right]
