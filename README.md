@@ -122,10 +122,14 @@ the ig diode and the vfix feed placed A B B A. The four control slices follow in
 cells they feed. In each slice the control pair and the ia and ib diodes are placed A B B A between
 dummies, the two tail halves sit side by side, and the PMOS diodes sit between the halves of the
 mirrors that copy them. The six resistors of the vcref string are 0.35 um res_high_po in one group.
-Note that every segment adds its own head resistance (about 0.7 kOhm at 0.35 um and 0.2 kOhm at
-1.41 um), which the schematic counts once for each resistor. The string's segment counts therefore
-follow the resistors' lengths, so that the taps keep their ratios, and R4 and RSH lie flat in long
-segments in the room that the PMOS row leaves in the first two slices. Each cell's ia and ib reach it
+Note that every segment adds its own head resistance (about 0.6 kOhm at 0.35 um in the extracted
+model, 0.2 kOhm at 1.41 um), which the schematic counts once for each resistor. The string's segment
+counts and lengths are therefore chosen so that every resistor, heads included, is the same multiple
+(1.064) of its schematic value, which keeps vcref and the taps at the schematic's ratios. Each drawn
+length stays within 0.8 % of the schematic's, inside LVS's 1 %. For example, RL3 (8 um) is three
+segments of 2.65 um and R3 (200 um) is 23 segments of 8.76 um. R4 and RSH lie flat in long segments
+in the room that the PMOS row leaves in the first two slices, RSH in three segments of 41.05 um, so
+that its two extra heads take up what the shortened length gives back. Each cell's ia and ib reach it
 on a metal-3 line that runs only from its slice to the cell, so the lines of cells that lie far apart
 share a height.
 
@@ -142,14 +146,14 @@ Magic's netlist as it stands.
 
 | Cell | Area (um2) |
 |---|---|
-| vga_core, bounding box 597.2 x 188.3 um | 112,467 |
-| gain_ctrl, 512.6 x 42.8 um | 21,919 |
+| vga_core, bounding box 597.2 x 186.4 um | 111,330 |
+| gain_ctrl, 515.8 x 40.9 um | 21,074 |
 | vga_cell | 9,875 |
 | vga_input | 8,342 |
 | ac_couple | 4,209 |
 | integrator capacitor, not drawn: 72 pairs of stacked 30 x 30 um MIM units at 30.84 um pitch (estimate) | about 68,700 |
 
-The areas are the `area_um2` figures of `signoff run signoff/vga_core.toml` at 68f28c2, which checks every cell with the PDK's KLayout deck and Magic's full rules, matches each against its schematic with
+The areas are the `area_um2` figures of `signoff run signoff/vga_core.toml` at 7256e80, which checks every cell with the PDK's KLayout deck and Magic's full rules, matches each against its schematic with
 netgen, and runs the core's common-mode step on its extraction. The picture is written by
 `layout/plot.py` (KLayout in batch) through `make plots`.
 
