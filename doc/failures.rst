@@ -499,3 +499,31 @@ and they hold every row with little to spare: span 6.83 dB at fs, 85 C, 1.98 V, 
 sf, -40 C, 1.62 V, compression 71.6 mV at ss_cold and noise 14.5 nV/rtHz at ss_hot. Raising the input
 cell's tap further widens the law's margins but costs noise at the 0.5 mV point. The third harmonic
 at 50 mV in is -35.9 to -40.3 dBc, short of the -40 dBc aimed at except at ss_hot.
+
+Loop resizing for the straight law
+----------------------------------
+With the staggered law (about 135 dB/V at tt, against 340 to 628 dB/V where the first law's loop ran)
+and the clamp, the integrator's 262 pF made every step slow. The model bench on the schematic core
+read steps of 56.9 to 103.7 us at tt and 110.5 to 137.1 us at ss_cold, and a burst of 174 and 313 us.
+The model was then run with the capacitor scaled, from the same block simulations, at tt, ss_cold and
+fs_hot. Between 24 and 48 units a layer the steps fell less than in proportion, because the detector's
+and the integrator's own lags take a floor of about 25 us, and the burst followed C almost in
+proportion, because it is slewed from the clamp's top end.
+
+27 units a layer (about 97 pF at tt) is the first attempt built. The model bench on the schematic core
+reads, up and down:
+
+==========  ==============  ==============  ===========
+Corner      Steps up (us)   Steps down (us) Burst (us)
+==========  ==============  ==============  ===========
+tt          43.6 to 49.2    30.6 to 37.8    87.8
+ss_cold     53.6 to 65.1    47.2 to 58.0    119.4
+fs_hot      37.6 to 41.2    27.9 to 34.1    67.7
+==========  ==============  ==============  ===========
+
+Every figure is inside the specification's 20 to 100 us and the burst inside 150 us, but the steps
+at ss_cold pass the second revision's 55 us budget. The cause is the integrator's slew current, which
+bias_cgm sets: the int_clamp bench reads 0.31 uA at ss_cold and 0.69 uA at fs_hot, a spread of 2.3
+times, and a 20 dB step is mostly slewed. A smaller C would bring ss_cold inside 55 us but puts the
+fast corners near the 20 us floor. The remedy is a slew current that spreads less than the bias, and
+is still open (signoff/pending, loop_resize).

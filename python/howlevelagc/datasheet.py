@@ -67,11 +67,11 @@ DIAGRAM = """\
 ```
             +----------------------------- vga_core ------------------------------------+
  inp/inn -->| vga_input -> vga_cell -> ac_couple -> vga_cell -> vga_cell -> ac_couple     |--> out_stage --> outp/outn
-            |     ^ va, vb, vfix (ia, ib and ig mirrored in each cell), vctl to vga_input  |     | vcm          |
+            |     ^ va, vb, vfix (ia, ib and ig mirrored in each cell), vsh to vga_input   |     | vcm          |
             | gain_ctrl <----------------------------------------------------------- vctl  |<----+              v
             +----------------------------------------------------------------------------+               peak_det
                                                                                                 | vdet
-   bias_cgm: 25 uA to gain_ctrl, out_stage, peak_det, integrator      integrator (262 pF MIM)<--+-- vref
+   bias_cgm: 25 uA to gain_ctrl, out_stage, peak_det, integrator      integrator (97 pF MIM)<---+-- vref
 ```"""
 
 

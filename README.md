@@ -13,11 +13,11 @@ agree.
 ```
             +----------------------------- vga_core ------------------------------------+
  inp/inn -->| vga_input -> vga_cell -> ac_couple -> vga_cell -> vga_cell -> ac_couple     |--> out_stage --> outp/outn
-            |     ^ va, vb, vfix (ia, ib and ig mirrored in each cell), vctl to vga_input  |     | vcm          |
+            |     ^ va, vb, vfix (ia, ib and ig mirrored in each cell), vsh to vga_input   |     | vcm          |
             | gain_ctrl <----------------------------------------------------------- vctl  |<----+              v
             +----------------------------------------------------------------------------+               peak_det
                                                                                                 | vdet
-   bias_cgm: 25 uA to gain_ctrl, out_stage, peak_det, integrator      integrator (262 pF MIM)<--+-- vref
+   bias_cgm: 25 uA to gain_ctrl, out_stage, peak_det, integrator      integrator (97 pF MIM)<---+-- vref
 ```
 
 ## Results
@@ -151,7 +151,7 @@ Magic's netlist as it stands.
 | vga_cell | 9,875 |
 | vga_input | 8,342 |
 | ac_couple | 4,209 |
-| integrator capacitor, not drawn: 72 pairs of stacked 30 x 30 um MIM units at 30.84 um pitch (estimate) | about 68,700 |
+| integrator capacitor, not drawn: 27 pairs of stacked 30 x 30 um MIM units at 30.84 um pitch (estimate) | about 25,700 |
 
 The areas are the `area_um2` figures of `signoff run signoff/vga_core.toml` at 7256e80, which checks every cell with the PDK's KLayout deck and Magic's full rules, matches each against its schematic with
 netgen, and runs the core's common-mode step on its extraction. The picture is written by
