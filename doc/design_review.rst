@@ -287,8 +287,9 @@ of the ranges, at commit b11aecc.
 The second revision makes the control range the integrator's reach, clamped to vcref - W and
 vcref + W, and asks for a law that is straight in dB across it. It was reviewed against the
 specification and the plan, with one operating-point run at ss, -40 C, 1.62 V and one run of the
-project's model. Its cases are below. None of the circuit fixes is built yet, and each open case
-stands on the pending list under its own key.
+project's model. Its cases are below. The clamp, the staggered law, the bypass drive and the bench
+ends are built; the straight-line fit and the step budget are not met and stand on the pending list
+under their own keys.
 
 .. list-table::
    :header-rows: 1
@@ -304,52 +305,56 @@ stands on the pending list under its own key.
        ends at 57 and 7 dB the 50 mV point lies 40 % into the lowest quarter and the 0.5 mV point
        60 % into the highest, so an input cell on an end quarter is mid-transition at one of them.
      - serious
-     - If staggered steering is chosen, the input cell takes a middle quarter. Not built yet
-       (pending, law).
-     - fwd_law printing each cell's steering share; compression at the 50 mV point and noise at the
-       0.5 mV point.
+     - Staggered steering with four weak-inversion pairs tapped on the vcref string. The cells steer
+       from the back of the chain (cell 4, cell 3, the input cell, cell 2), so the input cell takes
+       the third quarter (design failures, "Compression at the 50 mV operating point").
+     - fwd_law prints each cell's steering centre; op_p1db (p1db_operating) and op_noise
+       (noise_operating) at the loop's operating points, every lock corner.
    * - L2
      - At ss_cold MSH goes from 26.5 kOhm to 0.27 kOhm between vctl 0.70 and 1.00 V, set by the input
        common mode and body effect, while the 50 mV point moves from 0.72 to 1.0 V with vcref. At
        ss_cold it finds MSH near RS.
      - serious
-     - MSH driven from a signal referred to vcref, at least 10 RS at the 50 mV point and at most
-       RS / 4 at the 0.5 mV point. Not built yet (pending, msh_drive).
-     - An operating-point bench printing MSH's resistance at both operating points, every corner and
-       crossing.
+     - MSH driven from gain_ctrl's vsh, from the input cell's and cell 3's steering, at least 10 RS
+       at the 50 mV point and at most RS / 4 at the 0.5 mV point.
+     - bypass (rows bypass_off and bypass_on), every corner and crossing.
    * - L3
      - The model with tt blocks and a straight 7 to 59 dB law over 1.05 +- 0.25 V gives steps of 44/35,
        55/55 and 51/79 us for 65, 100 and 140 pF, and bursts of 76, 102 and 118 us, so steps budgeted to
        80 us acquire in about 120 us.
      - serious
-     - Steps budgeted at 25 to 55 us, acquisition within 150 us. Not built yet (pending, acquisition
-       and loop_resize). The model bench already prints acquire_us, a 50 mV burst after 100 us of
-       silence from the top of the integrator's reach: 400.3 us at tt and 621.5 us at ss_cold with
-       today's rail.
-     - The model's burst at every corner and crossing, and the transistor burst at tt.
+     - Acquisition within 150 us from the clamp's top end (row acquisition), the integrator's
+       capacitor resized to 27 stacked units a layer. The 25 to 55 us step budget is missed at
+       ss_cold (pending, loop_resize; design failures, "Loop resizing for the straight law").
+     - model (acquire_us) at every corner and crossing; steps prints the transistor burst
+       (tacquire_us) at tt and ss_cold beside the model's.
    * - L4
      - A true exponential with a fixed W spans 52 dB at ss_hot and needs 100:1 a cell at ss_cold, so it
        runs into the floors about 75 mV inside each end. An unbuffered attenuator would need more than
        58 MOhm of res_high_po.
      - serious if chosen
-     - W and the attenuator's ratio PTAT, the attenuator buffered. Not built yet (pending, law).
-     - fwd_law at ss_cold, ff_cold, ss_hot and fs_hot over the whole clamp range.
+     - Not chosen: the staggered law was built instead (L1). Its fit error stands on the pending
+       list (law).
+     - fwd_law over the whole clamp range at every corner and crossing (law_span_high,
+       law_span_low, law_slope and the stretch row gain_law_fit).
    * - L5
      - The operating points sit 38 to 48 mV inside the clamp ends. A one-device clamp in weak
        inversion needs 110 to 170 mV to fall from full current to 1.5 %, and at 85 C it carries 170 nA
        at the 0.5 mV point, so the output falls to 151 mV.
      - moderate
-     - A clamp that goes from 1 % to full current within about 30 mV, a clamp line in the budget and
-       the clamp's current in the model. Not built yet (pending, clamp). gain_ctrl and the core
-       already bring vcref out as a port for it.
-     - int_dc with vctl held 5 dB inside each end, clamp current at most 1 % of the slew current.
+     - An amplified clamp in the integrator: W = vref RH / RX from an OTA and follower, comparator
+       pairs on vctl against vcref whose excess is mirrored 20 times onto vctl. The model takes its
+       current against vctl from the integrator's bench, and the budget has a clamp line.
+     - int_clamp (ends, knees and leakage 40 mV inside) and the model's clamp_leak row, 5 dB of law
+       inside either end, at every corner and crossing.
    * - L6
      - headroom, cmfb, offset, pwr, gc_range and int_headroom hold 0.8 and 1.3 V. Where vcref reads
        1.158 V the most-gain end is 1.408 V, 11 to 14 dB above what they judge.
      - moderate
-     - Every bench that sets vctl takes the clamp's ends at its corner. Not built yet (pending,
-       bench_ends).
-     - A whole run printing the vctl each bench used beside the clamp's ends.
+     - Every bench that sets vctl takes the clamp's ends from an operating point of two open-loop
+       integrators (benches/include/clamp_probe.sp) at its corner. cm_step, which runs on the core
+       alone in vga_core.toml, still holds 0.8 and 1.3 V.
+     - Each of those benches prints clamp_top_v and clamp_bottom_v, the vctl it used.
    * - L7
      - 300/1 um bleeds gave gain_max 55.4 dB at ff, 85 C, 1.62 V.
      - risk
