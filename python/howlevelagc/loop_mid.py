@@ -15,7 +15,7 @@ DETECTOR_LEVELS = (0.1, 0.15, 0.2, 0.25, 0.3)
 
 def start(header, netlist, folder, amplitude):
     """The static model's settled vctl for one input, from a search near the operating point."""
-    coarse_v, coarse_db, common = blocks.gain_law(header, netlist, folder, COARSE, "gain_coarse")
+    coarse_v, coarse_db, common, _ = blocks.gain_law(header, netlist, folder, COARSE, "gain_coarse")
     levels, vdet, _, _ = blocks.detector(header, netlist, folder, common, DETECTOR_LEVELS, with_steps=False)
     needed_db = 20 * np.log10(model.settled_amplitude(levels, vdet, blocks.VREF) / amplitude)
 
@@ -26,7 +26,7 @@ def start(header, netlist, folder, amplitude):
                                f"{rising_db[0]:.1f} to {rising_db[-1]:.1f} dB")
     low, high = rising_v[above[0] - 1], rising_v[above[0]]
     fine = np.round(np.arange(low + FINE_STEP, high - FINE_STEP / 2, FINE_STEP), 4)
-    fine_v, fine_db, _ = blocks.gain_law(header, netlist, folder, fine, "gain_fine")
+    fine_v, fine_db, _, _ = blocks.gain_law(header, netlist, folder, fine, "gain_fine")
 
     vctl = np.concatenate([[low], fine_v, [high]])
     gain_db = np.concatenate([[rising_db[above[0] - 1]], fine_db, [rising_db[above[0]]]])
