@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .law import read_value as read_number
 from .measure import MeasurementError, differential_amplitude, hd3_dbc, read_wrdata
 from .p1db import CARRIER, CYCLES, compression_point, gains
 
@@ -38,16 +39,6 @@ def read_operating(text, name):
         raise ValueError(f"operating {name}: {gain:.3f} dB at {vctl:.4f} V, the search missed "
                          f"{TARGETS[name]:.3f} dB")
     return vctl, gain, numbers[2:]
-
-
-def read_number(text, name):
-    found = [line.split()[1:] for line in text.splitlines() if line.split()[:1] == [name]]
-    if len(found) != 1 or len(found[0]) != 1:
-        raise ValueError(f"one '{name}' line with one number expected, found {len(found)}")
-    value = float(found[0][0])
-    if not math.isfinite(value):
-        raise ValueError(f"{name} is not a number")
-    return value
 
 
 def bypass_figures(text):
