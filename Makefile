@@ -56,14 +56,20 @@ HEADROOM_LOG := build/signoff/agc/spec/headroom/ss_cold/run.log
 budget: $(PACKAGES)
 	$(PYTHON) -m howlevelagc.budget --run build/signoff --headroom $(HEADROOM_LOG)
 
-# every configuration runs even when one fails, and any failure fails the target
+# every configuration runs even when one fails, and any failure fails the target. They run side by side,
+# each with its own log, so that the others fill the cores while agc's longest benches finish; the logs
+# are printed whole, one after another, once all have ended
 signoff: netlists layout $(PACKAGES)
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@mkdir -p build/signoff
 	@{ git rev-parse HEAD && if [ -z "$$(git status --porcelain)" ]; then echo clean; else echo modified; fi; } \
 	  >build/signoff/commit.txt
-	@status=0; for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; signoff run $$config || status=1; \
+	@status=0; pids=""; for config in $(CONFIGS); do \
+	  signoff run $$config >build/signoff/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; cat build/signoff/$$(basename $$config .toml).log; \
 	done; exit $$status
 
 # doc/plots/*.png are written from the folders of the last whole sign-off run

@@ -31,10 +31,11 @@ rctl ctl vctl 10k
 vctl ctl 0 {vctl_v}
 cwctl vctl 0 30f
 
-* 2 uA into each output of cell 4, on at 1 us and off at 6 us with 2 ns edges. A current at the
-* outputs drives the common-mode loop directly, where an input common-mode step is mostly
-* rejected by the tail sinks before the loop sees it.
-vedge edge 0 pwl(0 0 1u 0 1.002u 1 6u 1 6.002u 0)
+* 2 uA into each output of cell 4, on at 0.5 us and off at 3 us with 2 ns edges, so that each edge
+* has 2.5 us, above the 2 us limit, to settle in. A current at the outputs drives the common-mode
+* loop directly, where an input common-mode step is mostly rejected by the tail sinks before the
+* loop sees it.
+vedge edge 0 pwl(0 0 0.5u 0 0.502u 1 3u 1 3.002u 0)
 ginjp 0 xcore.o4p edge 0 2u
 ginjn 0 xcore.o4n edge 0 2u
 
@@ -45,7 +46,7 @@ set wr_vecnames
 foreach end 1.3 0.8
   alterparam vctl_v=$end
   reset
-  tran 1n 11u 0 1n
+  tran 1n 5.5u 0 2n
   let cm = (v(xcore.o4p)+v(xcore.o4n))/2
   wrdata cm_step_{$end}.wrdata cm v(edge)
 end

@@ -17,13 +17,12 @@ cgate vctl 0 10f
 op
 let int_end_v = v(vctl)
 
-* conducting input device, and the output mirror with its cascode
+* conducting input device, and the output mirror device, the one device between vdd and vctl
 let pair = abs(@m.xint.xm6.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let mirror = abs(@m.xint.xm14.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint.xm14.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let cascode = abs(@m.xint.xm15.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint.xm15.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let int_pair_margin_mv = 1e3*pair
-let int_out_margin_mv = 1e3*(mirror+cascode-abs(mirror-cascode))/2
-let int_source_ua = 1e6*abs(@m.xint.xm15.msky130_fd_pr__pfet_01v8_lvt[id])
+let int_out_margin_mv = 1e3*mirror
+let int_source_ua = 1e6*abs(@m.xint.xm14.msky130_fd_pr__pfet_01v8_lvt[id])
 print int_pair_margin_mv int_out_margin_mv int_source_ua int_end_v
-print @m.xint.xm14.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xint.xm14.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xint.xm15.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xint.xm15.msky130_fd_pr__pfet_01v8_lvt[vdsat] v(xint.pk) v(xint.pg)
+print @m.xint.xm14.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xint.xm14.msky130_fd_pr__pfet_01v8_lvt[vdsat] v(xint.pg)
 .endc

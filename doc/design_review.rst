@@ -63,7 +63,8 @@ corner of the lock unless the table says otherwise.
      - A single-stage OTA with its PMOS pair at 0.40 V leaves saturation near 1.05 V at ss_cold,
        so the loop cannot reach most gain.
      - serious
-     - Symmetrical OTA, the PMOS pair folded through NMOS mirrors to a cascoded output mirror.
+     - Symmetrical OTA, the PMOS pair folded through cascoded NMOS mirrors to a PMOS output mirror
+       (cascoded until the second revision's clamp put the top end at up to 1.36 V; see case 2).
      - int_dc (output reaches 0.75 V and 1.35 V, rows int_reach_low and int_reach_high) and the
        loop at 0.5 mV.
    * - DR7
@@ -103,8 +104,10 @@ Second review
      - At ss_cold and 1.62 V the integrator's output mirror and cascode, and its PMOS pair at
        vdet = 0.04 V, have too little headroom for 0.4 V of mirror overdrive.
      - serious
-     - Mirrors near weak inversion with large area for offset, and the cascode bias resistor set
-       so that both output devices stay saturated with vctl at 1.3 V.
+     - Mirrors near weak inversion with large area for offset. The PMOS output side is one L 20
+       device since the clamp's top end follows vcref (1.36 V at fs, 85 C, 1.62 V), where a mirror
+       and cascode keep at most 38 mV each (failures, "Integrator output mirror at the clamp's top
+       end").
      - int_headroom at every corner (rows int_pair_headroom and int_output_headroom).
 
 Review of the first circuit

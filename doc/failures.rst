@@ -527,3 +527,69 @@ bias_cgm sets: the int_clamp bench reads 0.31 uA at ss_cold and 0.69 uA at fs_ho
 times, and a 20 dB step is mostly slewed. A smaller C would bring ss_cold inside 55 us but puts the
 fast corners near the 20 us floor. The remedy is a slew current that spreads less than the bias, and
 is still open (signoff/pending, loop_resize).
+
+Attempt 2, a resistor-referred slew current: M2, which feeds the tails' diode M3, was made a copy of
+MWN (L 16, W 8) so that the tails carry a fixed share of I_W = vref / RX instead of bias_cgm's
+current, with the integrator of "Integrator output mirror at the clamp's top end". The model bench
+read steps up of 48.0 to 53.8 us at tt, 52.7 to 56.8 at ss_cold and 46.3 to 51.9 at fs_hot, much
+closer together, but 60.3 to 64.0 us at ss_hot and 23.5 us down at ff_cold, a spread of 2.7 times
+against 2.9 before: with the current set by a resistor the settling follows R C, and the passives'
+high and low corners move R and the MIM capacitance the same way. Reverted; a current that follows
+C as well as R (or a Gm-C loop whose C and R cancel) is what the budget needs.
+
+Integrator output mirror at the clamp's top end
+-----------------------------------------------
+The clean-clone run of 21bd9ab read int_output_headroom 10.1 mV at fs_hot (fs, 85 C, 1.62 V, low
+passives) against at least 50 mV, with the other four corners and the twelve crossings at 52 to 81 mV.
+Cause: the clamp's top end follows vcref, and at fs_hot it sits at 1.360 V, so the PMOS output
+side had 0.26 V for the mirror M14 (Vdsat 107 mV) and its cascode M15 (Vdsat 77 mV). Split at best,
+the two keep 38 mV each, so no cascode bias meets the row there; in weak inversion and hot, Vdsat
+does not fall with width.
+Fix: the cascodes M13 and M15 and their bias MB and MS are removed, M12 is the mirror's diode and M14
+drives vctl alone; L 20 keeps its output resistance. signoff sim int_headroom reads 153.8 mV at fs_hot
+and 438.1 mV at tt. The mirror's copy now runs at vdd - vctl against the diode's Vsg, which shifts
+the integrator's offset: int_offset at tt over 30 samples reads -3.63 to 8.30 mV at three sigma (was
+-5.81 to 6.49 mV in the run of 21bd9ab; limit 14 mV). The model bench with the new integrator reads
+steps of 37.7 to 41.5 us up and 28.7 to 34.4 us down at fs_hot and 55.2 to 65.8 and 48.8 to 60.5 us at
+ss_cold, within 0.7 us of the run of 21bd9ab, and int_dc's reach 6.2 and 5.2 mV at fs_hot.
+
+Clamp width and the span at ss, -40 C, low passives
+---------------------------------------------------
+law_span_high, the gain at the clamp's top end, read 56.6 dB at ss, -40 C, 1.62 V with low passives
+(crossing ss_cold_low) against at least 57 in the run of 21bd9ab; every other corner and crossing
+reads 57.9 dB or more. The law there still rises at the top end (about 100 dB/V over the last
+31 mV), so the clamp, not the cells, ends it, and the whole law sits about 4 dB lower there than at tt.
+Attempt 1: RH and RL from 122 to 127 um, W from 0.249 to about 0.259 V. fwd_law read 57.44 dB at
+ss_cold_low and law_span_low 6.10 dB at fs, 85 C, 1.98 V with low passives (6.87 before), but the
+top end, 242.6 to 258.2 mV above vcref over the corners and crossings in that run, scales to about
+252.5 to 268.8 mV, past int_clamp_high's 265 mV at fs, 85 C, 1.98 V. Reverted. The row stays open in
+signoff/pending with 56.6 dB; the remedy is a law whose place against vcref moves less with the
+corner (design review, L1 and L4), or a clamp whose W spreads less than its 6 % now.
+
+Simulation time
+---------------
+The clean-clone run of 21bd9ab took 50 min 40 s on eight cores (266 CPU-minutes) against about 25.
+Summed per bench over corners and samples (the span of each run folder's files): steps 75 min (four
+114 us transistor steps at 2.3 min each, at every corner, and a 400 us burst of 9 min at tt and
+ss_cold), the model bench at the twelve crossings 30 min, loop 20, fwd_p1db at the crossings 16,
+cm_step 16, the model bench 12, loop_mid 10 and op_p1db 10. The configurations ran one after another,
+so the five steps folders, which start late, ran alone for the last 15 minutes of agc.
+Every DC point of the integrator and every operating point of the forward path takes gmin stepping
+with the kit's models under the compatibility mode that signoff sets (60 ms a point for the integrator,
+2.4 s an operating point of the forward path), and a bisection of the integrator showed it comes and
+goes with the value of one resistor (a plain 100 k or 200 k in place of R3 converged, 150 k or 300 k
+did not), so it is the conditioning of the circuit and not one model; no option tried (itl2, gmin,
+rshunt, abstol) removed it. The cuts keep every row, corner and sample:
+
+- the loop's transients take 4 ns steps in place of 2 ns (a 0.5 to 5 mV step at tt: 43.79 us either
+  way, output 0.06 mV apart, 81 s in place of 139 s);
+- the transistor steps run 90 us after the step in place of 110 (the slowest settles in 66 us);
+- the transistor burst starts from the loop's operating point with no input, where the integrator
+  rests on the clamp's top (1.2995 V against the clamp's 1.2976 V at tt), in place of simulating
+  100 us of silence, and runs 200 us after the edge: 89.42 us at tt either way, 2.6 min in place of 9;
+- the integrator's DC tables at 2 mV and 10 mV in place of 1 and 5 mV, and the model's gain law at 15
+  points in place of 21 (model bench at tt: settling 31.51 us down against 31.39, acquisition 88.14
+  against 88.11 us; loop bench: 197.37 mV against 197.47, agree_db 0.070 against 0.071);
+- cm_step's edges 2.5 us apart in place of 5 and 2 ns steps in place of 1 (358.2 ns against 358.3);
+- steps' row comes first among the project's rows, so that signoff starts it early, and the three
+  configurations run side by side.

@@ -116,8 +116,8 @@ def test_whole_datasheet(project, capsys):
     assert "1. `agc:spec:settle_up` the model bench is not built yet" in text
     assert "| tt | -32.0 |" in text and "| ss_cold | -28.0 |" in text
     assert "5.03 mW at vctl 1.3 V" in text
-    for name in ("gain_law", "response", "compression", "detector", "regulation", "steps", "closed_loop",
-                 "power"):
+    for name in ("gain_law", "response", "compression", "detector", "regulation", "steps", "burst",
+                 "closed_loop", "power"):
         assert f"](../plots/{name}.png)" in text
         assert (project / "plots" / f"{name}.png").stat().st_size > 1000
 
@@ -131,6 +131,8 @@ def test_whole_datasheet(project, capsys):
     "agc/spec/bias/tt_ramp_us_100/run.log",
     "agc/spec/fwd_ac/ss_cold/response_min.wrdata",
     "agc/spec/steps/tt/steps_5_0.5.csv",
+    "agc/spec/steps/tt/burst.csv",
+    "agc/spec/model/tt/burst.csv",
     "agc/spec/model/ss_cold/sweep.csv",
     "agc/spec/pwr/tt/power_sweep.txt",
     "agc/spec/loop/ss_cold/loop_hi.wrdata",

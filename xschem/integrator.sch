@@ -103,27 +103,15 @@ T {cascode for output resistance} 900 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=M12 L=20 W=112 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l62 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 800 0 0 {name=l63 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 20 830 0 0 {name=l64 sig_type=std_logic lab=pm}
+C {lab_pin.sym} 20 830 0 0 {name=l64 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 20 800 0 0 {name=l65 sig_type=std_logic lab=vdd}
-T {2240 um2 for offset, W/L 5.6 for a low Vdsat at 85 C} 60 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 800 0 0 {name=M13 L=1 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 440 770 0 0 {name=l66 sig_type=std_logic lab=pm}
-C {lab_pin.sym} 400 800 0 0 {name=l67 sig_type=std_logic lab=pk}
-C {lab_pin.sym} 440 830 0 0 {name=l68 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 440 800 0 0 {name=l69 sig_type=std_logic lab=vdd}
-T {wide cascode, little headroom used} 480 840 0 0 0.2 0.2 {}
+T {2240 um2 for offset, W/L 5.6 for a low Vdsat at 85 C; diode} 60 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 800 0 0 {name=M14 L=20 W=112 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 770 0 0 {name=l70 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 800 0 0 {name=l71 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 860 830 0 0 {name=l72 sig_type=std_logic lab=po}
+C {lab_pin.sym} 860 830 0 0 {name=l72 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 860 800 0 0 {name=l73 sig_type=std_logic lab=vdd}
-T {copy of M12} 900 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 800 0 0 {name=M15 L=1 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1280 770 0 0 {name=l74 sig_type=std_logic lab=po}
-C {lab_pin.sym} 1240 800 0 0 {name=l75 sig_type=std_logic lab=pk}
-C {lab_pin.sym} 1280 830 0 0 {name=l76 sig_type=std_logic lab=vctl}
-C {lab_pin.sym} 1280 800 0 0 {name=l77 sig_type=std_logic lab=vdd}
-T {copy of M13} 1320 840 0 0 0.2 0.2 {}
+T {copy of M12, alone on vctl: the 0.26 V left at the top end (1.36 V at fs, 85 C, 1.62 V) holds one Vdsat of 0.11 V with room, not two; L 20 keeps the output resistance} 900 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=27 spiceprefix=X}
 C {lab_pin.sym} 0 970 0 0 {name=l78 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 0 1030 0 0 {name=l79 sig_type=std_logic lab=vss}
@@ -132,18 +120,6 @@ C {sky130_fd_pr/cap_mim_m3_2.sym} 240 1000 0 0 {name=C2 model=cap_mim_m3_2 W=30 
 C {lab_pin.sym} 240 970 0 0 {name=l88 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 240 1030 0 0 {name=l89 sig_type=std_logic lab=vctl}
 T {stacked over C1, 48.6 pF more in the same area; turned over so the shared metal 4 is vctl for both} 300 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 600 0 0 {name=MB L=1 W=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1280 570 0 0 {name=l80 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1240 600 0 0 {name=l81 sig_type=std_logic lab=pk}
-C {lab_pin.sym} 1280 630 0 0 {name=l82 sig_type=std_logic lab=pk}
-C {lab_pin.sym} 1280 600 0 0 {name=l83 sig_type=std_logic lab=vdd}
-T {cascode gate one strong-inversion Vsg below vdd, so the room left to M14 follows the PMOS threshold} 1320 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1000 0 0 {name=MS L=2.3 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 440 970 0 0 {name=l84 sig_type=std_logic lab=pk}
-C {lab_pin.sym} 400 1000 0 0 {name=l85 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 440 1030 0 0 {name=l86 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 440 1000 0 0 {name=l87 sig_type=std_logic lab=vss}
-T {copy of M2, 1 uA into MB} 480 1040 0 0 0.2 0.2 {}
 T {output clamp at vcref - W and vcref + W, W = vref RH / RX} 0 1160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1300 0 0 {name=MBN L=2.3 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 0 {name=l100 sig_type=std_logic lab=vb}

@@ -9,14 +9,19 @@ from . import measure, model, spicerun
 ROOT = Path(__file__).resolve().parents[2]
 CARRIER = 5e6
 VREF = 0.40
-# gain law: ac points from the clamp's bottom end to its top end
-LAW_POINTS = 21
+# gain law: ac points from the clamp's bottom end to its top end, about 36 mV (5 dB of law) apart; each
+# costs an operating point of the whole forward path (2.4 s at tt on the schematic core)
+LAW_POINTS = 15
 # the integrator alone takes gain_ctrl's vcref at the corner from a source through the divider's resistance
 VCREF_SOURCE = "vcsrc vcsrc 0 {vcref:.5f}\nrcref vcsrc vcref 100k\n"
 # clamp current against vctl: held vctl from this far inside each clamp end to this far past it
 CLAMP_INSIDE = 0.15
 CLAMP_PAST = 0.05
-CLAMP_STEP = 0.001
+# every DC point of the integrator costs about 60 ms (the kit's resistors make each one step gmin), so the
+# clamp is swept at 2 mV, half of its narrowest knee (4 mV, int_clamp), and the input at 10 mV, about a fiftieth of the
+# pair's 10 to 90 % width (0.58 V at tt)
+CLAMP_STEP = 0.002
+INPUT_STEP = 0.01
 
 # compression: input levels in units of the input that settles at the control voltage
 STAIR = (0.5, 1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0, 11.3, 16.0)
@@ -245,7 +250,7 @@ vhold vctl 0 dc {vcref:.5f}
 .control
 save i(vhold)
 set wr_vecnames
-dc vin 0 2.0 0.005
+dc vin 0 2.0 {INPUT_STEP}
 let out = i(vhold)
 wrdata integrator_current.wrdata out
 dc vhold {low:.4f} {high:.4f} {CLAMP_STEP}

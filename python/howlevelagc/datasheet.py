@@ -438,6 +438,20 @@ def steps(spec_dir, out):
     _save(figure, out / "steps.png")
 
 
+def burst(spec_dir, out):
+    """The 50 mV burst at tt: the model after its silence, the transistor loop from its rest with no input."""
+    model_time, model_out = read_table(spec_dir / "model" / "tt" / "burst.csv", ["time_us", "output_mv"])
+    loop_time, loop_out = read_table(spec_dir / "steps" / "tt" / "burst.csv", ["time_us", "amplitude_mv"])
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    shown = model_time <= loop_time[-1]
+    axes.plot(model_time[shown], model_out[shown], label="model")
+    axes.plot(loop_time, loop_out, ls="--", label="transistors (steps bench)")
+    axes.axhline(200 * 10 ** (1 / 20), color="grey", lw=0.8, ls=":")
+    axes.axhline(200 * 10 ** (-1 / 20), color="grey", lw=0.8, ls=":")
+    axes.set_yscale("log")
+    plots._finish(figure, axes, "time after the burst's edge (us)", "output amplitude (mV peak)", out / "burst.png")
+
+
 def power(spec_dir, out):
     vctl, supply = read_table(spec_dir / "pwr" / "tt" / "power_sweep.txt", ["vctl_v", "power_mw"])
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
@@ -506,6 +520,7 @@ def write(run, root, out, plot_dir):
         compression(spec_dir, drawn, p1db_corner)
         regulation(spec_dir, drawn, lock_corners)
         steps(spec_dir, drawn)
+        burst(spec_dir, drawn)
         vctl, supply = power(spec_dir, drawn)
         harmonic = third_harmonic(spec_dir, lock_corners)
         for picture in drawn.glob("*.png"):
@@ -620,6 +635,14 @@ limits, 2 dB either side of 200 mV.
 
 Output amplitude after 20 dB input steps at tt, from the model bench (solid) and from the
 transistor loop of the steps bench, on the extracted core (dashed).
+
+### Acquisition
+
+![burst]({pictures}/burst.png)
+
+Output amplitude after a 50 mV burst at tt, from the clamp's top end: the model bench after 100 us of
+silence (solid), and the transistor loop of the steps bench from its operating point with no input,
+where the integrator rests on the clamp (dashed). The dotted lines are the 1 dB band.
 
 ### Closed loop on transistors
 

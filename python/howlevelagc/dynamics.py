@@ -142,7 +142,10 @@ def main():
     # a burst that has not regulated is reported in words, so its row reads as not measured while the
     # settling rows are still judged
     try:
-        _, _, settle, final = burst(params)
+        burst_time, burst_out, settle, final = burst(params)
+        keep = slice(None, None, 10)
+        np.savetxt(folder / "burst.csv", np.column_stack([burst_time[keep] * 1e6, burst_out[keep] * 1e3]),
+                   delimiter=",", header="time_us,output_mv", comments="", fmt="%.5g")
         print(f"burst {BURST * 1e3:g} mV after {SILENCE_US} us of silence: {final * 1e3:.1f} mV at the end, "
               f"settled to 1 dB in {settle * 1e6:.1f} us")
         print(f"acquire_us = {settle * 1e6:.2f}")

@@ -11,10 +11,22 @@ INPUTS = {"lo": 0.5e-3, "mid": 5e-3, "hi": 50e-3}
 RUN_US = 30
 FIT_CYCLES = 5
 DT = 10e-9
+# the transient's largest step: 50 points a carrier cycle. A 0.5 to 5 mV step at tt settled in 43.79 us
+# with 2 ns and with 4 ns, its output 0.06 mV apart, and took 81 s in place of 139 s (failures,
+# "Simulation time"); 5 ns was no faster
+MAX_STEP_NS = 4
 
 
 def loop_deck(header, netlist, name, source, vctl_start, run_us):
-    """The whole loop driven by source (the lines that set src_p and src_n), started at vctl_start."""
+    """The whole loop driven by source (the lines that set src_p and src_n), started at vctl_start.
+
+    With vctl_start None the run starts from the operating point with the source at its first value.
+    """
+    if vctl_start is None:
+        start = "* the loop starts from its own operating point"
+    else:
+        start = ("* the integrator starts at the model's vctl, and the hold at vref as it stands once settled\n"
+                 f".ic v(vctl)={vctl_start:.5f} v(xagc.vdet)={VREF}")
     return "\n".join([f"* closed loop {name}", f".include {header}", f".include {netlist}",
                       f".include {ROOT}/spice/forward.spice",
                       f".include {ROOT}/spice/agc.spice", f"""
@@ -26,11 +38,10 @@ rsrcn src_n inn 50
 {source}
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
-* the integrator starts at the model's vctl, and the hold at vref as it stands once settled
-.ic v(vctl)={vctl_start:.5f} v(xagc.vdet)={VREF}
+{start}
 .control
 save outp outn vctl xagc.vdet
-tran 1n {run_us:g}u 0 2n
+tran 1n {run_us:g}u 0 {MAX_STEP_NS}n
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.wrdata v(outp) v(outn) v(vctl)

@@ -12,14 +12,19 @@ from . import blocks, dynamics, loop, measure, model, spicerun
 
 STEPS = ((0.5e-3, 5e-3), (5e-3, 50e-3), (5e-3, 0.5e-3), (50e-3, 5e-3))
 BEFORE_US = 4
-AFTER_US = 110
+AFTER_US = 90
 EDGE_NS = 20
 FINAL_US = 5
 BAND_DB = 1.0
 STEP_MINUTES = 60
-# the burst after silence on transistors, at the typical and the slowest corner only (design review, L3)
+# the burst after silence on transistors, at the typical and the slowest corner only (design review, L3). The
+# run starts from the loop's operating point with no input, the state that a silence leaves once the
+# integrator rests on the clamp's top end (the model's start too), so the silence itself is not simulated
 BURST_CORNERS = ("tt", "ss_cold")
-BURST_AFTER_US = 300
+BURST_LEAD_US = 1
+BURST_AFTER_US = 200
+# the operating point must sit on the clamp's top as the integrator bench finds it
+START_TOLERANCE = 0.005
 
 
 def source(first, second):
@@ -75,23 +80,25 @@ def step_response(header, netlist, folder, first, second, vctl_start):
     return float(np.mean(before)), final, settle
 
 
-def burst_response(header, netlist, folder, vctl_start):
-    """The 50 mV burst after dynamics.SILENCE_US of silence; (final output, settling time) in V and s."""
+def burst_response(header, netlist, folder, vctl_top):
+    """The 50 mV burst from the loop's rest with no input; (final output, settling time) in V and s."""
     name = "burst"
-    silence = dynamics.SILENCE_US
+    lead = BURST_LEAD_US
     omega = 2 * math.pi * blocks.CARRIER
     envelope = "\n".join([
-        "* silence, then the burst with a real edge",
-        f"venv env 0 pwl(0 0 {silence}u 0 {silence * 1000 + EDGE_NS}n {dynamics.BURST:g})",
+        "* no input, then the burst with a real edge",
+        f"venv env 0 pwl(0 0 {lead}u 0 {lead * 1000 + EDGE_NS}n {dynamics.BURST:g})",
         f"bsp src_p 0 v=0.9+0.5*v(env)*sin({omega:.10g}*time)",
         f"bsn src_n 0 v=0.9-0.5*v(env)*sin({omega:.10g}*time)"])
-    deck = loop.loop_deck(header, netlist, name, envelope, vctl_start, silence + BURST_AFTER_US)
+    deck = loop.loop_deck(header, netlist, name, envelope, None, lead + BURST_AFTER_US)
     spicerun.run(deck, folder, name, minutes=STEP_MINUTES)
-    record, (plus, minus) = measure.read_wrdata(folder / f"{name}.wrdata", ["outp", "outn"])
-    # the silence has no carrier to fit, so the cycles are taken from the burst's edge on
-    burst = record >= silence * 1e-6
+    record, (plus, minus, vctl) = measure.read_wrdata(folder / f"{name}.wrdata", ["outp", "outn", "vctl"])
+    if abs(vctl[0] - vctl_top) > START_TOLERANCE:
+        raise measure.MeasurementError(f"burst: the loop rests at vctl {vctl[0]:.4f} V with no input, not at the "
+                                       f"clamp's top {vctl_top:.4f} V")
+    burst = record >= lead * 1e-6
     centres, amplitudes = measure.cycle_amplitudes(record[burst], (plus - minus)[burst], blocks.CARRIER)
-    since = centres - silence * 1e-6
+    since = centres - lead * 1e-6
     write_record(folder / f"{name}.csv", since * 1e6, amplitudes * 1e3)
     after = since > 0
     final = float(np.mean(amplitudes[since > since[-1] - FINAL_US * 1e-6]))
@@ -99,7 +106,7 @@ def burst_response(header, netlist, folder, vctl_start):
         raise measure.MeasurementError(f"burst: {final * 1e3:.1f} mV at the end of {BURST_AFTER_US} us, "
                                        "not regulated")
     settle, final = measure.settling_time(since[after], amplitudes[after], 0.0, FINAL_US * 1e-6, BAND_DB)
-    return final, settle
+    return final, settle, float(vctl[0])
 
 
 def main():
@@ -109,9 +116,10 @@ def main():
     if os.environ.get("SIGNOFF_CORNER") in BURST_CORNERS:
         try:
             _, _, modelled, _ = dynamics.burst(params)
-            final, settle = burst_response(header, netlist, folder, params.vctl_max)
-            print(f"burst {dynamics.BURST * 1e3:g} mV after {dynamics.SILENCE_US} us of silence: transistors "
-                  f"{final * 1e3:.1f} mV, settled in {settle * 1e6:.2f} us; model {modelled * 1e6:.2f} us")
+            final, settle, rest = burst_response(header, netlist, folder, params.vctl_max)
+            print(f"burst {dynamics.BURST * 1e3:g} mV from the rest with no input (vctl {rest:.4f} V, clamp top "
+                  f"{params.vctl_max:.4f} V): transistors {final * 1e3:.1f} mV, settled in {settle * 1e6:.2f} us; "
+                  f"model after {dynamics.SILENCE_US} us of silence {modelled * 1e6:.2f} us")
             print(f"tacquire_us = {settle * 1e6:.2f}")
         except measure.MeasurementError as error:
             print(f"{error}; no transistor acquisition figure")
