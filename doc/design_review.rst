@@ -285,7 +285,7 @@ of the ranges, at commit b11aecc.
      - The bench adds the core's wire loads of benches/include/core_wires.sp inside vga_core, and
        starts each step from the model's rest at the first input, compression included. It has since
        moved to the core's merged extraction, which carries the drawn wiring.
-     - steps at every lock corner (row settle_ratio).
+     - the transistor steps at every lock corner, now in the loop bench (row settle_ratio).
 
 The second revision makes the control range the integrator's reach, clamped to vcref - W and
 vcref + W, and asks for a law that is straight in dB across it. It was reviewed against the
@@ -329,7 +329,7 @@ under their own keys.
      - Acquisition within 150 us from the clamp's top end (row acquisition), the integrator's
        capacitor resized to 27 stacked units a layer. The 25 to 55 us step budget is missed at
        ss_cold (pending, loop_resize; design failures, "Loop resizing for the straight law").
-     - model (acquire_us) at every corner and crossing; steps prints the transistor burst
+     - model (acquire_us) at every corner and crossing; the loop bench prints the transistor burst
        (tacquire_us) at tt and ss_cold beside the model's.
    * - L4
      - A true exponential with a fixed W spans 52 dB at ss_hot and needs 100:1 a cell at ss_cold, so it

@@ -591,5 +591,14 @@ rshunt, abstol) removed it. The cuts keep every row, corner and sample:
   points in place of 21 (model bench at tt: settling 31.51 us down against 31.39, acquisition 88.14
   against 88.11 us; loop bench: 197.37 mV against 197.47, agree_db 0.070 against 0.071);
 - cm_step's edges 2.5 us apart in place of 5 and 2 ns steps in place of 1 (358.2 ns against 358.3);
-- steps' row comes first among the project's rows, so that signoff starts it early, and the three
-  configurations run side by side.
+- the transistor steps and burst run in the loop bench after its three loops, from the same block
+  simulations, in place of a steps bench that made them again at every corner and, having only a
+  row of the project's own, was started late (10.9 minutes into the run of f11eb0b, ending at 23.0);
+- the mismatch samples of the loop search a coarse law of 5 points over the clamp's range in place
+  of 8 from 0.7 to 1.4 V;
+- the rows of the longest benches of the project's own come first, so that signoff starts them early,
+  and the three configurations run side by side.
+
+The clean-clone run of f11eb0b had the first five cuts, the steps bench's row first and the
+configurations side by side: 30 min 20 s on eight cores (212 CPU-minutes), green. The steps moved into
+the loop bench, the shorter coarse law and the present order of the rows came after it.

@@ -426,7 +426,7 @@ def steps(spec_dir, out):
         color = f"C{index}"
         axes.plot(time - STEP_AT_US, model[index], color=color, label=f"{step} mV")
         begin, end = step.split("-")
-        step_time, amplitude = read_table(spec_dir / "steps" / "tt" / f"steps_{begin}_{end}.csv",
+        step_time, amplitude = read_table(spec_dir / "loop" / "tt" / f"steps_{begin}_{end}.csv",
                                           ["time_us", "amplitude_mv"])
         axes.plot(step_time, amplitude, color=color, ls="--")
     for axes, title in zip(panels, ("up", "down")):
@@ -441,11 +441,11 @@ def steps(spec_dir, out):
 def burst(spec_dir, out):
     """The 50 mV burst at tt: the model after its silence, the transistor loop from its rest with no input."""
     model_time, model_out = read_table(spec_dir / "model" / "tt" / "burst.csv", ["time_us", "output_mv"])
-    loop_time, loop_out = read_table(spec_dir / "steps" / "tt" / "burst.csv", ["time_us", "amplitude_mv"])
+    loop_time, loop_out = read_table(spec_dir / "loop" / "tt" / "burst.csv", ["time_us", "amplitude_mv"])
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     shown = model_time <= loop_time[-1]
     axes.plot(model_time[shown], model_out[shown], label="model")
-    axes.plot(loop_time, loop_out, ls="--", label="transistors (steps bench)")
+    axes.plot(loop_time, loop_out, ls="--", label="transistors (loop bench)")
     axes.axhline(200 * 10 ** (1 / 20), color="grey", lw=0.8, ls=":")
     axes.axhline(200 * 10 ** (-1 / 20), color="grey", lw=0.8, ls=":")
     axes.set_yscale("log")
@@ -634,14 +634,14 @@ limits, 2 dB either side of 200 mV.
 ![step responses]({pictures}/steps.png)
 
 Output amplitude after 20 dB input steps at tt, from the model bench (solid) and from the
-transistor loop of the steps bench, on the extracted core (dashed).
+transistor loop of the loop bench, on the extracted core (dashed).
 
 ### Acquisition
 
 ![burst]({pictures}/burst.png)
 
 Output amplitude after a 50 mV burst at tt, from the clamp's top end: the model bench after 100 us of
-silence (solid), and the transistor loop of the steps bench from its operating point with no input,
+silence (solid), and the transistor loop of the loop bench from its operating point with no input,
 where the integrator rests on the clamp (dashed). The dotted lines are the 1 dB band.
 
 ### Closed loop on transistors

@@ -1,4 +1,8 @@
-"""Closed loop on transistors, started where the static model says it settles, beside the model's run."""
+"""Closed loop on transistors, started where the static model says it settles, beside the model's run.
+
+The same bench then runs the transistor steps and burst of steps.py from the same block simulations,
+so that they are made once a corner.
+"""
 
 import sys
 
@@ -91,7 +95,9 @@ def main():
     print(f"out_hi_mv = {results['hi'][1] * 1e3:.2f}")
     expected, measured = results["mid"]
     print(f"agree_db = {abs(20 * np.log10(measured / expected)):.3f}")
-    return 0
+
+    from . import steps  # steps builds its decks with loop_deck, so it is imported once loop is loaded
+    return steps.transistor_steps(header, netlist, folder, params)
 
 
 if __name__ == "__main__":

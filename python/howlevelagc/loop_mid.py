@@ -7,8 +7,9 @@ import numpy as np
 from . import blocks, loop, measure, model, spicerun
 
 # the start comes from a coarse law, the detector about 200 mV, and the law again on the
-# full law's grid between the two coarse points that hold the operating point
-COARSE = np.round(np.arange(0.70, 1.4001, 0.1), 4)
+# full law's grid between the two coarse points that hold the operating point. The samples run at tt,
+# where the clamp spans 0.80 to 1.30 V and 5 mV settles near 1.09 V, so the coarse law covers the clamp
+COARSE = np.round(np.arange(0.90, 1.3001, 0.1), 4)
 FINE_STEP = 0.025
 DETECTOR_LEVELS = (0.1, 0.15, 0.2, 0.25, 0.3)
 

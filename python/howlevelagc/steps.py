@@ -1,4 +1,7 @@
-"""Settling of the transistor loop after 20 dB input steps, beside the model's settling for the same steps."""
+"""Settling of the transistor loop after 20 dB input steps, beside the model's settling for the same steps.
+
+The loop bench runs these after its own three loops, from the same block simulations at the corner.
+"""
 
 import csv
 import math
@@ -8,7 +11,7 @@ import time
 
 import numpy as np
 
-from . import blocks, dynamics, loop, measure, model, spicerun
+from . import blocks, dynamics, loop, measure, spicerun
 
 STEPS = ((0.5e-3, 5e-3), (5e-3, 50e-3), (5e-3, 0.5e-3), (50e-3, 5e-3))
 BEFORE_US = 4
@@ -109,9 +112,8 @@ def burst_response(header, netlist, folder, vctl_top):
     return final, settle, float(vctl[0])
 
 
-def main():
-    header, netlist, folder = spicerun.signoff_inputs()
-    params = blocks.parameters(header, netlist, folder, with_noise=False)
+def transistor_steps(header, netlist, folder, params):
+    """The burst (at BURST_CORNERS) and the four steps; prints their figures and settle_ratio, returns 0 or 1."""
 
     if os.environ.get("SIGNOFF_CORNER") in BURST_CORNERS:
         try:
@@ -150,11 +152,3 @@ def main():
     # the worst of the four, as a factor either way
     print(f"settle_ratio = {max(max(ratios), 1 / min(ratios)):.3f}")
     return 0
-
-
-if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spicerun.SimulationError, model.ModelError, measure.MeasurementError) as error:
-        print(f"steps: {error}", file=sys.stderr)
-        sys.exit(1)

@@ -84,14 +84,14 @@ fwd_law, the detector transfer and the closed-loop transients at tt from the loo
 The model in `python/howlevelagc/model.py` follows the output amplitude through the loop: the
 forward gain G(vctl) from the gain law, the output's compression, the detector's transfer with its
 attack and decay, and the integrator, C dvctl/dt = I(vdet - vref), with its output conductance, its
-output limits and the rise and fall times of its current after a large step of vdet. The input noise
+clamp's current against vctl from its own bench, and the rise and fall times of its current after a large step of vdet. The input noise
 enters as a seeded complex envelope whose rms is the input-referred noise of `.noise` over the
 forward band. Every parameter comes from block simulations at the corner (`blocks.py`), made again
 by each bench that needs them. The `model` bench prints them, runs the four 20 dB steps between 0.5,
-5 and 50 mV and the 40 dB sweep over 21 levels with the noise. The `steps` bench runs the same four
-steps on the transistor loop, on the extracted core, and prints them beside the model's,
-and the `loop` bench compares the model with the transistors after the same 30 us from the same
-start.
+5 and 50 mV and the 40 dB sweep over 21 levels with the noise, and the 50 mV burst from the clamp's
+top end. The `loop` bench compares the model with the transistors after the same 30 us from the same
+start, then runs the same four steps on the transistor loop, on the extracted core, and prints them
+beside the model's, with the burst on transistors at tt and ss_cold.
 
 The integrator's current is the part that the small-signal view gets wrong. Driven far past full
 switching by a step up, one side of its input pair starves and that mirror's gate collapses, so
@@ -165,7 +165,7 @@ netgen, and runs the core's common-mode step on its extraction. The picture is w
 | inp, inn | input | 0.5 mV to 50 mV peak differential, DC coupled, common mode 0.9 V |
 | outp, outn | output | 200 mV peak differential into 0.5 pF per side |
 | vref | input | amplitude reference, 0.40 V |
-| vctl | analog | 0.8 V (least gain) to 1.3 V (most gain), the integrator's output |
+| vctl | analog | the integrator's output, clamped to vcref - 0.25 V (least gain) and vcref + 0.25 V (most gain), where vcref is gain_ctrl's reference (0.80 V to 1.30 V at tt) |
 
 ## Using it
 
@@ -179,7 +179,8 @@ make test         # the tests of the measurement, budget, model and datasheet co
 Both install the Python packages of `requirements.txt` with `python3 -m pip` the first time they
 run. `make signoff` draws the core (`make layout`, Magic in batch), then runs `signoff run` on
 `agc.toml` (the lock's corners), `agc_crossings.toml` (the crossings) and `vga_core.toml` (the drawn
-cells), carries on when one of them fails, and fails if any did.
+cells) side by side, prints their logs one after another once all have ended, and fails if any
+failed.
 Only a run whose last line is `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every
 failure is on the pending list. xschem, ngspice, Magic, KLayout and `signoff`, the sign-off tool,
 come with the machine and are not part of this repository. CI (`.ci/run`) installs make, runs these two
