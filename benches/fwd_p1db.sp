@@ -18,7 +18,9 @@ alterparam vctl_v=$bottom
 save inp inn outp outn
 set wr_singlescale
 set wr_vecnames
-foreach a 0.01 0.04 0.06 0.07 0.08 0.09 0.1 0.12 0.15 0.2
+* 10 mV for the small-signal gain, then steps through the 70 to 150 mV where the 1 dB point lies (75 to
+* 100 mV over the corners); past 150 mV the post reports the largest step as a lower bound
+foreach a 0.01 0.06 0.07 0.08 0.09 0.1 0.12 0.15
   alterparam amp=$a
   reset
   tran 1n 3u 0 2n

@@ -40,7 +40,9 @@ echo operating 50mv $at $&g
 save inp inn outp outn
 set wr_singlescale
 set wr_vecnames
-foreach a 0.01 0.04 0.05 0.06 0.07 0.08 0.09 0.1 0.12 0.15 0.2
+* 10 mV for the small-signal gain, 50 mV for the harmonic, then up to 150 mV (the 1 dB point reads 72 to
+* 88 mV over the corners; past 150 mV the post reports the largest step as a lower bound)
+foreach a 0.01 0.05 0.06 0.07 0.08 0.09 0.1 0.12 0.15
   alterparam amp=$a
   reset
   tran 1n 3u 0 2n

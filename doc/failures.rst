@@ -600,5 +600,17 @@ rshunt, abstol) removed it. The cuts keep every row, corner and sample:
   and the three configurations run side by side.
 
 The clean-clone run of f11eb0b had the first five cuts, the steps bench's row first and the
-configurations side by side: 30 min 20 s on eight cores (212 CPU-minutes), green. The steps moved into
-the loop bench, the shorter coarse law and the present order of the rows came after it.
+configurations side by side: 30 min 20 s on eight cores (212 CPU-minutes), green. The run of da97841
+added the steps in the loop bench, the shorter coarse law and the present order of the rows: 32 min
+5 s (230 CPU-minutes), green. Its loop folders took 21 minutes each beside the other benches, from
+3.6 to 25.2 minutes into the run, and held five of agc's eight workers, so the benches after them
+started late. Three more cuts followed:
+
+- the integrator's clamp table at 2 mV only within 0.1 V of each end and at 20 mV across the middle,
+  the search for the ends within 0.05 V of them, and its input at 20 mV: 416 DC points in place of
+  704, 17 s in place of 38 s at tt, with the model bench's figures at tt and ss_cold unchanged to
+  0.03 us;
+- fwd_p1db and op_p1db without their 40 mV and 200 mV steps, which lie below and above every 1 dB point
+  (75 to 100 mV), with the same figures at tt (92.86 and 88.11 mV);
+- each transistor step runs 1.5 times the model's settling plus 10 us (at most 90 us) past the step,
+  since settle_ratio fails past 1.25 in any case.

@@ -14,14 +14,18 @@ VREF = 0.40
 LAW_POINTS = 15
 # the integrator alone takes gain_ctrl's vcref at the corner from a source through the divider's resistance
 VCREF_SOURCE = "vcsrc vcsrc 0 {vcref:.5f}\nrcref vcsrc vcref 100k\n"
-# clamp current against vctl: held vctl from this far inside each clamp end to this far past it
+# clamp current against vctl: held vctl from this far inside each clamp end to this far past it, at
+# CLAMP_STEP there and at MIDDLE_STEP across the straight middle; the end that the integrator drives to
+# with its whole current is searched from END_INSIDE inside each end
 CLAMP_INSIDE = 0.15
 CLAMP_PAST = 0.05
-# every DC point of the integrator costs about 60 ms (the kit's resistors make each one step gmin), so the
-# clamp is swept at 2 mV, half of its narrowest knee (4 mV, int_clamp), and the input at 10 mV, about a fiftieth of the
-# pair's 10 to 90 % width (0.58 V at tt)
+END_INSIDE = 0.05
+# every DC point of the integrator costs about 60 ms (each one steps gmin; failures, "Simulation time"),
+# so the ends are swept at 2 mV, half of the clamp's narrowest knee (4 mV, int_clamp), the middle at 20 mV,
+# and the input at 20 mV, about a thirtieth of the pair's 10 to 90 % width (0.58 V at tt)
 CLAMP_STEP = 0.002
-INPUT_STEP = 0.01
+MIDDLE_STEP = 0.02
+INPUT_STEP = 0.02
 
 # compression: input levels in units of the input that settles at the control voltage
 STAIR = (0.5, 1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0, 11.3, 16.0)
@@ -240,6 +244,7 @@ def integrator(header, netlist, folder, vcref):
     """
     source = VCREF_SOURCE.format(vcref=vcref)
     low, high = vcref - 0.25 - CLAMP_PAST, vcref + 0.25 + CLAMP_PAST
+    inner_low, inner_high = vcref - 0.25 + CLAMP_INSIDE, vcref + 0.25 - CLAMP_INSIDE
     deck = _bias_deck(header, netlist, "integrator current, capacitance and clamp", "ib_int") + f"""
 xint vdd 0 vdet_in vref vctl ib_int vcref integrator
 {source}cwib ib_int 0 30f
@@ -253,15 +258,21 @@ set wr_vecnames
 dc vin 0 2.0 {INPUT_STEP}
 let out = i(vhold)
 wrdata integrator_current.wrdata out
-dc vhold {low:.4f} {high:.4f} {CLAMP_STEP}
+dc vhold {low:.4f} {inner_low:.4f} {CLAMP_STEP}
 let out = i(vhold)
-wrdata integrator_output.wrdata out
+wrdata integrator_output_low.wrdata out
+dc vhold {inner_low:.4f} {inner_high:.4f} {MIDDLE_STEP}
+let out = i(vhold)
+wrdata integrator_output_middle.wrdata out
+dc vhold {inner_high:.4f} {high:.4f} {CLAMP_STEP}
+let out = i(vhold)
+wrdata integrator_output_high.wrdata out
 alter vin dc = 0.2
-dc vhold {vcref + 0.25 - CLAMP_INSIDE:.4f} {high:.4f} {CLAMP_STEP}
+dc vhold {vcref + 0.25 - END_INSIDE:.4f} {high:.4f} {CLAMP_STEP}
 let out = i(vhold)
 wrdata integrator_high.wrdata out
 alter vin dc = 0.6
-dc vhold {low:.4f} {vcref - 0.25 + CLAMP_INSIDE:.4f} {CLAMP_STEP}
+dc vhold {low:.4f} {vcref - 0.25 + END_INSIDE:.4f} {CLAMP_STEP}
 let out = i(vhold)
 wrdata integrator_low.wrdata out
 .endc
@@ -286,7 +297,8 @@ print cap
     if "cap" not in values:
         raise spicerun.SimulationError("integrator: capacitance not printed")
     vdet, current = _dc_table(folder / "integrator_current.wrdata")
-    held, out_current = _dc_table(folder / "integrator_output.wrdata")
+    held, out_current = _joined_tables(folder, ("integrator_output_low", "integrator_output_middle",
+                                                 "integrator_output_high"))
     middle = np.argmin(abs(held - vcref))
     slope = np.gradient(out_current, held)[middle]
     clamp = out_current[middle] + slope * (held - vcref) - out_current
@@ -332,6 +344,21 @@ wrdata integrator_step.wrdata out
 
 def _dc_table(path):
     sweep, (current,) = measure.read_wrdata(path, ["out"])
+    return sweep, current
+
+
+def _joined_tables(folder, names):
+    """DC tables of adjoining sweeps as one, each shared end point taken once."""
+    sweeps, currents = [], []
+    for name in names:
+        sweep, current = _dc_table(folder / f"{name}.wrdata")
+        if sweeps and abs(sweep[0] - sweeps[-1][-1]) < 1e-6:
+            sweep, current = sweep[1:], current[1:]
+        sweeps.append(sweep)
+        currents.append(current)
+    sweep, current = np.concatenate(sweeps), np.concatenate(currents)
+    if np.any(np.diff(sweep) <= 0):
+        raise spicerun.SimulationError(f"integrator: the sweeps {', '.join(names)} do not follow one another")
     return sweep, current
 
 

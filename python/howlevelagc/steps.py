@@ -15,7 +15,10 @@ from . import blocks, dynamics, loop, measure, spicerun
 
 STEPS = ((0.5e-3, 5e-3), (5e-3, 50e-3), (5e-3, 0.5e-3), (50e-3, 5e-3))
 BEFORE_US = 4
+# each step runs 1.5 times the model's settling and two final spans past the step, at most AFTER_US;
+# settle_ratio's limit is 1.25, so a loop slower than the window allows fails that row in any case
 AFTER_US = 90
+WINDOW_OVER_MODEL = 1.5
 EDGE_NS = 20
 FINAL_US = 5
 BAND_DB = 1.0
@@ -64,10 +67,15 @@ def read_record(path):
     return data[:, 0], data[:, 1]
 
 
-def step_response(header, netlist, folder, first, second, vctl_start):
+def window_us(modelled):
+    """Length of a step's run after the step, in us, from the model's settling time in s."""
+    return min(AFTER_US, math.ceil(WINDOW_OVER_MODEL * modelled * 1e6) + 2 * FINAL_US)
+
+
+def step_response(header, netlist, folder, first, second, vctl_start, after_us=AFTER_US):
     """Run one step; return (output before the step, final output, settling time), in V and s."""
     name = name_of(first, second)
-    deck = loop.loop_deck(header, netlist, name, source(first, second), vctl_start, BEFORE_US + AFTER_US)
+    deck = loop.loop_deck(header, netlist, name, source(first, second), vctl_start, BEFORE_US + after_us)
     spicerun.run(deck, folder, name, minutes=STEP_MINUTES)
     record, (plus, minus) = measure.read_wrdata(folder / f"{name}.wrdata", ["outp", "outn"])
     centres, amplitudes = measure.cycle_amplitudes(record, plus - minus, blocks.CARRIER)
@@ -134,7 +142,8 @@ def transistor_steps(header, netlist, folder, params):
         vctl_start, _ = dynamics.settled_state(params, first)
         started = time.monotonic()
         try:
-            before, final, settle = step_response(header, netlist, folder, first, second, vctl_start)
+            before, final, settle = step_response(header, netlist, folder, first, second, vctl_start,
+                                                  window_us(modelled))
         except measure.MeasurementError as error:
             print(f"{label}: {error}", file=sys.stderr)
             failed += 1
