@@ -614,3 +614,7 @@ started late. Three more cuts followed:
   (75 to 100 mV), with the same figures at tt (92.86 and 88.11 mV);
 - each transistor step runs 1.5 times the model's settling plus 10 us (at most 90 us) past the step,
   since settle_ratio fails past 1.25 in any case.
+
+The clean-clone run of 6971fbe, with every cut above, took 27 min 14 s on eight cores (194
+CPU-minutes) and was green; its figures at tt match the single-bench runs before the last cuts (the
+0.5 to 5 mV step on transistors 43.64 us against 43.77 us in signoff sim loop, p1db 92.86 mV both). About 2 minutes over the 25 aimed at remain on the pending list.

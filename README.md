@@ -22,62 +22,75 @@ agree.
 
 ## Results
 
-The figures below come from the `.ci/run` of commit 11a37e0 in a clean clone, which ran
-`signoff/agc.toml` (the lock's corners), `signoff/agc_crossings.toml` (the crossings) and
-`signoff/vga_core.toml` (the drawn core) whole. Every bench that instantiates vga_core (forward
-gain, bandwidth, compression, noise, power, the closed loop, the transistor steps and the model)
-simulated the core's extraction with its fingers merged (see Layout), with the other blocks as
-schematics. Benches built on the leaf cells (offset, cmfb, bias, headroom, gc_range, detector and
-integrator benches) stay on the schematics with estimated wire loads. The common-mode step rows run
-on Magic's extraction of the core alone.
+The figures below come from the `.ci/run` of commit 6971fbe in a clean clone, which ran
+`signoff/agc.toml` (the lock's corners), `signoff/agc_crossings.toml` (the twelve crossings) and
+`signoff/vga_core.toml` (the drawn core) whole, in 27 min 14 s on eight cores, with `SIGNOFF OPEN`
+for agc and agc_crossings (every failure on the pending list) and `SIGNOFF PASS` for vga_core. Every
+bench that instantiates vga_core (forward gain, bandwidth, compression, noise, power, the closed loop
+with the transistor steps, the model) simulated the core's extraction with its fingers merged (see
+Layout), with the other blocks as schematics. Benches built on the leaf cells (offset, cmfb, bias,
+headroom, gc_range, detector and integrator benches) stay on the schematics with estimated wire
+loads. The common-mode step rows run on Magic's extraction of the core alone.
 
-| Row | Limit | Worst, lock corners | Worst, crossings | Source |
+| Row | Limit | Lock corners, least to greatest | Crossings, least to greatest | Source |
 |---|---|---|---|---|
-| Forward gain at 5 MHz, maximum-gain end | at least 55 dB | 61.1 dB (fs_hot) | 59.9 dB (ss, -40 C, low passives) | extracted core |
-| Forward gain at 5 MHz, minimum-gain end | at most 9 dB | -0.3 dB (fs_hot) | 0.9 dB (fs, 85 C, 1.98 V) | extracted core |
-| -3 dB bandwidth at maximum gain | at least 30 MHz | 33.7 MHz (ss_hot) | 33.0 MHz (sf, 85 C, 1.62 V) | extracted core |
-| Bandwidth, stretch | at least 70 MHz | 33.7 MHz, missed (ss_hot) | not run | extracted core |
-| Input 1 dB compression at minimum gain | at least 70 mV | 77.4 mV (ss_cold) | 75.3 mV (sf, -40 C, 1.62 V) | extracted core |
-| Input noise at 5 MHz, maximum gain | at most 15 nV/rtHz | 12.1 nV/rtHz (ss_hot) | not run | extracted core |
-| Closed loop, 0.5 mV input, after 30 us | 158.9 to 251.8 mV | 190.2 to 207.0 mV | not run | extracted core |
-| Closed loop, 5 mV input, after 30 us | 158.9 to 251.8 mV | 197.4 mV (tt) | not run | extracted core |
-| Closed loop, 50 mV input, after 30 us | 158.9 to 251.8 mV | 189.5 to 207.6 mV | not run | extracted core |
-| Closed loop, 5 mV input, 30 mismatch samples | 158.9 to 251.8 mV | 181.9 to 208.7 mV | not run | extracted core |
-| Model against transistors at 5 mV, after the same 30 us | at most 1 dB | 0.085 dB (ss_cold) | not run | model and extracted core |
-| Settling to 1 dB after 20 dB steps up | 20 to 100 us | 32.8 to 80.0 us | 34.9 to 78.9 us | model (extracted core) |
-| Settling to 1 dB after 20 dB steps down | 20 to 100 us | 22.0 to 69.1 us | 27.6 to 71.4 us | model (extracted core) |
-| 40 dB sweep with noise, largest error from 200 mV (own row) | at most 2 dB | 0.47 dB (fs_hot) | not run | model (extracted core) |
-| Transistor settling over the model's, worst of four steps (own row) | at most 1.25 | 1.10 (fs_hot) | not run | extracted core and model |
-| Supply power | at most 8 mW | 5.04 mW (tt) | not run | extracted core |
-| Output-stage offset, mean and 3 sigma | within 50 mV | 30.9 mV | not run | schematic |
-| Common-mode loop phase margin | at least 45 deg | 73.1 deg (ss_cold) | 70.1 deg (sf, -40 C, 1.62 V) | schematic |
-| Bias current 20 us after a 1 us or 100 us ramp | at least 12.5 uA | 15.9 uA (ss_cold) | 14.1 uA (sf, -40 C, 1.62 V) | schematic |
-| Core's output common mode after a 2 uA common-mode current step into the last cell's outputs, overshoot | at most 5 % | 0.003 % (fs_hot) | not run | extracted core alone |
-| The same, settling | at most 2000 ns | 965.2 ns (ss_cold) | not run | extracted core alone |
-| Gain-law fit to a straight dB line, stretch | at most 1.5 dB | 16.9 dB, missed (ss_cold) | not run | extracted core |
+| Forward gain at 5 MHz, maximum-gain end | at least 55 dB | 58.8 (fs_hot) to 61.0 dB | 56.6 (ss, -40 C, 1.62 V, low passives) to 63.2 dB | extracted core |
+| Forward gain at 5 MHz, minimum-gain end | at most 9 dB | -10.2 to 4.6 dB (fs_hot) | -13.7 to 6.9 dB (fs, 85 C, 1.98 V, low passives) | extracted core |
+| -3 dB bandwidth at maximum gain | at least 30 MHz | 36.2 (ss_hot) to 63.1 MHz | 35.3 (sf, 85 C, 1.62 V, high passives) to 55.9 MHz | extracted core |
+| Bandwidth, stretch | at least 70 MHz | 36.2 MHz, missed (ss_hot) | not run | extracted core |
+| Input 1 dB compression at minimum gain | at least 70 mV | 80.4 (ss_cold) to 99.9 mV | 78.7 (sf, -40 C, 1.62 V, high passives) to 106.6 mV | extracted core |
+| Input noise at 5 MHz, maximum gain | at most 15 nV/rtHz | 7.1 to 12.0 nV/rtHz (ss_hot) | not run | extracted core |
+| Closed loop, 0.5 mV input, after 30 us | 158.9 to 251.8 mV | 190.1 to 205.3 mV | not run | extracted core |
+| Closed loop, 5 mV input, after 30 us | 158.9 to 251.8 mV | 198.2 mV (tt) | not run | extracted core |
+| Closed loop, 50 mV input, after 30 us | 158.9 to 251.8 mV | 191.3 to 206.2 mV | not run | extracted core |
+| Closed loop, 5 mV input, 30 mismatch samples (own row) | 158.9 to 251.8 mV | 183.5 to 212.7 mV | not run | extracted core |
+| Model against transistors at 5 mV, after the same 30 us | at most 1 dB | 0.033 to 0.101 dB (ss_cold) | not run | model and extracted core |
+| Settling to 1 dB after 20 dB steps up | 20 to 100 us | 34.6 to 65.8 us | 34.3 to 70.5 us | model (extracted core) |
+| Settling to 1 dB after 20 dB steps down | 20 to 100 us | 22.8 to 60.6 us | 25.6 to 59.0 us | model (extracted core) |
+| 50 mV burst from the clamp's top end, settled to 1 dB (own row) | at most 150 us | 67.6 to 119.7 us | 60.1 to 133.2 us | model (extracted core) |
+| 40 dB sweep with noise, largest error from 200 mV (own row) | at most 2 dB | 0.07 to 0.46 dB | not run | model (extracted core) |
+| Transistor settling over the model's, worst of four steps (own row) | at most 1.25 | 1.01 to 1.10 (ss_cold) | not run | extracted core and model |
+| Supply power | at most 8 mW | 5.63 mW (tt) | not run | extracted core |
+| Output-stage offset, mean and 3 sigma | within 50 mV | -24.0 to 23.9 mV | not run | schematic |
+| Common-mode loop phase margin | at least 45 deg | 75.3 (ss_cold) to 84.2 deg | 71.5 (sf, -40 C, 1.62 V, high passives) to 85.1 deg | schematic |
+| Bias current 20 us after a 1 us or 100 us ramp | at least 12.5 uA | 15.9 uA (ss_cold) and up | 14.1 uA (sf, -40 C, 1.62 V, high passives) and up | schematic |
+| Core's output common mode after a 2 uA common-mode current step into the last cell's outputs, overshoot | at most 5 % | 0.001 to 0.033 % | not run | extracted core alone |
+| The same, settling | at most 2000 ns | 298 to 609 ns | not run | extracted core alone |
+| Gain-law fit to a straight dB line, stretch | at most 1.5 dB | 1.70 to 3.07 dB, missed | not run | extracted core |
+| Gain-law slope (own row) | 100 to 160 dB/V | 112.5 to 143.4 dB/V | 106.8 to 156.5 dB/V | extracted core |
+| Compression at the 50 mV operating point (own row) | at least 70 mV | 72.0 (ss_cold) to 94.1 mV | not run | extracted core |
+| Noise at the 0.5 mV operating point (own row) | at most 15 nV/rtHz | 9.0 to 14.4 nV/rtHz (ss_hot) | not run | extracted core |
 
 The rows of the project's own from the design reviews (steering residue, headroom of every stack,
-detector gain and zero, integrator reach, headroom and offset, gain and load current under mismatch)
-are in the same runs and are met, except the overdrive of the triode sense devices at sf, -40 C,
-1.62 V with high passives (94 mV against 150 mV), which stands on the pending list. "Not run" marks a
-bench that the crossing configuration does not hold. `build/signoff/NAME/spec/table.md` lists every
-row after a run.
+detector gain and zero, integrator reach, clamp, headroom and offset, gain and load current under
+mismatch, the input cell's bypass at the operating points) are in the same runs and are met, except
+three on the pending list: the overdrive of the triode sense devices at sf, -40 C, 1.62 V with high
+passives (90 mV against 150 mV), the gain at the clamp's top end at ss, -40 C, 1.62 V with low
+passives (56.6 dB against the project's 57 dB, which keeps 2 dB inside the specification's 55 dB),
+and the steering residue at the clamp's ends, which the staggered law leaves by design. "Not run"
+marks a bench that the crossing configuration does not hold. `build/signoff/NAME/spec/table.md`
+lists every row after a run, and the datasheet lists them all.
 
-The law is steep in the middle of the control range and flat at both ends: fwd_law at e034fe9
-gave a steepest slope of 530 dB/V at tt, 628 dB/V at ss_cold and 340 dB/V at fs_hot (the core has
-not changed since). gain_ctrl's pair steers within about 0.1 V of its reference, and the reference
-still moves from 0.92 V to 1.16 V over the corners and crossings (design failures, "Steering pair
-short of full steering"). That keeps full steering at both ends everywhere, but the steep law speeds
-the loop, which the integrator's 262 pF slows again (design review, V2). Both stretch rows are
-missed for these reasons, and for the larger bleed devices, which load the cell outputs. The flat
-ends also slow acquisition after silence, which stands on the pending list.
+The second revision clamps the integrator's output to vcref - W and vcref + W, with W = vref RH / RX
+near 0.25 V from a ratio of like resistors, so that the control range follows gain_ctrl's reference,
+which moves from 0.93 V to 1.17 V over the corners and crossings (fwd_law), and it steers the four cells one
+after another across that range (cell 4, cell 3, the input cell, cell 2). The law is close to a
+straight line in dB, with a slope of 106.8 to 156.5 dB/V over every corner and crossing, but its fit
+misses the stretch row's 1.5 dB (1.70 to 3.07 dB at the lock's corners; design failures, "Straight
+gain law"). With the straighter law the integrator's capacitor is 97 pF (27 stacked MIM units a
+layer) in place of 262 pF, and a 50 mV burst from the clamp's top end settles in 67.6 to 133.2 us
+in the model; the transistor loop reads 89.4 us at tt and 145.5 us at ss_cold (model 87.8 and
+119.7 us). The second revision's 25 to 55 us budget for the steps is missed at the slow corners
+(steps up to 70.5 us at fs, -40 C, 1.62 V with high passives), which stands on the pending list with
+its attempts. The output's third harmonic at 50 mV input reads -36.2 to -40.6 dBc over the lock's
+corners (datasheet).
 
 ![gain law](doc/plots/gain_law.png) ![detector](doc/plots/detector.png)
 
 ![closed loop](doc/plots/closed_loop.png)
 
-The curves are written by `make plots` from the folders of the agc.toml run: the gain law from
-fwd_law, the detector transfer and the closed-loop transients at tt from the loop bench.
+The curves are written by `make plots` from the folders of the agc.toml run of 6971fbe: the gain law
+from fwd_law, the detector transfer and the closed-loop transients at tt from the loop bench.
 
 ## Loop model
 
@@ -153,7 +166,7 @@ Magic's netlist as it stands.
 | ac_couple | 4,209 |
 | integrator capacitor, not drawn: 27 pairs of stacked 30 x 30 um MIM units at 30.84 um pitch (estimate) | about 25,700 |
 
-The areas are the `area_um2` figures of `signoff run signoff/vga_core.toml` at 7256e80, which checks every cell with the PDK's KLayout deck and Magic's full rules, matches each against its schematic with
+The areas are the `area_um2` figures of `signoff run signoff/vga_core.toml` in the run of 6971fbe, which checks every cell with the PDK's KLayout deck and Magic's full rules, matches each against its schematic with
 netgen, and runs the core's common-mode step on its extraction. The picture is written by
 `layout/plot.py` (KLayout in batch) through `make plots`.
 

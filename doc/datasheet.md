@@ -6,8 +6,8 @@ howlevelagc is an automatic gain control loop for a 5 MHz low-IF receiver in SKY
 output at 200 mV peak differential while the input moves over 40 dB, from 0.5 mV to 50 mV peak, on
 the 1.8 V devices from a 1.62 V to 1.98 V supply and from -40 C to 85 C.
 
-Every figure and curve here comes from the whole sign-off run of commit `11a37e0` (11a37e096fe7638f737a11bb74c96b6e8441f074), made from
-a clean working tree. In that run `signoff run` gave agc PASS, agc_crossings OPEN, vga_core PASS.
+Every figure and curve here comes from the whole sign-off run of commit `6971fbe` (6971fbef4e5ace4736819185f5a569dd4ceade3d), made from
+a clean working tree. In that run `signoff run` gave agc OPEN, agc_crossings OPEN, vga_core PASS.
 
 ## Ports
 
@@ -18,7 +18,7 @@ a clean working tree. In that run `signoff run` gave agc PASS, agc_crossings OPE
 | inp, inn | input | 0.5 mV to 50 mV peak differential at 5 MHz, DC coupled, common mode 0.9 V |
 | outp, outn | output | 200 mV peak differential into 0.5 pF per side |
 | vref | input | amplitude reference, 0.40 V |
-| vctl | analog | 0.8 V (least gain) to 1.3 V (most gain), the integrator's output |
+| vctl | analog | the integrator's output, clamped to vcref - 0.25 V (least gain) and vcref + 0.25 V (most gain); vcref is gain_ctrl's reference and moves with the corner; open-loop tests drive it through 10 kOhm |
 
 ## Operating conditions
 
@@ -64,11 +64,11 @@ and moves `vctl` until they agree.
 ```
             +----------------------------- vga_core ------------------------------------+
  inp/inn -->| vga_input -> vga_cell -> ac_couple -> vga_cell -> vga_cell -> ac_couple     |--> out_stage --> outp/outn
-            |     ^ va, vb, vfix (ia, ib and ig mirrored in each cell), vctl to vga_input  |     | vcm          |
+            |     ^ va, vb, vfix (ia, ib and ig mirrored in each cell), vsh to vga_input   |     | vcm          |
             | gain_ctrl <----------------------------------------------------------- vctl  |<----+              v
             +----------------------------------------------------------------------------+               peak_det
                                                                                                 | vdet
-   bias_cgm: 25 uA to gain_ctrl, out_stage, peak_det, integrator      integrator (262 pF MIM)<--+-- vref
+   bias_cgm: 25 uA to gain_ctrl, out_stage, peak_det, integrator      integrator (97 pF MIM)<---+-- vref
 ```
 
 ## Specification
@@ -82,71 +82,104 @@ rows on the loop model with block parameters from the same corner.
 
 | Row | Parameter | Limit | Least | Typical | Greatest | Unit | Source | Status | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| `gain_max` | Forward-path gain at 5 MHz, control at the maximum-gain end, core extracted | at least 55 | 61.13 | 63.47 | 63.47 | dB | extracted | pass | agc |
-| `gain_min` | Forward-path gain at 5 MHz, control at the minimum-gain end, core extracted | at most 9 | -11.11 | -5.54 | -0.3473 | dB | extracted | pass | agc |
-| `bandwidth` | Forward-path -3 dB bandwidth at maximum gain, core extracted | at least 30 | 33.66 | 42.87 | 59.28 | MHz | extracted | pass | agc |
-| `bandwidth_stretch` | Forward-path -3 dB bandwidth at maximum gain (stretch) | at least 70 | 33.66 | 42.87 | 59.28 | MHz | extracted | stretch, missed | agc |
-| `gain_law_fit` | Largest gain error from a straight dB-linear fit across the control range (stretch) | at most 1.5 | 12.46 | 14.8 | 16.86 | dB | extracted | stretch, missed | agc |
-| `p1db` | Input-referred 1 dB compression at minimum gain, peak differential, transistors | at least 70 | 77.4 | 88.65 | 95.75 | mV | extracted | pass | agc |
-| `noise` | Input-referred noise at 5 MHz, maximum gain, from .noise on the schematic | at most 15 | 7.349 | 9.756 | 12.05 | nV/rtHz | extracted | pass | agc |
-| `loop_typical` | Closed loop, 5 mV peak input, output peak differential after 30 us (within 2 dB of 200 mV) | 158.9 to 251.8 | 197.4 | 197.4 | 197.4 | mV | extracted | pass | agc |
-| `loop_low` | Closed loop, 0.5 mV peak input, output peak differential after 30 us (within 2 dB of 200 mV) | 158.9 to 251.8 | 190.2 | 197.8 | 207 | mV | extracted | pass | agc |
-| `loop_high` | Closed loop, 50 mV peak input, output peak differential after 30 us (within 2 dB of 200 mV) | 158.9 to 251.8 | 189.5 | 196.7 | 207.6 | mV | extracted | pass | agc |
-| `model_agreement` | Model against transistors, output amplitude at 5 mV peak input, magnitude of the difference | at most 1 | 0.042 | 0.062 | 0.085 | dB | extracted | pass | agc |
-| `settle_up` | Settling to within 1 dB after a 20 dB input step up, model | 20 to 100 | 32.82 | 43.57 | 79.97 | us | model | pass | agc |
-| `settle_down` | Settling to within 1 dB after a 20 dB input step down, model | 20 to 100 | 22.04 | 32.72 | 69.05 | us | model | pass | agc |
-| `power` | Supply power at typical, highest over the control range, from a transient | at most 8 | 5.035 | 5.035 | 5.035 | mW | extracted | pass | agc |
-| `output_offset` | Output-stage DC offset at maximum gain, mismatch, mean plus and minus three sigma | -50 to 50 | -30.27 | 0.2998 | 30.87 | mV | schematic | pass | agc |
-| `cmfb_stability` | Phase margin of the VGA cell common-mode feedback loop, worst over the control range | at least 45 | 73.07 | 80.34 | 82.27 | deg | schematic | pass | agc |
+| `gain_max` | Forward-path gain at 5 MHz, control at the maximum-gain end, core extracted | at least 55 | 58.83 | 60.87 | 61.04 | dB | extracted | pass | agc |
+| `gain_min` | Forward-path gain at 5 MHz, control at the minimum-gain end, core extracted | at most 9 | -10.18 | -3.126 | 4.63 | dB | extracted | pass | agc |
+| `bandwidth` | Forward-path -3 dB bandwidth at maximum gain, core extracted | at least 30 | 36.18 | 45.99 | 63.11 | MHz | extracted | pass | agc |
+| `bandwidth_stretch` | Forward-path -3 dB bandwidth at maximum gain (stretch) | at least 70 | 36.18 | 45.99 | 63.11 | MHz | extracted | stretch, missed | agc |
+| `gain_law_fit` | Largest gain error from a straight dB-linear fit across the control range (stretch) | at most 1.5 | 1.702 | 2.448 | 3.066 | dB | extracted | stretch, missed | agc |
+| `p1db` | Input-referred 1 dB compression at minimum gain, peak differential, transistors | at least 70 | 80.4 | 92.86 | 99.94 | mV | extracted | pass | agc |
+| `noise` | Input-referred noise at 5 MHz, maximum gain, from .noise on the schematic | at most 15 | 7.073 | 9.521 | 11.98 | nV/rtHz | extracted | pass | agc |
+| `loop_typical` | Closed loop, 5 mV peak input, output peak differential after 30 us (within 2 dB of 200 mV) | 158.9 to 251.8 | 198.2 | 198.2 | 198.2 | mV | extracted | pass | agc |
+| `loop_low` | Closed loop, 0.5 mV peak input, output peak differential after 30 us (within 2 dB of 200 mV) | 158.9 to 251.8 | 190.1 | 197.7 | 205.3 | mV | extracted | pass | agc |
+| `loop_high` | Closed loop, 50 mV peak input, output peak differential after 30 us (within 2 dB of 200 mV) | 158.9 to 251.8 | 191.3 | 199.1 | 206.2 | mV | extracted | pass | agc |
+| `model_agreement` | Model against transistors, output amplitude at 5 mV peak input, magnitude of the difference | at most 1 | 0.033 | 0.07 | 0.101 | dB | extracted | pass | agc |
+| `settle_up` | Settling to within 1 dB after a 20 dB input step up, model | 20 to 100 | 34.62 | 44.74 | 65.78 | us | model | pass | agc |
+| `settle_down` | Settling to within 1 dB after a 20 dB input step down, model | 20 to 100 | 22.82 | 31.34 | 60.55 | us | model | pass | agc |
+| `power` | Supply power at typical, highest over the control range, from a transient | at most 8 | 5.625 | 5.625 | 5.625 | mW | extracted | pass | agc |
+| `output_offset` | Output-stage DC offset at maximum gain, mismatch, mean plus and minus three sigma | -50 to 50 | -24.04 | -0.07347 | 23.89 | mV | schematic | pass | agc |
+| `cmfb_stability` | Phase margin of the VGA cell common-mode feedback loop, worst over the control range | at least 45 | 75.3 | 82.46 | 84.18 | deg | schematic | pass | agc |
 | `bias_startup` | Bias reference current 20 us after a supply ramp of 1 us and of 100 us (half the 25 uA design value shows start-up) | at least 12.5 | 15.86 | 25.36 | 38.67 | uA | schematic | pass | agc |
-| `gc_residue_low` | Steering share s of gain_ctrl at vctl 0.8 V, distance from 0 (DR1, DR3) | at most 0.02 | 0 | 0 | 0 |  | schematic | pass | agc |
-| `gc_residue_high` | Steering share s of gain_ctrl at vctl 1.3 V, distance from 1 (DR1, DR3) | at most 0.02 | 0 | 0 | 0.0017 |  | schematic | pass | agc |
-| `gc_bleed_share` | Bleed current over input-pair current at both control ends (DR3) | at least 0.1 | 0.7337 | 0.7718 | 0.9853 |  | schematic | pass | agc |
-| `headroom_sink` | Tail and sink devices past Vdsat, both control ends (DR2) | at least 50 | 70.1 | 126.1 | 128 | mV | schematic | pass | agc |
-| `headroom_bleed` | Bleed sources past Vdsat, both control ends (DR2) | at least 100 | 134.4 | 382.7 | 608.6 | mV | schematic | pass | agc |
-| `headroom_sense` | Overdrive of the triode sense devices, both control ends (DR2) | at least 150 | 195.4 | 746.6 | 1022 | mV | schematic | pass | agc |
-| `headroom_in_pair` | Input pairs of the four cells past Vdsat, both control ends (review of the first circuit, R4) | at least 50 | 420 | 450.5 | 491.5 | mV | schematic | pass | agc |
+| `loop_mismatch` | Closed loop at 5 mV in every mismatch sample, the output stage's offset included (DR4) | 158.9 to 251.8 | 183.5 | 199.6 | 212.7 | mV | extracted | pass | agc |
+| `p1db_operating` | Input-referred 1 dB compression, peak differential, at the vctl where the gain holds 200 mV out for 50 mV in (N4) | at least 70 | 71.98 | 88.11 | 94.11 | mV | extracted | pass | agc |
+| `noise_operating` | Input-referred noise at 5 MHz from .noise at the vctl where the gain holds 200 mV out for 0.5 mV in (N3) | at most 15 | 8.961 | 11.92 | 14.37 | nV/rtHz | extracted | pass | agc |
+| `bypass_off` | Input cell's bypass MSH over its degeneration RS where the gain holds 200 mV out for 50 mV in (L2) | at least 10 | 7.084e+04 | 1.174e+06 | 5.374e+07 |  | schematic | pass | agc |
+| `bypass_on` | Input cell's bypass MSH over its degeneration RS where the gain holds 200 mV out for 0.5 mV in (L2) | at most 0.25 | 0.0713 | 0.0999 | 0.1273 |  | schematic | pass | agc |
+| `settle_ratio` | Settling of the transistor loop over the model's, the worst of the four 20 dB steps taken either way (V2) | at most 1.25 | 1.013 | 1.025 | 1.098 |  | extracted | pass | agc |
+| `gc_residue_low` | Steering share s of gain_ctrl at the clamp's bottom end, distance from 0 (DR1, DR3) | at most 0.02 | 0.1564 | 0.193 | 0.2648 |  | schematic | open (1) | agc |
+| `gc_residue_high` | Steering share s of gain_ctrl at the clamp's top end, distance from 1 (DR1, DR3) | at most 0.02 | 0.2407 | 0.2496 | 0.3084 |  | schematic | open (2) | agc |
+| `gc_bleed_share` | Bleed current over input-pair current at both control ends (DR3) | at least 0.1 | 0.7178 | 0.76 | 0.9834 |  | schematic | pass | agc |
+| `headroom_sink` | Tail and sink devices past Vdsat, both control ends (DR2) | at least 50 | 70 | 129.8 | 131.7 | mV | schematic | pass | agc |
+| `headroom_bleed` | Bleed sources past Vdsat, both control ends (DR2) | at least 100 | 118.9 | 374.1 | 602.2 | mV | schematic | pass | agc |
+| `headroom_sense` | Overdrive of the triode sense devices, both control ends (DR2) | at least 150 | 193.5 | 742.9 | 1021 | mV | schematic | pass | agc |
+| `headroom_in_pair` | Input pairs of the four cells past Vdsat, both control ends (review of the first circuit, R4) | at least 50 | 409.3 | 441.1 | 483.1 | mV | schematic | pass | agc |
 | `headroom_out_pair` | Output-stage pair past Vdsat, so it stays saturated with 100 mV peak per side (DR2) | at least 100 | 359.6 | 850.2 | 1133 | mV | schematic | pass | agc |
-| `mismatch_gain` | Forward gain at 5 MHz at maximum gain in every mismatch sample (second review, case 1) | at least 55 | 61.06 | 63.15 | 65.26 | dB | schematic | pass | agc |
-| `mismatch_load` | Smallest VGA load current at maximum gain in every mismatch sample, so that no load is starved (second review, case 1) | at least 5 | 21.64 | 33.64 | 40.74 | uA | schematic | pass | agc |
-| `loop_mismatch` | Closed loop at 5 mV in every mismatch sample, the output stage's offset included (DR4) | 158.9 to 251.8 | 181.9 | 197.9 | 208.7 | mV | extracted | pass | agc |
+| `mismatch_gain` | Forward gain at 5 MHz at maximum gain in every mismatch sample (second review, case 1) | at least 55 | 58.92 | 60.91 | 62.54 | dB | schematic | pass | agc |
+| `mismatch_load` | Smallest VGA load current at maximum gain in every mismatch sample, so that no load is starved (second review, case 1) | at least 5 | 19.42 | 32.68 | 40.82 | uA | schematic | pass | agc |
 | `det_zero` | Detector output with no signal (DR5) | at most 20 | 0.02062 | 3.075 | 9.461 | mV | schematic | pass | agc |
 | `det_gain` | Detector gain vdet / A at 200 mV, within 0.5 dB of its design value 2 (DR5) | 1.888 to 2.119 | 1.92 | 2.015 | 2.107 |  | schematic | pass | agc |
 | `det_dc_rejection` | Detector output change with 30 mV of differential DC on its input (DR4) | at most 1 | 7.444e-05 | 7.444e-05 | 0.0001215 | % | schematic | pass | agc |
 | `det_noise_reading` | Detector output change with 20 mV rms of seeded noise on 200 mV (DR8) | at most 0.3 | 0.02041 | 0.03001 | 0.03931 | dB | schematic | pass | agc |
-| `int_reach_low` | Integrator output at vdet = vref + 50 mV (DR6) | at most 0.75 | 0.02088 | 0.03333 | 0.04507 | V | schematic | pass | agc |
-| `int_reach_high` | Integrator output at vdet = vref - 50 mV (DR6) | at least 1.35 | 1.551 | 1.752 | 1.938 | V | schematic | pass | agc |
+| `int_reach_low` | Open-loop integrator output at vdet = vref + 50 mV, distance from the bottom clamp end (DR6, review of the second revision, L6) | at most 20 | 3.646 | 5.019 | 6.156 | mV | schematic | pass | agc |
+| `int_reach_high` | Open-loop integrator output at vdet = vref - 50 mV, distance from the top clamp end (DR6, review of the second revision, L6) | at most 20 | 2.502 | 4.027 | 5.25 | mV | schematic | pass | agc |
+| `int_clamp_high` | Top clamp end above vcref with the whole source current for vcref of 0.92, 1.05 and 1.16 V, within 15 mV of W = 250 mV | 235 to 265 | 243.1 | 252.9 | 256.3 | mV | schematic | pass | agc |
+| `int_clamp_low` | Bottom clamp end below vcref with the whole sink current for vcref of 0.92, 1.05 and 1.16 V, within 15 mV of W = 250 mV | 235 to 265 | 247 | 253.3 | 254 | mV | schematic | pass | agc |
+| `int_clamp_high_leak` | Top clamp current 40 mV inside its end, over the integrator's slew current (review of the second revision, L5) | at most 1 | 0.003758 | 0.004364 | 0.008684 | % | schematic | pass | agc |
+| `int_clamp_low_leak` | Bottom clamp current 40 mV inside its end, over the integrator's slew current (review of the second revision, L5) | at most 1 | 0.004337 | 0.006195 | 0.01908 | % | schematic | pass | agc |
+| `int_clamp_high_knee` | vctl from 1 % to 90 % of the slew current taken by the top clamp (review of the second revision, L5) | at most 30 | 3.993 | 5.443 | 7.115 | mV | schematic | pass | agc |
+| `int_clamp_low_knee` | vctl from 1 % to 90 % of the slew current taken by the bottom clamp (review of the second revision, L5) | at most 30 | 5.831 | 7.071 | 8.144 | mV | schematic | pass | agc |
 | `int_pair_headroom` | Integrator input device past Vdsat with vdet at 0.04 V (second review, case 2) | at least 50 | 94.22 | 324 | 412.8 | mV | schematic | pass | agc |
-| `int_output_headroom` | Integrator output mirror and cascode past Vdsat with vctl at 1.3 V (second review, case 2) | at least 50 | 59.49 | 67.91 | 68.74 | mV | schematic | pass | agc |
-| `int_offset` | Integrator input offset, mean plus and minus three sigma (DR7) | -14 to 14 | -5.808 | 0.34 | 6.488 | mV | schematic | pass | agc |
-| `sweep_error` | Largest distance from 200 mV over the 40 dB sweep, 21 levels from 0.5 to 50 mV with the input noise, model | at most 2 | 0.089 | 0.089 | 0.472 | dB | model | pass | agc |
-| `settle_ratio` | Settling of the transistor loop over the model's, the worst of the four 20 dB steps taken either way (V2) | at most 1.25 | 1.018 | 1.018 | 1.101 |  | extracted | pass | agc |
-| `gain_max` | Forward-path gain at 5 MHz, control at the maximum-gain end | at least 55 | 59.91 | - | 64.82 | dB | extracted | pass | agc_crossings |
-| `gain_min` | Forward-path gain at 5 MHz, control at the minimum-gain end | at most 9 | -12.35 | - | 0.8792 | dB | extracted | pass | agc_crossings |
-| `bandwidth` | Forward-path -3 dB bandwidth at maximum gain | at least 30 | 33.05 | - | 52.06 | MHz | extracted | pass | agc_crossings |
-| `p1db` | Input-referred 1 dB compression at minimum gain, peak differential | at least 70 | 75.33 | - | 101.8 | mV | extracted | pass | agc_crossings |
-| `settle_up` | Settling to within 1 dB after a 20 dB input step up, model | 20 to 100 | 34.91 | - | 78.93 | us | model | pass | agc_crossings |
-| `settle_down` | Settling to within 1 dB after a 20 dB input step down, model | 20 to 100 | 27.62 | - | 71.4 | us | model | pass | agc_crossings |
-| `cmfb_stability` | Phase margin of the VGA cell common-mode feedback loop, worst over the control range | at least 45 | 70.09 | - | 83.33 | deg | schematic | pass | agc_crossings |
+| `int_output_headroom` | Integrator output mirror (the one device between vdd and vctl) past Vdsat with vctl held at the top clamp end (second review, case 2) | at least 50 | 153.8 | 438.1 | 606.3 | mV | schematic | pass | agc |
+| `int_offset` | Integrator input offset, mean plus and minus three sigma (DR7) | -14 to 14 | -3.63 | 2.333 | 8.297 | mV | schematic | pass | agc |
+| `sweep_error` | Largest distance from 200 mV over the 40 dB sweep, 21 levels from 0.5 to 50 mV with the input noise, model | at most 2 | 0.069 | 0.069 | 0.461 | dB | model | pass | agc |
+| `acquisition` | Model: 50 mV burst after 100 us of silence, from the clamp's top end, settled to 1 dB (review of the second revision, L3) | at most 150 | 67.6 | 87.79 | 119.7 | us | model | pass | agc |
+| `clamp_leak` | Clamp current with vctl 5 dB of law inside either end, over the integrator's slew current, from the model's tables (review of the second revision, L5) | at most 1 | 0.0015 | 0.0059 | 0.0677 | % | model | pass | agc |
+| `law_span_high` | Forward gain at 5 MHz at the clamp's top end, the most-gain end of the control range (L4) | at least 57 | 58.83 | 60.87 | 61.04 | dB | extracted | pass | agc |
+| `law_span_low` | Forward gain at 5 MHz at the clamp's bottom end, the least-gain end of the control range (L4) | at most 7 | -10.18 | -3.126 | 4.63 | dB | extracted | pass | agc |
+| `law_slope` | Slope of the law's straight fit over vcref - W to vcref + W, which holds its spread within 1.6 times (L4) | 100 to 160 | 112.5 | 134.3 | 143.4 | dB/V | extracted | pass | agc |
+| `gain_max` | Forward-path gain at 5 MHz, control at the maximum-gain end | at least 55 | 56.6 | - | 63.18 | dB | extracted | pass | agc_crossings |
+| `gain_min` | Forward-path gain at 5 MHz, control at the minimum-gain end | at most 9 | -13.69 | - | 6.872 | dB | extracted | pass | agc_crossings |
+| `bandwidth` | Forward-path -3 dB bandwidth at maximum gain | at least 30 | 35.28 | - | 55.88 | MHz | extracted | pass | agc_crossings |
+| `p1db` | Input-referred 1 dB compression at minimum gain, peak differential | at least 70 | 78.66 | - | 106.6 | mV | extracted | pass | agc_crossings |
+| `settle_up` | Settling to within 1 dB after a 20 dB input step up, model | 20 to 100 | 34.28 | - | 70.48 | us | model | pass | agc_crossings |
+| `settle_down` | Settling to within 1 dB after a 20 dB input step down, model | 20 to 100 | 25.56 | - | 59.03 | us | model | pass | agc_crossings |
+| `acquisition` | Model: 50 mV burst after 100 us of silence, from the clamp's top end, settled to 1 dB (review of the second revision, L3) | at most 150 | 60.05 | - | 133.2 | us | model | pass | agc_crossings |
+| `clamp_leak` | Clamp current with vctl 5 dB of law inside either end, over the integrator's slew current, from the model's tables (review of the second revision, L5) | at most 1 | 0.001 | - | 0.0361 | % | model | pass | agc_crossings |
+| `cmfb_stability` | Phase margin of the VGA cell common-mode feedback loop, worst over the control range | at least 45 | 71.51 | - | 85.07 | deg | schematic | pass | agc_crossings |
 | `bias_startup` | Bias reference current 20 us after a supply ramp of 1 us and of 100 us | at least 12.5 | 14.11 | - | 42.04 | uA | schematic | pass | agc_crossings |
-| `gc_residue_low` | Steering share s of gain_ctrl at vctl 0.8 V, distance from 0 | at most 0.02 | 0 | - | 0.0009 |  | schematic | pass | agc_crossings |
-| `gc_residue_high` | Steering share s of gain_ctrl at vctl 1.3 V, distance from 1 | at most 0.02 | 0 | - | 0.0057 |  | schematic | pass | agc_crossings |
-| `gc_bleed_share` | Bleed current over input-pair current at both control ends | at least 0.1 | 0.7236 | - | 0.9865 |  | schematic | pass | agc_crossings |
-| `headroom_sink` | Tail and sink devices past Vdsat, both control ends | at least 50 | 63.6 | - | 173.9 | mV | schematic | pass | agc_crossings |
-| `headroom_bleed` | Bleed sources past Vdsat, both control ends | at least 100 | 118.3 | - | 657.3 | mV | schematic | pass | agc_crossings |
-| `headroom_sense` | Overdrive of the triode sense devices, both control ends | at least 150 | 94.2 | - | 1353 | mV | schematic | open (1) | agc_crossings |
-| `headroom_in_pair` | Input pairs of the four cells past Vdsat, both control ends | at least 50 | 359.4 | - | 537.2 | mV | schematic | pass | agc_crossings |
+| `gc_residue_low` | Steering share s of gain_ctrl at the clamp's bottom end, distance from 0 | at most 0.02 | 0.1053 | - | 0.3027 |  | schematic | open (3) | agc_crossings |
+| `gc_residue_high` | Steering share s of gain_ctrl at the clamp's top end, distance from 1 | at most 0.02 | 0.1816 | - | 0.3405 |  | schematic | open (4) | agc_crossings |
+| `gc_bleed_share` | Bleed current over input-pair current at both control ends | at least 0.1 | 0.7066 | - | 0.9849 |  | schematic | pass | agc_crossings |
+| `headroom_sink` | Tail and sink devices past Vdsat, both control ends | at least 50 | 51.6 | - | 176.5 | mV | schematic | pass | agc_crossings |
+| `headroom_bleed` | Bleed sources past Vdsat, both control ends | at least 100 | 109.2 | - | 651.6 | mV | schematic | pass | agc_crossings |
+| `headroom_sense` | Overdrive of the triode sense devices, both control ends | at least 150 | 90 | - | 1347 | mV | schematic | open (5) | agc_crossings |
+| `headroom_in_pair` | Input pairs of the four cells past Vdsat, both control ends | at least 50 | 348.5 | - | 528.2 | mV | schematic | pass | agc_crossings |
 | `headroom_out_pair` | Output-stage pair past Vdsat, so it stays saturated with 100 mV peak per side | at least 100 | 473.5 | - | 1200 | mV | schematic | pass | agc_crossings |
 | `det_zero` | Detector output with no signal | at most 20 | 0.04975 | - | 10.35 | mV | schematic | pass | agc_crossings |
 | `det_gain` | Detector gain vdet / A at 200 mV, within 0.5 dB of its design value 2 | 1.888 to 2.119 | 1.907 | - | 2.098 |  | schematic | pass | agc_crossings |
-| `int_reach_low` | Integrator output at vdet = vref + 50 mV | at most 0.75 | 0.02091 | - | 0.04834 | V | schematic | pass | agc_crossings |
-| `int_reach_high` | Integrator output at vdet = vref - 50 mV | at least 1.35 | 1.553 | - | 1.942 | V | schematic | pass | agc_crossings |
+| `int_reach_low` | Open-loop integrator output at vdet = vref + 50 mV, distance from the bottom clamp end | at most 20 | 3.406 | - | 6.004 | mV | schematic | pass | agc_crossings |
+| `int_reach_high` | Open-loop integrator output at vdet = vref - 50 mV, distance from the top clamp end | at most 20 | 2.417 | - | 5.454 | mV | schematic | pass | agc_crossings |
+| `int_clamp_high` | Top clamp end above vcref with the whole source current for vcref of 0.92, 1.05 and 1.16 V, within 15 mV of W = 250 mV | 235 to 265 | 242.5 | - | 258.2 | mV | schematic | pass | agc_crossings |
+| `int_clamp_low` | Bottom clamp end below vcref with the whole sink current for vcref of 0.92, 1.05 and 1.16 V, within 15 mV of W = 250 mV | 235 to 265 | 245.9 | - | 255.6 | mV | schematic | pass | agc_crossings |
+| `int_clamp_high_leak` | Top clamp current 40 mV inside its end, over the integrator's slew current | at most 1 | 0.003066 | - | 0.01367 | % | schematic | pass | agc_crossings |
+| `int_clamp_low_leak` | Bottom clamp current 40 mV inside its end, over the integrator's slew current | at most 1 | 0.003537 | - | 0.05399 | % | schematic | pass | agc_crossings |
+| `int_clamp_high_knee` | vctl from 1 % to 90 % of the slew current taken by the top clamp | at most 30 | 4.054 | - | 7.435 | mV | schematic | pass | agc_crossings |
+| `int_clamp_low_knee` | vctl from 1 % to 90 % of the slew current taken by the bottom clamp | at most 30 | 5.765 | - | 9.852 | mV | schematic | pass | agc_crossings |
 | `int_pair_headroom` | Integrator input device past Vdsat with vdet at 0.04 V | at least 50 | 99.02 | - | 504.3 | mV | schematic | pass | agc_crossings |
-| `int_output_headroom` | Integrator output mirror and cascode past Vdsat with vctl at 1.3 V | at least 50 | 53.28 | - | 83.14 | mV | schematic | pass | agc_crossings |
-| `cm_overshoot` | Output common mode of the last gain cell after a 2 uA common-mode step, overshoot (about 65 degrees of margin) | at most 5 | 0.001 | 0.001 | 0.003 | % | extracted | pass | vga_core |
-| `cm_settle` | Same step, settling to 1 %, a tenth of the loop's shortest settling time | at most 2000 | 546.6 | 808.5 | 965.2 | ns | extracted | pass | vga_core |
+| `int_output_headroom` | Integrator output mirror (the one device between vdd and vctl) past Vdsat with vctl held at the top clamp end | at least 50 | 214.9 | - | 656.3 | mV | schematic | pass | agc_crossings |
+| `law_span_high` | Forward gain at 5 MHz at the clamp's top end, the most-gain end of the control range | at least 57 | 56.6 | - | 63.18 | dB | extracted | open (6) | agc_crossings |
+| `law_span_low` | Forward gain at 5 MHz at the clamp's bottom end, the least-gain end of the control range | at most 7 | -13.69 | - | 6.872 | dB | extracted | pass | agc_crossings |
+| `law_slope` | Slope of the law's straight fit over vcref - W to vcref + W, which holds its spread within 1.6 times | 100 to 160 | 106.8 | - | 156.5 | dB/V | extracted | pass | agc_crossings |
+| `bypass_off` | Input cell's bypass MSH over its degeneration RS where the gain holds 200 mV out for 50 mV in | at least 10 | 2.171e+05 | - | 1.16e+08 |  | schematic | pass | agc_crossings |
+| `bypass_on` | Input cell's bypass MSH over its degeneration RS where the gain holds 200 mV out for 0.5 mV in | at most 0.25 | 0.0701 | - | 0.1633 |  | schematic | pass | agc_crossings |
+| `cm_overshoot` | Output common mode of the last gain cell after a 2 uA common-mode step, overshoot (about 65 degrees of margin) | at most 5 | 0.001 | 0.002 | 0.033 | % | extracted | pass | vga_core |
+| `cm_settle` | Same step, settling to 1 %, a tenth of the loop's shortest settling time | at most 2000 | 298 | 358.2 | 609.3 | ns | extracted | pass | vga_core |
 
-1. `agc_crossings:spec:headroom_sense` 94 mV at sf, -40 C, 1.62 V with high passives against at least 150 (least 195 mV at the lock's corners); two pfet_01v8_lvt thresholds near 0.7 V each stack from the supply there, and the sense geometries tried in doc/failures.rst moved it by less than 15 mV
+1. `agc:spec:gc_residue_low` the staggered steering leaves the pair with the lowest reference 0.193 of ig on side a at the clamp's bottom end (tt, signoff sim gc_range), by design, since the clamp and not full steering sets the law's ends; law_span_low and gain_min judge that end
+2. `agc:spec:gc_residue_high` the pair with the highest reference keeps 0.250 of ig on side b at the clamp's top end (tt, signoff sim gc_range), for the same reason; law_span_high and gain_max judge that end
+3. `agc_crossings:spec:gc_residue_low` as in agc.toml
+4. `agc_crossings:spec:gc_residue_high` as in agc.toml
+5. `agc_crossings:spec:headroom_sense` 94 mV at sf, -40 C, 1.62 V with high passives against at least 150 (least 195 mV at the lock's corners); two pfet_01v8_lvt thresholds near 0.7 V each stack from the supply there, and the sense geometries tried in doc/failures.rst moved it by less than 15 mV
+6. `agc_crossings:spec:law_span_high` 56.6 dB at ss, -40 C, 1.62 V with low passives against at least 57 (CI run of 21bd9ab, extracted core); the law still rises at the clamp's top end there and sits about 4 dB below tt; a wider clamp (attempt 1 in failures, "Clamp width and the span at ss, -40 C, low passives") met it with 57.4 dB but put the top end past int_clamp_high's 265 mV at fs, 85 C, 1.98 V
 
 ## Curves
 
@@ -190,7 +223,15 @@ limits, 2 dB either side of 200 mV.
 ![step responses](plots/steps.png)
 
 Output amplitude after 20 dB input steps at tt, from the model bench (solid) and from the
-transistor loop of the steps bench, on the extracted core (dashed).
+transistor loop of the loop bench, on the extracted core (dashed).
+
+### Acquisition
+
+![burst](plots/burst.png)
+
+Output amplitude after a 50 mV burst at tt, from the clamp's top end: the model bench after 100 us of
+silence (solid), and the transistor loop of the loop bench from its operating point with no input,
+where the integrator rests on the clamp (dashed). The dotted lines are the 1 dB band.
 
 ### Closed loop on transistors
 
@@ -205,17 +246,17 @@ The third harmonic of the differential output with 50 mV input is fitted over th
 
 | Corner | HD3 (dBc) |
 |---|---|
-| tt | -31.7 |
-| ss_cold | -27.8 |
-| ss_hot | -32.9 |
-| ff_cold | -30.2 |
-| fs_hot | -32.9 |
+| tt | -39.0 |
+| ss_cold | -36.2 |
+| ss_hot | -40.6 |
+| ff_cold | -37.4 |
+| fs_hot | -39.6 |
 
 ### Supply power
 
 ![supply power](plots/power.png)
 
-Supply power of the whole loop against vctl at tt, from the pwr bench's sweep. The highest supply power of the sweep is 5.04 mW at vctl 1.3 V, and the power row reads 5.035 mW from the two ends of the range.
+Supply power of the whole loop against vctl at tt, from the pwr bench's sweep. The highest supply power of the sweep is 5.63 mW at vctl 1.2993 V, and the power row reads 5.625 mW from the two ends of the range.
 
 ### Layout
 
