@@ -531,7 +531,7 @@ is still open (signoff/pending, loop_resize).
 Attempt 2, a resistor-referred slew current: M2, which feeds the tails' diode M3, was made a copy of
 MWN (L 16, W 8) so that the tails carry a fixed share of I_W = vref / RX instead of bias_cgm's
 current, with the integrator of "Integrator output mirror at the clamp's top end". The model bench
-read steps up of 48.0 to 53.8 us at tt, 52.7 to 56.8 at ss_cold and 46.3 to 51.9 at fs_hot, much
+(model, from block simulations on the extracted core, signoff sim) read steps up of 48.0 to 53.8 us at tt, 52.7 to 56.8 at ss_cold and 46.3 to 51.9 at fs_hot, much
 closer together, but 60.3 to 64.0 us at ss_hot and 23.5 us down at ff_cold, a spread of 2.7 times
 against 2.9 before: with the current set by a resistor the settling follows R C, and the passives'
 high and low corners move R and the MIM capacitance the same way. Reverted; a current that follows
@@ -546,22 +546,24 @@ side had 0.26 V for the mirror M14 (Vdsat 107 mV) and its cascode M15 (Vdsat 77 
 the two keep 38 mV each, so no cascode bias meets the row there; in weak inversion and hot, Vdsat
 does not fall with width.
 Fix: the cascodes M13 and M15 and their bias MB and MS are removed, M12 is the mirror's diode and M14
-drives vctl alone; L 20 keeps its output resistance. signoff sim int_headroom reads 153.8 mV at fs_hot
-and 438.1 mV at tt. The mirror's copy now runs at vdd - vctl against the diode's Vsg, which shifts
-the integrator's offset: int_offset at tt over 30 samples reads -3.63 to 8.30 mV at three sigma (was
--5.81 to 6.49 mV in the run of 21bd9ab; limit 14 mV). The model bench with the new integrator reads
+drives vctl alone; L 20 keeps its output resistance. signoff sim int_headroom (schematic) reads 153.8 mV
+at fs_hot and 438.1 mV at tt. The mirror's copy now runs at vdd - vctl against the diode's Vsg, which shifts
+the integrator's offset: int_offset (schematic) at tt over 30 samples reads -3.63 to 8.30 mV at three sigma (was
+-5.81 to 6.49 mV in the run of 21bd9ab; limit 14 mV). The model bench (model, from block simulations on
+the extracted core) with the new integrator reads
 steps of 37.7 to 41.5 us up and 28.7 to 34.4 us down at fs_hot and 55.2 to 65.8 and 48.8 to 60.5 us at
-ss_cold, within 0.7 us of the run of 21bd9ab, and int_dc's reach 6.2 and 5.2 mV at fs_hot.
+ss_cold, within 0.7 us of the run of 21bd9ab, and int_dc's reach (schematic) 6.2 and 5.2 mV at fs_hot.
 
 Clamp width and the span at ss, -40 C, low passives
 ---------------------------------------------------
 law_span_high, the gain at the clamp's top end, read 56.6 dB at ss, -40 C, 1.62 V with low passives
-(crossing ss_cold_low) against at least 57 in the run of 21bd9ab; every other corner and crossing
+(crossing ss_cold_low, extracted core) against at least 57 in the run of 21bd9ab; every other corner and crossing
 reads 57.9 dB or more. The law there still rises at the top end (about 100 dB/V over the last
 31 mV), so the clamp, not the cells, ends it, and the whole law sits about 4 dB lower there than at tt.
-Attempt 1: RH and RL from 122 to 127 um, W from 0.249 to about 0.259 V. fwd_law read 57.44 dB at
+Attempt 1: RH and RL from 122 to 127 um, W from 0.249 to about 0.259 V. fwd_law (extracted core, signoff
+sim) read 57.44 dB at
 ss_cold_low and law_span_low 6.10 dB at fs, 85 C, 1.98 V with low passives (6.87 before), but the
-top end, 242.6 to 258.2 mV above vcref over the corners and crossings in that run, scales to about
+top end, 242.6 to 258.2 mV above vcref over the corners and crossings in that run (int_clamp, schematic), scales to about
 252.5 to 268.8 mV, past int_clamp_high's 265 mV at fs, 85 C, 1.98 V. Reverted. The row stays open in
 signoff/pending with 56.6 dB; the remedy is a law whose place against vcref moves less with the
 corner (design review, L1 and L4), or a clamp whose W spreads less than its 6 % now.
@@ -581,16 +583,17 @@ goes with the value of one resistor (a plain 100 k or 200 k in place of R3 conve
 did not), so it is the conditioning of the circuit and not one model; no option tried (itl2, gmin,
 rshunt, abstol) removed it. The cuts keep every row, corner and sample:
 
-- the loop's transients take 4 ns steps in place of 2 ns (a 0.5 to 5 mV step at tt: 43.79 us either
-  way, output 0.06 mV apart, 81 s in place of 139 s);
+- the loop's transients take 4 ns steps in place of 2 ns (a 0.5 to 5 mV step on the extracted core at
+  tt: 43.79 us either way, output 0.06 mV apart, 81 s in place of 139 s);
 - the transistor steps run 90 us after the step in place of 110 (the slowest settles in 66 us);
-- the transistor burst starts from the loop's operating point with no input, where the integrator
+- the transistor burst (extracted core) starts from the loop's operating point with no input, where the integrator
   rests on the clamp's top (1.2995 V against the clamp's 1.2976 V at tt), in place of simulating
   100 us of silence, and runs 200 us after the edge: 89.42 us at tt either way, 2.6 min in place of 9;
 - the integrator's DC tables at 2 mV and 10 mV in place of 1 and 5 mV, and the model's gain law at 15
-  points in place of 21 (model bench at tt: settling 31.51 us down against 31.39, acquisition 88.14
+  points in place of 21 (model bench at tt, model on the extracted core: settling 31.51 us down against 31.39, acquisition 88.14
   against 88.11 us; loop bench: 197.37 mV against 197.47, agree_db 0.070 against 0.071);
-- cm_step's edges 2.5 us apart in place of 5 and 2 ns steps in place of 1 (358.2 ns against 358.3);
+- cm_step's edges 2.5 us apart in place of 5 and 2 ns steps in place of 1 (Magic's extraction of the
+  core: 358.2 ns against 358.3);
 - the transistor steps and burst run in the loop bench after its three loops, from the same block
   simulations, in place of a steps bench that made them again at every corner and, having only a
   row of the project's own, was started late (10.9 minutes into the run of f11eb0b, ending at 23.0);
@@ -608,13 +611,13 @@ started late. Three more cuts followed:
 
 - the integrator's clamp table at 2 mV only within 0.1 V of each end and at 20 mV across the middle,
   the search for the ends within 0.05 V of them, and its input at 20 mV: 416 DC points in place of
-  704, 17 s in place of 38 s at tt, with the model bench's figures at tt and ss_cold unchanged to
-  0.03 us;
+  704, 17 s in place of 38 s at tt, with the model bench's figures (model) at tt and ss_cold unchanged
+  to 0.03 us;
 - fwd_p1db and op_p1db without their 40 mV and 200 mV steps, which lie below and above every 1 dB point
-  (75 to 100 mV), with the same figures at tt (92.86 and 88.11 mV);
+  (75 to 100 mV), with the same figures at tt on the extracted core (92.86 and 88.11 mV);
 - each transistor step runs 1.5 times the model's settling plus 10 us (at most 90 us) past the step,
   since settle_ratio fails past 1.25 in any case.
 
 The clean-clone run of 6971fbe, with every cut above, took 27 min 14 s on eight cores (194
 CPU-minutes) and was green; its figures at tt match the single-bench runs before the last cuts (the
-0.5 to 5 mV step on transistors 43.64 us against 43.77 us in signoff sim loop, p1db 92.86 mV both). About 2 minutes over the 25 aimed at remain on the pending list.
+0.5 to 5 mV step on transistors, extracted core, 43.64 us against 43.77 us in signoff sim loop, p1db 92.86 mV both). About 2 minutes over the 25 aimed at remain on the pending list.

@@ -33,11 +33,12 @@ BURST_AFTER_US = 200
 START_TOLERANCE = 0.005
 
 
-def source(first, second):
+def source(first, second, at_us=BEFORE_US):
+    """The lines that drive src_p and src_n: a carrier whose envelope steps from first to second at at_us."""
     omega = 2 * math.pi * blocks.CARRIER
     return "\n".join([
         "* carrier envelope, stepped with a real edge",
-        f"venv env 0 pwl(0 {first:g} {BEFORE_US}u {first:g} {BEFORE_US * 1000 + EDGE_NS}n {second:g})",
+        f"venv env 0 pwl(0 {first:g} {at_us}u {first:g} {at_us * 1000 + EDGE_NS}n {second:g})",
         f"bsp src_p 0 v=0.9+0.5*v(env)*sin({omega:.10g}*time)",
         f"bsn src_n 0 v=0.9-0.5*v(env)*sin({omega:.10g}*time)"])
 
@@ -92,16 +93,11 @@ def step_response(header, netlist, folder, first, second, vctl_start, after_us=A
 
 
 def burst_response(header, netlist, folder, vctl_top):
-    """The 50 mV burst from the loop's rest with no input; (final output, settling time) in V and s."""
+    """The 50 mV burst from the loop's rest with no input; (final output, settling time, vctl at rest),
+    in V, s and V."""
     name = "burst"
     lead = BURST_LEAD_US
-    omega = 2 * math.pi * blocks.CARRIER
-    envelope = "\n".join([
-        "* no input, then the burst with a real edge",
-        f"venv env 0 pwl(0 0 {lead}u 0 {lead * 1000 + EDGE_NS}n {dynamics.BURST:g})",
-        f"bsp src_p 0 v=0.9+0.5*v(env)*sin({omega:.10g}*time)",
-        f"bsn src_n 0 v=0.9-0.5*v(env)*sin({omega:.10g}*time)"])
-    deck = loop.loop_deck(header, netlist, name, envelope, None, lead + BURST_AFTER_US)
+    deck = loop.loop_deck(header, netlist, name, source(0.0, dynamics.BURST, lead), None, lead + BURST_AFTER_US)
     spicerun.run(deck, folder, name, minutes=STEP_MINUTES)
     record, (plus, minus, vctl) = measure.read_wrdata(folder / f"{name}.wrdata", ["outp", "outn", "vctl"])
     if abs(vctl[0] - vctl_top) > START_TOLERANCE:

@@ -75,15 +75,15 @@ The second revision clamps the integrator's output to vcref - W and vcref + W, w
 near 0.25 V from a ratio of like resistors, so that the control range follows gain_ctrl's reference,
 which moves from 0.93 V to 1.17 V over the corners and crossings (fwd_law), and it steers the four cells one
 after another across that range (cell 4, cell 3, the input cell, cell 2). The law is close to a
-straight line in dB, with a slope of 106.8 to 156.5 dB/V over every corner and crossing, but its fit
-misses the stretch row's 1.5 dB (1.70 to 3.07 dB at the lock's corners; design failures, "Straight
+straight line in dB, with a slope of 106.8 to 156.5 dB/V over every corner and crossing (fwd_law,
+extracted core), but its fit misses the stretch row's 1.5 dB (1.70 to 3.07 dB at the lock's corners; design failures, "Straight
 gain law"). With the straighter law the integrator's capacitor is 97 pF (27 stacked MIM units a
 layer) in place of 262 pF, and a 50 mV burst from the clamp's top end settles in 67.6 to 133.2 us
-in the model; the transistor loop reads 89.4 us at tt and 145.5 us at ss_cold (model 87.8 and
-119.7 us). The second revision's 25 to 55 us budget for the steps is missed at the slow corners
-(steps up to 70.5 us at fs, -40 C, 1.62 V with high passives), which stands on the pending list with
-its attempts. The output's third harmonic at 50 mV input reads -36.2 to -40.6 dBc over the lock's
-corners (datasheet).
+in the model; the transistor loop on the extracted core reads 89.4 us at tt and 145.5 us at ss_cold
+(model 87.8 and 119.7 us). The second revision's 25 to 55 us budget for the steps is missed at the slow corners
+(model steps up to 70.5 us at fs, -40 C, 1.62 V with high passives), which stands on the pending list
+with its attempts. The output's third harmonic at 50 mV input reads -36.2 to -40.6 dBc over the lock's
+corners (loop bench, extracted core; datasheet). All figures here are from the run of 6971fbe.
 
 ![gain law](doc/plots/gain_law.png) ![detector](doc/plots/detector.png)
 
@@ -178,7 +178,7 @@ netgen, and runs the core's common-mode step on its extraction. The picture is w
 | inp, inn | input | 0.5 mV to 50 mV peak differential, DC coupled, common mode 0.9 V |
 | outp, outn | output | 200 mV peak differential into 0.5 pF per side |
 | vref | input | amplitude reference, 0.40 V |
-| vctl | analog | the integrator's output, clamped to vcref - 0.25 V (least gain) and vcref + 0.25 V (most gain), where vcref is gain_ctrl's reference (0.80 V to 1.30 V at tt) |
+| vctl | analog | the integrator's output, clamped to vcref - 0.25 V (least gain) and vcref + 0.25 V (most gain), where vcref is gain_ctrl's reference (0.80 V to 1.30 V at tt, fwd_law on the extracted core, run of 6971fbe) |
 
 ## Using it
 
